@@ -1,0 +1,43 @@
+PYTHON ?= python3
+KIT_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+KIT_CELLS := buf_2 and2b_1 and3_1 dlclkp_1
+
+.PHONY: all kit rtl cycle test rsm clean
+
+all: kit rtl
+
+# KIT CELLS
+# A run-time copy of the few standard cells the decks simulate, so that no
+# deck parses the whole library.
+kit: build/kit/sc_hd_cells.spice
+
+build/kit/sc_hd_cells.spice: $(KIT_SPICE) Makefile
+	mkdir -p $(@D)
+	awk -v cells="$(KIT_CELLS)" 'BEGIN { n = split(cells, list, " "); for (i = 1; i <= n; i++) want["sky130_fd_sc_hd__" list[i]] = 1 } \
+	  /^\.subckt/ { keep = ($$2 in want); if (keep) found[$$2] = 1 } \
+	  keep { print } \
+	  /^\.ends/ { keep = 0 } \
+	  END { for (c in want) if (!(c in found)) { print "missing kit cell " c > "/dev/stderr"; exit 1 } }' $< > $@.tmp
+	mv $@.tmp $@
+
+# SEQUENCER
+rtl: build/rtl/hv_seq.vvp
+
+build/rtl/hv_seq.vvp: rtl/hv_seq.sv
+	mkdir -p $(@D)
+	iverilog -g2012 -o $@ $<
+
+# MAIN JOB
+cycle: all
+	signoff sim signoff/hvgen.toml cycle --corner tt
+
+# TESTS
+test: all
+	$(PYTHON) -m pytest -q tests
+	for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  signoff run $$config || exit 1; \
+	done
+
+clean:
+	rm -rf build
