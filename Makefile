@@ -34,6 +34,8 @@ cycle: all
 # TESTS
 test: all
 	$(PYTHON) -m pytest -q tests
+	@echo "PENDING (signoff/pending)"
+	@cat signoff/pending
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  signoff run $$config || exit 1; \

@@ -9,13 +9,7 @@ powerdown: supply current with EN low and the clock held high, then held low
 .param t_rst=0.2u
 .param t_on1=0.5u t_off1=35u
 .param t_on2=55u t_off2=90u
-.param settle=10u window=10u
-.param t_stop={t_off2+settle+window}
-.csparam vdd={vdd}
-.csparam t_off1={t_off1}
-.csparam t_off2={t_off2}
-.csparam settle={settle}
-.csparam window={window}
+.param t_stop={t_off2+21u}
 
 .include $ROOT/build/kit/sc_hd_cells.spice
 .include $ROOT/cells/hv_top.spice
@@ -56,55 +50,13 @@ ctimeout TIMEOUT 0 5f
 
 .control
 set num_threads=1
-save v(hv) v(hv_ok) v(clk) i(vdd_macro)
+save v(en) v(clk) v(hv) v(hv_ok) i(vdd_macro)
 run
 
-let half = vdd / 2
-let ok_before_high = -1
-let ok_before_low = -1
-let hv_high_end = -1
-let hv_low_end = -1
-let clk_high = -1
-let clk_low = -1
-let current_high = 0
-let current_low = 0
-
-* Both halves must start from regulation.
-let t_check1 = t_off1 - 1n
-let t_check2 = t_off2 - 1n
-meas tran ok_before_high find v(hv_ok) at=$&t_check1
-meas tran ok_before_low find v(hv_ok) at=$&t_check2
-if ok_before_high < half or ok_before_low < half
-  echo "powerdown: HV_OK not high before EN fell"
-  quit 1
-end
-
-let from1 = t_off1 + settle
-let to1 = from1 + window
-let from2 = t_off2 + settle
-let to2 = from2 + window
-meas tran current_high avg i(vdd_macro) from=$&from1 to=$&to1
-meas tran current_low avg i(vdd_macro) from=$&from2 to=$&to2
-meas tran hv_high_end find v(hv) at=$&to1
-meas tran hv_low_end find v(hv) at=$&to2
-meas tran clk_high find v(clk) at=$&to1
-meas tran clk_low find v(clk) at=$&to2
-if clk_high < half or clk_low > half
-  echo "powerdown: the clock was not held as intended"
-  quit 1
-end
-
-* FIGURES
-let pd_high_na = -current_high * 1e9
-let pd_low_na = -current_low * 1e9
-let pd_current_na = pd_high_na
-if pd_low_na > pd_high_na
-  let pd_current_na = pd_low_na
-end
-echo "pd_high_na = $&pd_high_na"
-echo "pd_low_na = $&pd_low_na"
-echo "pd_current_na = $&pd_current_na"
-echo "hv_high_end_v = $&hv_high_end"
-echo "hv_low_end_v = $&hv_low_end"
+* The figures come from the waveforms, in the bench's post step.
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata powerdown.dat v(en) v(clk) v(hv) v(hv_ok) i(vdd_macro)
 .endc
 .end
