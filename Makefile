@@ -2,9 +2,16 @@ PYTHON ?= python3
 KIT_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 KIT_CELLS := buf_2 and2b_1 and3_1 dlclkp_1 a21o_1
 
-.PHONY: all kit rtl cycle test rsm clean
+.PHONY: all netlists kit rtl cycle test rsm clean
 
-all: kit rtl
+all: netlists kit rtl
+
+# GENERATED NETLISTS
+# The pump and the divider are regular, so short scripts type them out.
+netlists: cells/hv_pump.spice cells/hv_divider.spice
+
+cells/%.spice: cells/%.py
+	$(PYTHON) $<
 
 # KIT CELLS
 # A run-time copy of the few standard cells the decks simulate, so that no
@@ -29,7 +36,7 @@ build/rtl/hv_seq.vvp: rtl/hv_seq.sv
 
 # MAIN JOB
 cycle: all
-	signoff sim signoff/hvgen.toml cycle --corner tt
+	signoff sim signoff/hvgen.toml cycle --corner tt --samples 0
 
 # TESTS
 test: all

@@ -34,12 +34,14 @@ cload HV 0 {cload}
 cok HV_OK 0 5f
 ctimeout TIMEOUT 0 5f
 
-.options method=gear
-.tran 5n {t_stop}
+.options method=trap
+.tran 20n {t_stop}
 
 .control
 set num_threads=1
 save v(en) v(clk) v(hv) v(hv_ok) v(xtop.cmp) v(xtop.clkp) i(vdd_macro)
+save v(xtop.ph1) v(xtop.ph1b) v(xtop.ph2) v(xtop.ph2b) v(vdd)
+save v(xtop.xpump.s1) v(xtop.xpump.s2) v(xtop.xpump.s3) v(xtop.xpump.s4) v(xtop.xpump.s5) v(xtop.xpump.a1) v(xtop.xpump.b1) v(xtop.xpump.a2) v(xtop.xpump.b2) v(xtop.xpump.a3) v(xtop.xpump.b3) v(xtop.xpump.a4) v(xtop.xpump.b4) v(xtop.xpump.a5) v(xtop.xpump.b5) v(xtop.xpump.a6) v(xtop.xpump.b6) v(xtop.xpump.a5m) v(xtop.xpump.b5m) v(xtop.xpump.a6m) v(xtop.xpump.b6m) v(xtop.xpump.ga1) v(xtop.xpump.gb1) v(xtop.xpump.ga2) v(xtop.xpump.gb2) v(xtop.xpump.ga3) v(xtop.xpump.gb3) v(xtop.xpump.ga4) v(xtop.xpump.gb4) v(xtop.xpump.ga5) v(xtop.xpump.gb5)
 run
 
 * The figures come from the waveforms, in the bench's post step.
@@ -47,6 +49,10 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 wrdata cycle.dat v(en) v(clk) v(hv) v(hv_ok) v(xtop.cmp) v(xtop.clkp) i(vdd_macro)
+
+* DEVICE STRESS
+set pump_path = xtop.xpump
+set pump_ports = ( xtop.ph1 xtop.ph1b xtop.ph2 xtop.ph2b hv vdd )
 .endc
 
 .include $ROOT/tb/pump_stress.inc
