@@ -10,13 +10,32 @@
 
 * PUMP NETS
 * Clocks of the stages' a and b nodes, as positions in pump_ports.
-set stress_clock_a = ( 1 3 1 2 4 2 )
-set stress_clock_b = ( 3 1 3 4 2 4 )
+set stress_clock_a = ( 1 3 1 4 2 4 )
+set stress_clock_b = ( 3 1 3 2 4 2 )
 set stress_input = ( none s1 s2 s3 s4 s5 )
 set stress_output = ( s1 s2 s3 s4 s5 none )
 set stress_next = ( 2 3 4 5 6 none )
 set stress_branch = ( a b )
 set stress_partner = ( b a )
+
+* A missing net would leave a figure at zero, so every net is checked first.
+foreach net s1 s2 s3 s4 s5 a1 b1 a2 b2 a3 b3 a4 b4 a5 b5 a6 b6 a5m b5m a6m b6m ga1 gb1 ga2 gb2 ga3 gb3 ga4 gb4 ga5 gb5
+  let found = 0
+  let found = length(v({$pump_path}.{$net}))
+  if found = 0
+    echo "pump_stress: pump net {$pump_path}.{$net} not saved"
+    quit 1
+  end
+end
+foreach net $pump_ports
+  let found = 0
+  let found = length(v({$net}))
+  if found = 0
+    echo "pump_stress: port net {$net} not saved"
+    quit 1
+  end
+end
+
 let mim_max = 0
 let vds_max = 0
 let vgs_max = 0

@@ -1,0 +1,39 @@
+Design failures
+===============
+
+Each entry gives what failed, its cause and the fix we kept.
+
+Pump and clock driver
+---------------------
+
+- **Junction diodes stall the transient.** With the kit's p-well to deep n-well and deep n-well to substrate diode models in the pump, a 1 us run had not finished after 12 minutes, with the timestep near 1e-21 s. We model both junctions as fixed capacitances (25 fF and 30 fF a stage) until the layout gives extracted values.
+- **Both plates high in the dead time.** With an ideal clock, 4 ns of dead time with both plates high gave 8.53 V open loop against 9.38 V with both low, because stage 1 collapses. The clock driver makes non-overlapping highs.
+- **Dead time too short.** Feedback inverters of L = 0.8 um gave 1.2 ns of dead time at tt. At L = 2 um it is 3.3 ns at tt and 2.7 ns at fast_hot, which costs 0.4 V of open-loop output at tt.
+- **Node name shadowed a control parameter.** Saving v(vdd) turned the parameter vdd into a vector in .control, so a figure became a vector and its echo failed. The bench names the parameter supply_voltage.
+- **Control variables with underscores.** ngspice did not substitute them bare or inside an index. The stress include uses the braced form everywhere and index variables without underscores.
+- **Pump capacitor above 5.0 V.** The first cycle run at tt gave 5.64 V across a pump capacitor. CAUSE_MIM
+
+Comparator
+----------
+
+- **Too slow.** The first cut with a 0.5 uA tail and a full copy of the load in the inverter gave 105 ns at tt and 125 ns at slow_cold, since the output node had to fall about 0.5 V with 70 nA into 10 to 14 fF. The tail is now 1.0 uA, each load is two series units and the inverter PMOS is one unit, so the trip sits above the balanced output. It gives 60 ns at slow_cold.
+- **Offset.** The lvt mirror dominates the offset. A larger input pair (2 by 4 um) narrowed the ten-sample spread a little. Larger mirror devices cost up to 17 ns at slow_cold, so we did not use them.
+- **Parameter shadowed by a node.** A control parameter named vref took the node vector v(vref), so the crossing measures failed. The bench names it reference.
+- **Threshold ramp too narrow.** A ramp of 10 mV either side missed a mismatch sample whose trip lay beyond it. The ramp spans 30 mV either side at 3 mV/us.
+
+Divider
+-------
+
+- **Ramp error moved with the corner.** A fixed estimate of the poly edge capacitance left the ramp compensation at -48 mV at slow_cold and +44 mV at fast_hot, because the MIM capacitors follow the kit's corner and the estimate did not. The estimate now scales with the kit's poly capacitance corner, which gives +11.6 and -10.9 mV.
+- **Lower capacitor cut too far.** Counting the comparator's charge across its trip (about 120 fF) as tap load gave -32 mV. We count its 30 fF of gate load below the trip.
+- **Lag of the matched divider.** Cup x 29/6 as the lower capacitor left the tap 401 mV low (referred to HV) on the 0.5 V/us ramp. The lower capacitor is 0.69 pF smaller.
+
+Discharge switch
+----------------
+
+- **Oversized.** At W = 10 um it sank 690 uA at slow_cold and leaked 3.8 nA at fast_hot. At 1.5 um it sinks 97 uA and leaks 1.6 nA.
+
+Whole macro
+-----------
+
+- **Cycle run too slow.** The first whole-macro run at tt took 4 min 53 s on one thread (14 000 time points in the first 10 us, about 60 at each clock edge even while the pump is gated). Trapezoidal integration and a 20 ns output step brought it to 3 min 32 s with the figures within 3 mV and 2 mV. It is still over the 70 s aim and stays listed.
