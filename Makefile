@@ -38,6 +38,12 @@ build/rtl/hv_seq.vvp: rtl/hv_seq.sv
 cycle: all
 	signoff sim signoff/hvgen.toml cycle --corner tt --samples 0
 
+# RESPONSE SURFACE
+# Simulates 150 design runs and 6 confirmation runs on three ngspice
+# processes and rewrites runs/rsm.
+rsm: kit
+	$(PYTHON) -m sizing run --out runs/rsm --jobs 3
+
 # TESTS
 test: all
 	$(PYTHON) -m pytest -q tests

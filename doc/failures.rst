@@ -11,7 +11,7 @@ Pump and clock driver
 - **Dead time too short.** Feedback inverters of L = 0.8 um gave 1.2 ns of dead time at tt. At L = 2 um it is 3.3 ns at tt and 2.7 ns at fast_hot, which costs 0.4 V of open-loop output at tt.
 - **Node name shadowed a control parameter.** Saving v(vdd) turned the parameter vdd into a vector in .control, so a figure became a vector and its echo failed. The bench names the parameter supply_voltage.
 - **Control variables with underscores.** ngspice did not substitute them bare or inside an index. The stress include uses the braced form everywhere and index variables without underscores.
-- **Pump capacitor above 5.0 V.** The first cycle run at tt gave 5.64 V across a pump capacitor. CAUSE_MIM
+- **Stress read against the wrong phase.** The first cycle run at tt gave 5.64 V across a pump capacitor, over the 5.0 V row. The stress include paired the capacitors of stages 4 to 6 with the wrong phase of the second driver pair. From the node waveforms of the same run, the largest voltage is 4.44 V, on stage 4. The map is corrected, and a test with fixed node voltages now catches a swapped phase.
 
 Comparator
 ----------

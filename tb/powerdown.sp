@@ -40,7 +40,10 @@ rref vref_src VREF 20k
 xtop CLK EN RST_N VREF HV HV_OK TIMEOUT VDD 0 hv_top
 
 * LOAD
-iload HV 0 {iload}
+* The EEPROM draws its write current only while EN is high, so the load is
+* off in power-down and does not count as power-down current.
+iload HV 0 pwl(0 0 {t_on1} 0 {t_on1+1u} {iload} {t_off1} {iload} {t_off1+1u} 0
++ {t_on2} 0 {t_on2+1u} {iload} {t_off2} {iload} {t_off2+1u} 0)
 cload HV 0 {cload}
 cok HV_OK 0 5f
 ctimeout TIMEOUT 0 5f

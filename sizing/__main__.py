@@ -1,0 +1,87 @@
+import argparse
+import sys
+import time
+from pathlib import Path
+
+from . import estimates, simulate
+from .corners import CORNER_NAMES
+from .design import face_centred
+from .readme import write_readme
+from .report import (choose, confirmation_rows, fit_all, write_choice, write_coefficients,
+                     write_confirmation, write_residuals)
+from .table import TableError, read_table, write_table
+
+
+def analyse(out, command, wall_s, runs):
+    try:
+        fits, used = fit_all(runs, CORNER_NAMES)
+        choice = choose(fits, CORNER_NAMES)
+    except (TableError, ValueError) as error:
+        write_readme(out / "README.md", command, wall_s, runs, None, None, None, failure=str(error))
+        raise
+    write_coefficients(out / "coefficients.csv", fits)
+    write_residuals(out / "residuals.csv", fits, used)
+    write_choice(out / "choice.csv", choice)
+    return fits, choice
+
+
+def finish(out, command, wall_s, runs, fits, choice, netlists=None):
+    rows = confirmation_rows(runs, choice)
+    write_table(out / "runs.csv", runs)
+    write_confirmation(out / "confirmation.csv", rows)
+    write_readme(out / "README.md", command, wall_s, runs, fits, choice, rows, netlists=netlists)
+    names = ("wn", "wp", "cpump", "tclk")
+    print("chosen " + ", ".join(f"{name} = {value:g}" for name, value in zip(names, choice["physical"])))
+
+
+def run(arguments):
+    started = time.monotonic()
+    out = Path(arguments.out)
+    out.mkdir(parents=True, exist_ok=True)
+    setup = simulate.default_setup(".", arguments.work, arguments.cells, arguments.limits, arguments.jobs)
+    runner = simulate.Runner(setup, log=lambda line: print(line, flush=True))
+    runs = simulate.run_design(runner, face_centred(), setup.corners)
+    write_table(out / "runs.csv", runs)
+    command = "python3 -m sizing run --out " + arguments.out
+
+    fits, choice = analyse(out, command, time.monotonic() - started, runs)
+    predicted = {corner: {estimates.LOADS_UA[0]: figures["hv_low_v"], estimates.LOADS_UA[1]: figures["hv_high_v"]}
+                 for corner, figures in choice["predicted"].items()}
+    simulate.run_confirmation(runner, choice["coded"], predicted, setup.corners)
+    finish(out, command, time.monotonic() - started, runner.runs, fits, choice, runner.netlists)
+
+
+def refit(arguments):
+    out = Path(arguments.out)
+    out.mkdir(parents=True, exist_ok=True)
+    runs = read_table(arguments.table)
+    command = f"python3 -m sizing fit --table {arguments.table} --out {arguments.out}"
+    fits, choice = analyse(out, command, None, runs)
+    finish(out, command, None, runs, fits, choice)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m sizing")
+    commands = parser.add_subparsers(dest="command", required=True)
+    simulation = commands.add_parser("run", help="simulate the design, fit, choose and confirm")
+    simulation.add_argument("--out", default="runs/rsm")
+    simulation.add_argument("--work", default="build/work_rsm/runs")
+    simulation.add_argument("--cells", default="cells")
+    simulation.add_argument("--limits", default="signoff/hvgen.limits.toml")
+    simulation.add_argument("--jobs", type=int, default=3)
+    simulation.set_defaults(action=run)
+    fitting = commands.add_parser("fit", help="fit and choose from a recorded runs table")
+    fitting.add_argument("--table", required=True)
+    fitting.add_argument("--out", required=True)
+    fitting.set_defaults(action=refit)
+    arguments = parser.parse_args(argv)
+    try:
+        arguments.action(arguments)
+    except (TableError, FileNotFoundError, RuntimeError, ValueError) as error:
+        print(f"sizing: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
