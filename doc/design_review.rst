@@ -58,7 +58,7 @@ The last column gives the bench or run that covers each row and its status in th
      - The clock gate loads its enable only while CLK is low, so a clock stopped high leaves CLKP high in OFF.
      - minor
      - A kit and3 with EN and RST_N after the clock gate.
-     - powerdown bench with the clock held high and held low. Met in the logic. The powerdown figure is PD_STATUS_SHORT.
+     - powerdown bench with the clock held high and held low. Met in the logic. The powerdown figure is 75 nA at fast_hot, met.
    * - 10
      - The clock driver's power was under-budgeted by a factor of about three.
      - minor
@@ -93,4 +93,4 @@ The last column gives the bench or run that covers each row and its status in th
      - The plan asks for every phase low with CLKP low. With both plates of a stage low the PMOS pair conducts backwards, so holding that state through a skip would drain HV. A two-phase driver built from inverter chains also cannot tell a held-low clock from its normal low half.
      - minor
      - We keep PH2 and PH2B high while CLKP is low, in skip mode and in power-down. No static current flows from a plate held high.
-     - powerdown bench, clock held low. PD_STATUS_16
+     - powerdown bench, clock held low. Met, 64 nA at fast_hot with the clock held low.

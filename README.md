@@ -51,7 +51,7 @@ The figures below come from one whole run of `signoff run signoff/hvgen.toml` on
 | wake-up at typical (stretch) | at most 20 us | 19.0 us | tt | met |
 | ripple in regulation | at most 300 mV | 145 mV | fast_hot | met |
 | supply power in regulation | at most 55 uW | 31.7 uW | tt | met |
-| power-down current, clock held | at most 200 nA | PD_FIGURE | fast_hot | PD_STATUS |
+| power-down current, clock held | at most 200 nA | 75 nA | fast_hot | met |
 | discharge to 1.0 V | at most 5 us | 0.68 us | slow_cold | met |
 | open loop at 1 uA over 7 VDD (stretch) | at least 0.70 | 0.772 | slow_cold | met |
 | model agreement | at most 0.15 V | | | not built |
