@@ -68,7 +68,7 @@ The last column gives the bench or run that covers each row and its status in th
      - Sixteen cycle runs of 120 s plus faults exceed the 30-minute aim of CI.
      - serious
      - One cycle run at most 70 s on one thread. Faults aim at short benches.
-     - CI wall time printed by the CI script. The cycle run takes about 3.5 minutes on one thread, over the 70 s aim, and is pending.
+     - CI wall time printed by the CI script. The cycle run takes 79 s on one thread at tt, over the 70 s aim, and is pending after three attempts.
    * - 12
      - A mismatch row runs at the typical corner only, so one row could not hold the mean at the other corners.
      - serious

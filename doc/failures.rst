@@ -39,14 +39,10 @@ Whole macro
 
 - **Power-down current.** The first powerdown run at fast_hot gave 1424 nA against 200 nA. A DC run of the clock driver alone drew 1.36 uA. Its short pfet_01v8 devices leak 57 nA per um of width at fast_hot, and about 24 um of them are off in either held state. The short PMOS of the clock driver are now pfet_01v8_hvt, 1.4 times wider for the same drive, and the driver draws 1.6 nA in the same run. The dead time moved from 2.7 to 2.75 ns at fast_hot.
 - **Load on in power-down.** The powerdown bench kept its 1 uA load on HV after EN fell, which the EEPROM does not draw while the generator is off. The load is now a PWL source that is on only while EN is high. This did not move the figure (1425 nA before, 1424 nA after), since the leakage above was the cause.
+- **Cycle run too slow.** The first whole-macro run at tt took 4 min 53 s on one thread (14 000 time points in the first 10 us, about 60 at each clock edge even while the pump is gated). Trapezoidal integration and a 20 ns output step brought it to 3 min 32 s with the figures within 3 mV and 2 mV. After the clock driver change it took 200 s. We then made three attempts on copies of the tt deck.
 
-- **Cycle run too slow.** The first whole-macro run at tt took 4 min 53 s on one thread (14 000 time points in the first 10 us, about 60 at each clock edge even while the pump is gated). Trapezoidal integration and a 20 ns output step brought it to 3 min 32 s with the figures within 3 mV and 2 mV. It is still over the 70 s aim and stays listed.
+  - reltol 3e-3, abstol 1e-10, vntol 1e-5 and chgtol 1e-13 gave 79 s, with hv_mean_v 3 mV lower, ripple_mv 1 mV lower and wakeup_us 0.12 us shorter. We kept this.
+  - reltol 5e-3 and a run 3 us shorter also gave 79 s, since each point then took more iterations, and moved ripple_mv by 12 mV.
+  - A largest step of 100 ns instead of 20 ns cut the points by a tenth but gave 82 s.
 
-Response-surface sizing
------------------------
-
-- **Reruns lost the internal state.** A rerun of an unsettled point started again from the preset ladder, so the pump's inner nodes lost what the previous try had reached. A rerun now starts from the end state of its previous try, stretched about VDD so that HV starts at the value its trend extrapolates to.
-- **Extrapolation overshoot.** Extrapolating from three trend windows of a noisy run could throw the next preset far past the steady state. The ratio of successive steps is held below 0.8.
-- **Series capacitor middles.** The middle node of a series MIM pair is held through a high-value resistor with a time constant of tens of microseconds, so a poor preset there never settled within a run. It is preset about its bias node, half a supply above or below it by the phase of its plate.
-- **Sunk current 2 % low.** A 12.5 ns largest step missed part of the current at the clock edges, which gave I_SUNK 2 % low. The runs use a 1 ns largest step.
-- **Netlist edited during a run.** A pump netlist regenerated while a batch was running could mix two designs in one table. Each batch runs from copies taken at its start and records their hash.
+  The load of the device models takes 80 % of the run, about 0.6 ms a Newton iteration, and the clock edges fix the count of points even while the pump is gated. The row stays open at 79 s against the 70 s aim.

@@ -34,7 +34,9 @@ cload HV 0 {cload}
 cok HV_OK 0 5f
 ctimeout TIMEOUT 0 5f
 
-.options method=trap
+* Tolerances looser than the defaults halve the run time. At tt they moved
+* hv_mean_v by 3 mV, ripple_mv by 1 mV and wakeup_us by 0.12 us.
+.options method=trap reltol=3e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-13
 .tran 20n {t_stop}
 
 .control

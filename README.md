@@ -85,4 +85,4 @@ The tests run pytest, then `signoff run` on each configuration in signoff/, and 
 
 Both need ngspice 45 with XSPICE and d_cosim, Icarus Verilog, the SKY130 kit under `PDK_ROOT`, Python 3 with numpy, scipy and pytest, and the sign-off command `signoff`. The project needs `signoff`, which judges every row of the specification. Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list in signoff/pending.
 
-The pump was sized by a response surface over the switch widths, the pump capacitance and the clock period (`make rsm`, about 27 minutes on three ngspice processes, results in runs/rsm). That target is not part of the tests.
+The pump was sized by a response surface over the switch widths, the pump capacitance and the clock period (`make rsm`, about 27 minutes on three ngspice processes, results in runs/rsm). That target is not part of the tests. Its runs were made before the short PMOS of the clock driver became hvt devices for power-down leakage. Their widths keep the drive about equal, and we have not repeated the runs.
