@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before design work began, from the specification and the plan alone. Each reviewer worked concrete cases through it: ordinary operation, limits and mode changes, and budgets. All findings came from reading and hand arithmetic on the kit's model cards, and nothing was simulated then. The plan was fixed before any circuit was drawn, and no requirement was eased. A second reading of the fixed plan found two more cases (rows 14 and 15). Row 16 came up while the clock driver was designed.
 
-The last column gives the bench or run that covers each row and its status in the current tree. "Met at tt" means the figure was printed and met in the typical-corner run named in the README's results table. Corners, mismatch and extraction come later and are listed in the sign-off pending list until then.
+The last column gives the bench or run that covers each row and its status in the current tree. The figures come from the whole sign-off run named in the README's results table, at tt, slow_cold and fast_hot with ten mismatch samples at tt. Extraction comes later and is listed in the sign-off pending list until then.
 
 .. list-table::
    :header-rows: 1
@@ -18,12 +18,12 @@ The last column gives the bench or run that covers each row and its status in th
      - NMOS transfer switches gated straight from the next stage see about one stage gain of gate drive in the blocking phase and return charge. The PMOS gets too little gate drive, so the pump cannot reach 7 V.
      - serious
      - NMOS switches gated from the next stage through a control inverter. PMOS pair cross-coupled in the stage, and the stage 6 NMOS pair too.
-     - open_loop and pump_stage benches, row function_tt. Open loop at slow_cold gives 0.772 of 7 VDD and function_tt is met. The pump_stage row is missed (45 to 79 % returned) and pending.
+     - open_loop and pump_stage benches, row function_tt. Open loop at slow_cold gives 0.768 of 7 VDD and function_tt is met. The pump_stage row is missed (44 to 79 % returned) and pending.
    * - 2
      - Stage 5 and 6 pump capacitors and the divider's upper capacitor would hold 5.3 to 6.1 V, past the 5.0 V range of the MIM model.
      - serious
      - Two series MIM capacitors of twice the value where a capacitor would see more than 5.0 V, middle node held by a high-value resistor. The divider's upper capacitor is split at the unit-15 node.
-     - cycle bench, mim_max_v against the project row mim_stress. Met at every corner, largest 4.67 V at fast_hot.
+     - cycle bench, mim_max_v against the project row mim_stress. Met at every corner, largest 4.83 V at slow_cold.
    * - 3
      - The poly capacitance of the 28 MOhm divider lags the tap by about 3 us on a ramp, adding ripple and moving the mean.
      - serious
@@ -38,12 +38,12 @@ The last column gives the bench or run that covers each row and its status in th
      - The wake-up budget left out the load line and the charge stored in the stages, so the least-current point takes 42 to 56 us at slow_cold.
      - serious
      - The sizing fits open-circuit voltage and output resistance at three corners from two load points and bounds the slow_cold wake-up estimate to 30 us and the fast_hot ripple estimate to 200 mV.
-     - make rsm with its confirmation runs, wakeup row. Run recorded. The chosen point missed its own open-loop confirmation at slow_cold, so the pump keeps the start point. The wakeup row is met at every corner (worst 25.8 us).
+     - make rsm with its confirmation runs, wakeup row. Run recorded. The chosen point missed its own open-loop confirmation at slow_cold, so the pump keeps the start point. The wakeup row is met at every corner (worst 25.9 us).
    * - 6
      - A falling-edge flop ahead of the clock gate lets the pump run up to a period after the trip, so ripple reaches about 360 mV at fast_hot.
      - serious
      - CMP drives the enable of the kit clock gate directly. The flops serve arming, HV_OK and the fault checks only.
-     - cycle bench, gate_latency_ns, ripple row. Ripple met at every corner (worst 145 mV at fast_hot). The gate stops the pump within half a clock period at tt.
+     - cycle bench, gate_latency_ns, ripple row. Ripple met at every corner (worst 144 mV at fast_hot). The gate stops the pump within half a clock period at tt.
    * - 7
      - With no valid trip the pump runs open loop and passes 10.5 V at fast_hot before the 100 us timeout.
      - serious
@@ -63,17 +63,17 @@ The last column gives the bench or run that covers each row and its status in th
      - The clock driver's power was under-budgeted by a factor of about three.
      - minor
      - Budget written as C V f times the duty, about 35 uW in all.
-     - power row. Met at tt, 31.7 uW for the whole macro.
+     - power row. Met at tt, 30.7 uW for the whole macro.
    * - 11
      - Sixteen cycle runs of 120 s plus faults exceed the 30-minute aim of CI.
      - serious
      - One cycle run at most 70 s on one thread. Faults aim at short benches.
-     - CI wall time printed by the CI script. The cycle run takes 79 s on one thread at tt, over the 70 s aim, and is pending after three attempts.
+     - CI wall time printed by the CI script. The cycle run takes 79 to 95 s on one thread at tt, over the 70 s aim, and is pending after three attempts.
    * - 12
      - A mismatch row runs at the typical corner only, so one row could not hold the mean at the other corners.
      - serious
      - Two rows, the mean at every corner and the mean over ten mismatch samples at tt.
-     - rows hv_mean and hv_mean_mismatch. Both rows met, the mismatch row at 7.003 to 7.058 V.
+     - rows hv_mean and hv_mean_mismatch. Both rows met, the mismatch row at 6.990 to 7.029 V.
    * - 13
      - The g5v0d10v5 models hold the body bias to 5.5 V reverse, so an NMOS on the substrate in stages 5 and 6 is outside the model.
      - serious

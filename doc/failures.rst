@@ -45,4 +45,4 @@ Whole macro
   - reltol 5e-3 and a run 3 us shorter also gave 79 s, since each point then took more iterations, and moved ripple_mv by 12 mV.
   - A largest step of 100 ns instead of 20 ns cut the points by a tenth but gave 82 s.
 
-  The load of the device models takes 80 % of the run, about 0.6 ms a Newton iteration, and the clock edges fix the count of points even while the pump is gated. The row stays open at 79 s against the 70 s aim.
+  The load of the device models takes 80 % of the run, about 0.6 ms a Newton iteration, and the clock edges fix the count of points even while the pump is gated. The row stays open. A later run of `make cycle` took 95 s, against the 70 s aim.

@@ -19,19 +19,14 @@ def test_figures_of_a_good_run():
     assert figures == {"hv_v": 8.059, "isunk_ua": 16.2591, "slope_mv_per_us": 1.314}
 
 
-def test_missing_output_file():
-    with pytest.raises(RunOutputError, match="no output file"):
-        read_figures(CASES / "absent.log")
-
-
-def test_run_that_printed_no_figure():
-    with pytest.raises(RunOutputError, match="printed no hv_v"):
-        read_figures(CASES / "no_figure.log")
-
-
-def test_figure_that_is_not_a_number():
-    with pytest.raises(RunOutputError, match="hv_v = 8.05.9 is not a number"):
-        read_figures(CASES / "garbled.log")
+@pytest.mark.parametrize("case, message", [
+    ("absent.log", "no output file"),
+    ("no_figure.log", "printed no hv_v"),
+    ("garbled.log", "hv_v = 8.05.9 is not a number"),
+])
+def test_bad_run_output(case, message):
+    with pytest.raises(RunOutputError, match=message):
+        read_figures(CASES / case)
 
 
 # THE RUNS TABLE
@@ -62,19 +57,14 @@ def test_table_round_trip(tmp_path):
     assert back[3].status == "no figure" and math.isnan(back[3].hv_v)
 
 
-def test_missing_table():
-    with pytest.raises(TableError, match="no runs table"):
-        read_table(CASES / "absent.csv")
-
-
-def test_missing_column():
-    with pytest.raises(TableError, match="missing column isunk_ua"):
-        read_table(CASES / "runs_missing_column.csv")
-
-
-def test_column_that_is_not_a_number():
-    with pytest.raises(TableError, match=r":3: hv_v = 'seven' is not a number"):
-        read_table(CASES / "runs_not_a_number.csv")
+@pytest.mark.parametrize("case, message", [
+    ("absent.csv", "no runs table"),
+    ("runs_missing_column.csv", "missing column isunk_ua"),
+    ("runs_not_a_number.csv", r":3: hv_v = 'seven' is not a number"),
+])
+def test_bad_table(case, message):
+    with pytest.raises(TableError, match=message):
+        read_table(CASES / case)
 
 
 def test_wrong_count_of_design_points():

@@ -40,23 +40,23 @@ The clock gate's enable is "pumping allowed and not CMP", taken straight from th
 
 ## Results
 
-The figures below come from one whole run of `signoff run signoff/hvgen.toml` on the schematic netlists (every block as transistors, estimated wire loads, no layout), at the corners tt (1.8 V, 25 C), slow_cold (ss, 1.62 V, -20 C) and fast_hot (ff, 1.98 V, 85 C). Worst is the worst corner, and the mismatch row is the worst of ten fixed-seed samples at tt.
+The figures below come from the whole run of `signoff run signoff/hvgen.toml` that the CI script made on a clean clone of commit 129f093, on the schematic netlists (every block as transistors, estimated wire loads, no layout), at the corners tt (1.8 V, 25 C), slow_cold (ss, 1.62 V, -20 C) and fast_hot (ff, 1.98 V, 85 C). Worst is the worst corner, and the mismatch row is the worst of ten fixed-seed samples at tt.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
 | regulates with HV_OK raised (function_tt, function) | 1 | 1 | every corner | met |
-| regulated mean output | 6.7 to 7.3 V | 7.014 V | slow_cold | met |
-| regulated mean output, mismatch | 6.7 to 7.3 V | 7.058 V | tt sample 4 | met |
-| wake-up to 6.65 V | at most 40 us | 25.8 us | slow_cold | met |
+| regulated mean output | 6.7 to 7.3 V | 7.012 V | slow_cold | met |
+| regulated mean output, mismatch | 6.7 to 7.3 V | 7.029 V | tt sample 9 | met |
+| wake-up to 6.65 V | at most 40 us | 25.9 us | slow_cold | met |
 | wake-up at typical (stretch) | at most 20 us | 19.0 us | tt | met |
-| ripple in regulation | at most 300 mV | 145 mV | fast_hot | met |
-| supply power in regulation | at most 55 uW | 31.7 uW | tt | met |
+| ripple in regulation | at most 300 mV | 144 mV | fast_hot | met |
+| supply power in regulation | at most 55 uW | 30.7 uW | tt | met |
 | power-down current, clock held | at most 200 nA | 75 nA | fast_hot | met |
 | discharge to 1.0 V | at most 5 us | 0.68 us | slow_cold | met |
-| open loop at 1 uA over 7 VDD (stretch) | at least 0.70 | 0.772 | slow_cold | met |
+| open loop at 1 uA over 7 VDD (stretch) | at least 0.70 | 0.768 | slow_cold | met |
 | model agreement | at most 0.15 V | | | not built |
-| largest MIM voltage | at most 5.0 V | 4.67 V | fast_hot | met |
-| largest g5v0d10v5 Vds, Vgs, Vgd | 10.5, 5.5, 5.5 V | 2.77, 2.89, 2.89 V | fast_hot | met |
+| largest MIM voltage | at most 5.0 V | 4.83 V | slow_cold | met |
+| largest g5v0d10v5 Vds, Vgs, Vgd | 10.5, 5.5, 5.5 V | 2.78, 2.92, 2.91 V | slow_cold, fast_hot, fast_hot | met |
 | largest reverse body bias | at most 5.5 V | 1.98 V | fast_hot | met |
 | comparator delay, 10 mV overdrive | at most 100 ns | 60.4 ns | slow_cold | met |
 | comparator current with CMP_EN low | at most 20 nA | 4.3 nA | fast_hot | met |
@@ -83,6 +83,6 @@ The tests run pytest, then `signoff run` on each configuration in signoff/, and 
 
     make test
 
-Both need ngspice 45 with XSPICE and d_cosim, Icarus Verilog, the SKY130 kit under `PDK_ROOT`, Python 3 with numpy, scipy and pytest, and the sign-off command `signoff`. The project needs `signoff`, which judges every row of the specification. Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list in signoff/pending.
+Both need ngspice 45 with XSPICE and d_cosim, Icarus Verilog, the SKY130 kit under `PDK_ROOT`, Python 3 with numpy, scipy and pytest, and the sign-off command `signoff`. The project needs `signoff`, which judges every row of the specification. Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list in signoff/pending. The CI script, which installs what it needs and then runs `make test`, took 525 s on a clean clone of commit 129f093.
 
 The pump was sized by a response surface over the switch widths, the pump capacitance and the clock period (`make rsm`, about 27 minutes on three ngspice processes, results in runs/rsm). That target is not part of the tests. Its runs were made before the short PMOS of the clock driver became hvt devices for power-down leakage. Their widths keep the drive about equal, and we have not repeated the runs.
