@@ -2,9 +2,9 @@ PYTHON ?= python3
 KIT_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 KIT_CELLS := buf_2 and2b_1 and3_1 dlclkp_1 a21o_1
 
-.PHONY: all netlists kit rtl cycle test rsm clean
+.PHONY: all netlists kit rtl layout layout_picture cycle test rsm clean
 
-all: netlists kit rtl
+all: netlists kit rtl layout
 
 # GENERATED NETLISTS
 # The pump and the divider are regular, so short scripts type them out.
@@ -34,13 +34,31 @@ build/rtl/hv_seq.vvp: rtl/hv_seq.sv
 	mkdir -p $(@D)
 	iverilog -g2012 -o $@ $<
 
+# LAYOUT
+# The pump core, drawn by a Magic script from the kit's device generators.
+# Magic goes on after an error in a script, so the log is checked and the GDS,
+# written last, must exist.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/hv_pump.gds
+
+build/layout/hv_pump.gds: layout/hv_pump.tcl
+	mkdir -p $(@D)
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(@D)/hv_pump.log 2>&1
+	@if grep -q '^Error' $(@D)/hv_pump.log || [ ! -s $@ ]; then cat $(@D)/hv_pump.log; rm -f $@; exit 1; fi
+
+# The committed picture of the layout, doc/hv_pump_layout.png.
+layout_picture: build/layout/hv_pump.gds
+	klayout -zz -r layout/hv_pump_picture.py -rd gds=$< -rd png=doc/hv_pump_layout.png
+
 # MAIN JOB
 cycle: all
 	signoff sim signoff/hvgen.toml cycle --corner tt --samples 0
 
 # RESPONSE SURFACE
-# Simulates 150 design runs and 6 confirmation runs on three ngspice
-# processes and rewrites runs/rsm.
+# Simulates 150 design runs, two cycle runs that calibrate the estimates and
+# 6 confirmation runs on three ngspice processes, and rewrites runs/rsm.
 rsm: kit
 	$(PYTHON) -m sizing run --out runs/rsm --jobs 3
 
@@ -56,3 +74,12 @@ test: all
 
 clean:
 	rm -rf build
+
+# CROSSINGS
+# Each block's shortest bench at the crossings of the corner ranges, and the
+# comparator with its bias resistor's temperature coefficient, on two ngspice
+# processes. Rewrites runs/crossings/README.md. Not part of the tests.
+.PHONY: crossings
+
+crossings: all
+	$(PYTHON) -m crossings --jobs 2

@@ -9,9 +9,16 @@ emit(".subckt hv_pump PH1 PH1B PH2 PH2B HV VDD VSS wn=4 wp=4 cpump=1p")
 emit("")
 emit("* Each MIM side comes from cpump with the kit's 2 fF/um2 and its 0.15 um edge")
 emit("* growth. The met3 plate (c1) faces the clock. The kit model has no bottom-plate")
-emit("* parasitic, so 12 % of the MIM value is added on the met3 plate.")
+emit("* parasitic and LVS refuses ideal capacitors, so the met3 plates and the well")
+emit("* junctions come from the extracted layout (layout/hv_pump.tcl).")
 emit(".param side={sqrt(cpump/2e-15)-0.15}")
 emit(".param side2={sqrt(2*cpump/2e-15)-0.15}")
+emit("")
+emit("* SWITCH DRIVE")
+emit("* Each switch gate has a control inverter whose input is the switch's own node")
+emit("* and whose low rail is the partner node. The output switch is off whenever its")
+emit("* node is low, also while both plates are low in the dead time, when a gate on")
+emit("* the partner node would let it conduct backwards from the stage output.")
 emit("")
 
 DEVICES = {"n": "sky130_fd_pr__nfet_g5v0d10v5", "p": "sky130_fd_pr__pfet_g5v0d10v5"}
@@ -44,19 +51,22 @@ for stage in range(1, STAGES + 1):
         clock_a, clock_b = ("PH1", "PH2") if odd else ("PH2", "PH1")
     else:
         clock_a, clock_b = ("PH1B", "PH2B") if odd else ("PH2B", "PH1B")
-    well = "VSS" if stage == 1 else source
+    well = source
 
     emit(f"* STAGE {stage}")
     if stage == 1:
-        emit("* Stage 1 sits on the substrate, as its input is VDD.")
+        emit("* Every stage's NMOS sit in an isolated p-well on the stage input, over deep")
+        emit("* n-well on the stage output. On the substrate, stage 1's NMOS would see VDD")
+        emit("* of body bias, and at slow_cold that left the stage in two states, one with")
+        emit("* half the gain.")
     if stage == 4:
         emit("* Stages 4 to 6 are clocked from the second pair of phase drivers.")
     if stage == 5:
         emit("* Stages 5 and 6 hold more than 5 V across a pump capacitor, so each is two")
-        emit("* series MIMs of twice the value. A 10 MOhm poly resistor ties the middle to")
+        emit("* series MIMs of twice the value. An 11 MOhm poly resistor ties the middle to")
         emit("* the stage node nearest its mean (s2 for stage 5, s3 for stage 6).")
     if stage == 6:
-        emit("* No next stage here, so both pairs are cross-coupled inside the stage.")
+        emit("* No next stage here, so the input switches take their gates from the partner.")
 
     for branch, clock in (("a", clock_a), ("b", clock_b)):
         node = f"{branch}{stage}"
@@ -65,27 +75,21 @@ for stage in range(1, STAGES + 1):
             tie = "s2" if stage == 5 else "s3"
             emit(f"xc{node}_clock {node}m {clock} sky130_fd_pr__cap_mim_m3_1 w={{side2}} l={{side2}} ; clock half")
             emit(f"xc{node}_node {node} {node}m sky130_fd_pr__cap_mim_m3_1 w={{side2}} l={{side2}} ; node half")
-            emit(f"cbottom_{node} {clock} VSS {{0.24*cpump}} ; 12 % of 2 cpump")
-            emit(f"cbottom_{node}m {node}m VSS {{0.24*cpump}} ; 12 % of 2 cpump")
-            emit(f"xr{node} {node}m {tie} VSS sky130_fd_pr__res_xhigh_po w=0.35 l=1470 ; 10 MOhm")
+            emit(f"xr{node} {node}m {tie} VSS sky130_fd_pr__res_xhigh_po w=0.35 l=1470 ; 10.8 MOhm at tt")
         else:
             emit(f"xc{node} {node} {clock} sky130_fd_pr__cap_mim_m3_1 w={{side}} l={{side}}")
-            emit(f"cbottom_{node} {clock} VSS {{0.12*cpump}} ; 12 % of cpump")
         gate = partner if stage == STAGES else f"g{node}"
         transistor(f"mn{node}", "n", node, gate, source, well, "wn", "input switch")
-        transistor(f"mp{node}", "p", node, partner, output, output, "wp", "output switch, n-well on the output")
+        transistor(f"mp{node}", "p", node, f"gp{node}", output, output, "wp", "output switch, n-well on the output")
+        transistor(f"mop{node}", "p", f"gp{node}", node, output, output, "1",
+                   "output switch off, 1 um turns the switch in under 1 ns")
+        transistor(f"mon{node}", "n", f"gp{node}", node, partner, well, "1", "output switch on, rail on the partner")
         if stage < STAGES:
             rail = f"{branch}{stage + 1}"
-            transistor(f"mgp{node}", "p", f"g{node}", node, rail, rail, "1", "gate drive, rail from the next stage")
-            transistor(f"mgn{node}", "n", f"g{node}", node, source, well, "1", "gate drive")
+            transistor(f"mgp{node}", "p", f"g{node}", node, rail, rail, "1",
+                       "input switch on, rail from the next stage, 1 um as above")
+            transistor(f"mgn{node}", "n", f"g{node}", node, partner, well, "1", "input switch off, rail on the partner")
 
-    if stage >= 2:
-        if stage == 2:
-            emit("* Isolated p-well on the stage input, deep n-well on the stage output. The")
-            emit("* kit's pw2dn and ps2dn diode models stall the transient here, so both")
-            emit("* junctions are capacitances estimated for about 100 um2 of p-well.")
-        emit(f"cwell{stage} {source} {output} 25f ; p-well to deep n-well")
-        emit(f"cdeep{stage} {output} VSS 30f ; deep n-well to substrate")
     emit("")
 
 emit(".ends hv_pump")

@@ -94,3 +94,47 @@ The last column gives the bench or run that covers each row and its status in th
      - minor
      - We keep PH2 and PH2B high while CLKP is low, in skip mode and in power-down. No static current flows from a plate held high.
      - powerdown bench, clock held low. Met, 64 nA at fast_hot with the clock held low.
+
+Mode-change benches
+-------------------
+
+Rows 7, 8 and 14 now have whole-macro benches with the sequencer in d_cosim, run at fast_hot. The figures below come from one run of each with ``signoff sim signoff/hvgen.toml BENCH --corner fast_hot --samples 0`` on the schematic netlists of the working tree. Times of the sequencer are taken from the start of wake-up, where PUMP_ALLOW rises 0.75 us after EN (two synchroniser flops and the state register).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 50 28
+
+   * - #
+     - Bench
+     - Result at fast_hot
+     - Status
+   * - 7
+     - timeout_fault
+     - VREF above the tap's range. TIMEOUT 100.00 us after the start of wake-up (100.75 us after EN), pump clock stopped, HV under 1.0 V 0.47 us later.
+     - rows timeout_time, timeout_stop and timeout_discharge met
+   * - 8
+     - early_trip
+     - VREF at 0 V. The comparator trips at HV 2.14 V, 3.52 us into wake-up, TIMEOUT follows at 4.00 us and HV_OK stays low.
+     - rows early_trip_fault and early_trip_hv_ok met at fast_hot. At tt and slow_cold HV_OK is raised, see the pending list
+   * - 14
+     - enable_restart
+     - EN low for one clock period at 5.1 us. HV is 0.03 V when EN returns, the next trip comes at 6.99 V and HV_OK follows 16.4 us after the return, with no TIMEOUT.
+     - row enable_restart met
+
+The open-loop run also gives the exposure before the timeout, for the datasheet. None of these figures has a row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Peak
+     - Time above the rating
+   * - HV
+     - 11.21 V
+     - 53.9 us above 10.5 V
+   * - MIM capacitor
+     - 6.65 V
+     - 80.9 us above 5.0 V
+   * - g5v0d10v5 Vds
+     - 2.74 V
+     - 0 us above 10.5 V

@@ -13,6 +13,19 @@ Pump and clock driver
 - **Control variables with underscores.** ngspice did not substitute them bare or inside an index. The stress include uses the braced form everywhere and index variables without underscores.
 - **Stress figures read zero on a missing net.** An early stress include left a figure at 0 V when a pump net it named was absent from the netlist, which read as a pass. It now checks every net it reads and quits with status 1 when one is missing.
 - **Stress read against the wrong phase.** The first cycle run at tt gave 5.64 V across a pump capacitor, over the 5.0 V row. The stress include paired the capacitors of stages 4 to 6 with the wrong phase of the second driver pair. From the node waveforms of the same run, the largest voltage is 4.44 V, on stage 4. The map is corrected, and a test with fixed node voltages now catches a swapped phase.
+- **Charge returned while both plates are low.** The pump_stage bench returned 60 % of the forward charge of stage 3 at tt. We split each switch current of stage 3 by the phase state in one run at tt. While both plates were low in the 3 ns dead time, the output PMOS pair conducted backwards from the stage output (150 fC a branch a cycle), because its gates sat on the partner node, which was low too. The input NMOS of the node that was about to rise also stayed on, since its control inverter's rail, the next stage's node, sits one stage gain above the stage input when low. So the node that had just fallen drew about 300 fC a cycle from its partner through the stage input. We made these attempts, each a pump_stage run at tt on a copy of the tree.
+
+  - A control inverter on each output switch gate, input on its own node, rails on the stage output and the partner node. The PMOS return fell from 150 to 10 fC a branch, and the total to 43 %. We kept it.
+  - The input switch's control inverter with its low rail on the partner node in place of the stage input. No change in the returned charge, but the switch then sees a negative gate voltage while its node is high. We kept it.
+  - The kit's bottom-plate figures in place of 12 % of each MIM (review finding of the bottom-plate estimate). The clock edges got faster and the figure fell to 24 %.
+  - A 15 or 30 fF capacitor from the partner node to each input switch gate, to pull the gate down when the partner falls: 22.0 and 21.4 %. Not kept.
+  - Input switches gated straight from the partner node from stage 2 on. The stage settled into a state with one branch carrying a quarter of the other's charge, and 64 % returned. Not kept.
+  - Both plates high in the dead time, with the driver's phases inverted by ideal sources and before the changes above: the input switches returned more than twice as much charge, as their control inverters fight while both nodes are high. Not kept.
+  - A shorter dead time, with feedback inverters of L = 0.5 um in place of 2 um: 10.3 % at tt, 13.9 % at fast_hot and 7.6 % at slow_cold, with 0.72, 0.58 and 1.12 ns of dead time and no overlap. We kept it.
+
+  The rest flows through the input switch of the node that is about to rise, in the dead time and in the first part of its rising edge, before its control inverter turns it off. The reverse_charge row stays open. The same changes raised the open-loop output at tt from 9.46 to 10.5 V at 1 uA and cut the supply current there from 41.3 to 19.1 uA.
+- **Stage 1 in two states at slow_cold.** The first sizing runs at slow_cold and 2.25 uA never settled at the centre point. HV fell for 10 us with stage 1 at a gain of 0.5 VDD, then rose by 0.9 V in 3 us as stage 1 reached 0.8 VDD. Stage 1's NMOS sat on the substrate with their sources at VDD or above, so the body effect at -20 C left the control inverters' NMOS with about 0.3 V of overdrive. In a run of that deck with stage 1's NMOS in a p-well on VDD, HV settled at 8.39 V with a slope of 0.5 mV/us. Stage 1 now sits in an isolated p-well like the others. Gating stage 1's output switches from the partner node also settled, at 7.97 V.
+- **Slow settling of the sizing runs.** The first sizing run settled 130 of 323 tries. With 10 pF on HV the slowest points settle with a time constant near 12 us, and the extrapolated rerun overshot. The open-loop runs now carry 1 pF on HV, since the load line is a DC figure, and start from the centre's settled state.
 
 Comparator
 ----------
@@ -46,3 +59,37 @@ Whole macro
   - A largest step of 100 ns instead of 20 ns cut the points by a tenth but gave 82 s.
 
   The load of the device models takes 80 % of the run, about 0.6 ms a Newton iteration, and the clock edges fix the count of points even while the pump is gated. The row stays open. A later run of `make cycle` took 95 s, against the 70 s aim.
+
+Mode changes
+------------
+
+- **Early trip taken as valid at tt and slow_cold.** With VREF at 0 V the comparator trips once the tap passes the threshold of its input device, at HV 2.14 V at fast_hot, 2.53 V at tt and 2.92 V at slow_cold. At fast_hot the trip comes 3.5 us into wake-up, inside the minimum count of 5 us, and the sequencer raises TIMEOUT. At tt and slow_cold it comes 6.0 and 9.5 us into wake-up, so the sequencer takes it as the first valid trip and raises HV_OK with HV near 2.5 to 3 V. The tt and slow_cold figures come from one run each of the early_trip deck lengthened to 20 and 30 us. A minimum count longer than the slowest of these trips would catch them, but it must stay below the fastest valid first trip (15.3 us into wake-up at fast_hot in the enable_restart run), so the margin is narrow. The sequencer is not changed yet and the case stays in the pending list.
+
+Block mismatch
+--------------
+
+- **Divider ratio under mismatch.** With units 0.35 um wide, the worst of ten mismatch samples at tt gave a ratio error of +0.54 % against 0.5 %. The kit's model gives each unit 0.75 % of mismatch, and the substrate voltage coefficient adds +0.16 % at every corner. The units are now 0.69 um wide and 253.6 um long, a width that the kit's generator draws, so each unit varies by 0.35 % and the worst sample gives +0.34 %. The poly capacitance of the upper leg grew from 0.45 to 1.31 pF, so Cup is 4.0 pF and Clow is Cup x 29/6 less 1.89 pF, set on the ramp bench at tt (0.4 mV). The divider now loads HV with 3.8 pF instead of 1.4 pF. In one cycle run at tt on a copy of the tree before and after the change, with the committed pump, wake-up went from 19.0 to 21.5 us, so the stretch row of 20 us at tt is missed. The same tree after the change gave 29.4 us at slow_cold against the 40 us row.
+- **Static ratio read before the tap settled.** With the larger capacitors the tap settles from the capacitive to the resistive ratio with a time constant of about 100 us. The divider bench held 7.0 V for 300 us and read a ratio error of 0.107 % at tt, against 0.157 % once settled. The bench now holds 7.0 V for 800 us.
+
+Pump layout
+-----------
+
+- **Contacts lost under later metal.** Magic replaces a contact where metal of one of its layers is painted over it, so a via under a later wire vanished and LVS found the wire open. The layout script now records every contact and paints them all after the wires.
+- **No via cut off the grid.** The jog between stages 4 and 5 sat 2.5 nm off the 5 nm grid, its via1 came out narrower than 0.26 um, and Magic wrote no cut, so the drive PMOS of stage 4 lost its source. Every contact centre is now put on the grid.
+- **Drive PMOS too close to the p-well tap.** Magic's full rules found the n-well tap of the output switch's drive PMOS 0.58 um from the input switch's guard ring (diff/tap.20 asks 0.76 um for MV diffusion in an n-well). The PMOS moved right by 0.22 um.
+- **Thin substrate ring.** The kit's ring proc draws a tap too narrow for its thick-oxide marker (hvi.1, 0.6 um). The ring is now four bars of the kit's straight tap, 0.42 um wide.
+- **Extracted pump 20 times slower.** With the tie resistors drawn as 236 segments of 25 um under each capacitor pair, 1 us at slow_cold took 16 s against about 1 s for the schematic. Each segment is an instance of the kit's behavioural resistor model, and device evaluation took 12 of the 16 s. The resistors now run in 13 segments of 113 um under the capacitors of both stages 5 and 6, with stage 6's pair mirrored so that its middle node lies at the far end. A 30 us run at tt now takes 77 s.
+- **Open-loop bench far from steady state.** From the stage-gain preset of the open_loop bench and with 10 pF on HV, the extracted pump still fell by 63 mV/us after 8 us at slow_cold, and a 30 us run at tt settled only after 20 us. The pump_core bench carries 1 pF, since the row is a DC figure, and starts each stage output at its settled share of VDD from a 30 us run at tt. After 10 us it reads within 1 mV of the 30 us value at tt and 21 mV above it at slow_cold.
+- **Timestep too small.** A 30 us run at slow_cold of an earlier extraction, with a largest step of 5 ns, stopped at 17 us at the drain of a drive NMOS. The bench keeps the 1 ns step, and the 30 us runs of the final extraction at 1 ns ran through at tt, slow_cold and fast_hot.
+- **Segmented ties slowed the extracted benches 3.5 times.** Each of the four tie resistors ran in 13 straight segments joined by local interconnect, so the extracted pump held 52 instances of the kit's behavioural resistor model. The pump_stage bench at tt took 33.5 s, against 9.7 s for the same netlist with plain resistors in place of the segments. Each tie is now one snake of the kit's generator with 13 fingers of 112.86 um, which Magic extracts as one device of l = 1469.94 um. In an ngspice .op at tt it gives 10.842 MOhm, as does the schematic's l = 1470 um. The generator leaves the snake's heads in local interconnect, so the script adds metal1 and contacts, and it flips the snake for branch b.
+
+  The table gives one run of ``signoff sim signoff/hvgen.toml pump_stage --corner tt --samples 0`` before and one after the change. The figures moved by up to 2 % because the kit's model puts half of a device's poly capacitance on each of its terminals. Each series middle node now carries 23 fF of it, where the 13 segments put 1.8 fF. The snake's netlist split back into 13 devices gave figures within 0.15 % of the old ones.
+
+  ========================  ===========  =======
+  Figure                    13 segments  Snake
+  ========================  ===========  =======
+  returned_pct              16.013       15.774
+  forward_pc_per_cycle      1.4472       1.4387
+  dead_time_ns              0.76722      0.78254
+  Wall time                 33.5 s       14.1 s
+  ========================  ===========  =======

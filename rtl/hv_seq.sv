@@ -2,8 +2,9 @@
 `timescale 1ns / 1ps
 
 module hv_seq #(
-    parameter int TIMEOUT_CYCLES = 400,  // 100 us at a 250 ns clock
-    parameter int MIN_CYCLES     = 20    // 5 us, half the fastest wake-up
+    parameter int CLOCK_NS       = 250,                                // pump clock period
+    parameter int TIMEOUT_CYCLES = (100_000 + CLOCK_NS / 2) / CLOCK_NS,  // 100 us
+    parameter int MIN_CYCLES     = (5_000 + CLOCK_NS / 2) / CLOCK_NS     // 5 us
 ) (
     input  logic clk,
     input  logic rst_n,

@@ -3,19 +3,19 @@ import sys
 import time
 from pathlib import Path
 
-from . import estimates, simulate
+from . import calibrate, estimates, simulate
 from .corners import CORNER_NAMES
 from .design import face_centred
 from .readme import write_readme
-from .report import (choose, confirmation_rows, fit_all, write_choice, write_coefficients,
-                     write_confirmation, write_residuals)
+from .report import (choose, confirmation_rows, fit_all, read_calibration, write_calibration, write_choice,
+                     write_coefficients, write_confirmation, write_residuals)
 from .table import TableError, read_table, write_table
 
 
-def analyse(out, command, wall_s, runs):
+def analyse(out, command, wall_s, runs, scale):
     try:
         fits, used = fit_all(runs, CORNER_NAMES)
-        choice = choose(fits, CORNER_NAMES)
+        choice = choose(fits, CORNER_NAMES, scale)
     except (TableError, ValueError) as error:
         write_readme(out / "README.md", command, wall_s, runs, None, None, None, failure=str(error))
         raise
@@ -40,11 +40,22 @@ def run(arguments):
     out.mkdir(parents=True, exist_ok=True)
     setup = simulate.default_setup(".", arguments.work, arguments.cells, arguments.limits, arguments.jobs)
     runner = simulate.Runner(setup, log=lambda line: print(line, flush=True))
-    runs = simulate.run_design(runner, face_centred(), setup.corners)
+    design = face_centred()
+    _, _, centre = simulate.centre_of(design)
+    extra = calibrate.jobs(setup, centre, setup.work)
+    runs, centre_runs, simulated = simulate.run_design(runner, design, setup.corners, extra=extra)
     write_table(out / "runs.csv", runs)
     command = "python3 -m sizing run --out " + arguments.out
 
-    fits, choice = analyse(out, command, time.monotonic() - started, runs)
+    # CALIBRATION
+    calibrations = calibrate.factors(dict(simulated), calibrate.centre_lines(centre_runs), centre)
+    write_calibration(out / "calibration.csv", calibrations)
+    scale = {item.name: item.factor for item in calibrations}
+    for item in calibrations:
+        print(f"calibration {item.name} at {item.corner}: simulated {item.simulated:.4g}, "
+              f"estimated {item.estimated:.4g}, factor {item.factor:.3f}", flush=True)
+
+    fits, choice = analyse(out, command, time.monotonic() - started, runs, scale)
     predicted = {corner: {estimates.LOADS_UA[0]: figures["hv_low_v"], estimates.LOADS_UA[1]: figures["hv_high_v"]}
                  for corner, figures in choice["predicted"].items()}
     simulate.run_confirmation(runner, choice["coded"], predicted, setup.corners)
@@ -55,8 +66,9 @@ def refit(arguments):
     out = Path(arguments.out)
     out.mkdir(parents=True, exist_ok=True)
     runs = read_table(arguments.table)
+    scale = read_calibration(Path(arguments.table).parent / "calibration.csv")
     command = f"python3 -m sizing fit --table {arguments.table} --out {arguments.out}"
-    fits, choice = analyse(out, command, None, runs)
+    fits, choice = analyse(out, command, None, runs, scale)
     finish(out, command, None, runs, fits, choice)
 
 
@@ -77,7 +89,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         arguments.action(arguments)
-    except (TableError, FileNotFoundError, RuntimeError, ValueError) as error:
+    except (TableError, FileNotFoundError, RuntimeError, ValueError, calibrate.CalibrationError) as error:
         print(f"sizing: {error}", file=sys.stderr)
         return 1
     return 0

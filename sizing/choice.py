@@ -70,10 +70,16 @@ def pinned(coded, names=NAMES):
 
 
 # THE PUMP PROBLEM
+# Calibration factors of the wake-up and ripple estimates, simulated over
+# estimated at the centre of the design. 1.0 leaves an estimate as it is.
+UNCALIBRATED = {"wakeup": 1.0, "ripple": 1.0}
+
+
 class PumpModel:
-    def __init__(self, fits, loads=estimates.LOADS_UA):
+    def __init__(self, fits, loads=estimates.LOADS_UA, scale=None):
         self.fits = fits
         self.loads = loads
+        self.scale = dict(scale or UNCALIBRATED)
 
     def response(self, name, corner, load, coded):
         return float(self.fits[(name, corner, load)](np.asarray(coded, dtype=float)))
@@ -84,10 +90,11 @@ class PumpModel:
         hv_high = self.response("hv_v", corner, high, coded)
         isunk_low = self.response("isunk_ua", corner, low, coded)
         isunk_high = self.response("isunk_ua", corner, high, coded)
-        return derived(hv_low, hv_high, isunk_low, isunk_high, cpump_pf, tclk_ns)
+        return derived(hv_low, hv_high, isunk_low, isunk_high, cpump_pf, tclk_ns, self.scale)
 
 
-def derived(hv_low, hv_high, isunk_low, isunk_high, cpump_pf, tclk_ns):
+def derived(hv_low, hv_high, isunk_low, isunk_high, cpump_pf, tclk_ns, scale=None):
+    scale = scale or UNCALIBRATED
     voc, rout = estimates.load_line(hv_low, hv_high)
     figures = {
         "hv_low_v": hv_low,
@@ -101,8 +108,9 @@ def derived(hv_low, hv_high, isunk_low, isunk_high, cpump_pf, tclk_ns):
     usable = rout > 0 and voc > estimates.TARGET_V
     imax = estimates.max_current_ua(voc, rout) if usable else float("nan")
     figures["imax_ua"] = imax
-    figures["wakeup_us"] = estimates.wakeup_us(voc, rout, cpump_pf) if rout > 0 else float("inf")
-    figures["ripple_mv"] = estimates.ripple_mv(voc, rout, tclk_ns) if usable else float("inf")
+    figures["wakeup_us"] = (scale["wakeup"] * estimates.wakeup_us(voc, rout, cpump_pf)
+                            if rout > 0 else float("inf"))
+    figures["ripple_mv"] = scale["ripple"] * estimates.ripple_mv(voc, rout, tclk_ns) if usable else float("inf")
     figures["regulated_supply_ua"] = (
         estimates.regulated_supply_ua(isunk_low, isunk_high, voc, rout)
         if usable and imax > estimates.REGULATED_UA else float("inf"))
@@ -138,14 +146,14 @@ def pump_problem(model, to_physical):
     def wakeup(coded):
         voc, rout = line("slow_cold", coded)
         cpump, _ = physical(coded)
-        return estimates.wakeup_margin_v(voc, rout, cpump)
+        return estimates.wakeup_margin_v(voc, rout, cpump, estimates.WAKEUP_MAX_US / model.scale["wakeup"])
 
     def ripple(coded):
         voc, rout = line("fast_hot", coded)
         _, tclk = physical(coded)
         if rout <= 0:
             return -estimates.RIPPLE_MAX_MV
-        return estimates.RIPPLE_MAX_MV - estimates.ripple_mv(voc, rout, tclk)
+        return estimates.RIPPLE_MAX_MV - model.scale["ripple"] * estimates.ripple_mv(voc, rout, tclk)
 
     def duty(coded):
         voc, rout = line("tt", coded)
@@ -155,8 +163,8 @@ def pump_problem(model, to_physical):
 
     constraints = [
         Constraint("slow_cold open-loop HV at 1.25 uA minus 7.94 V", open_loop),
-        Constraint("slow_cold final value minus the 30 us wake-up need (V)", wakeup),
-        Constraint("200 mV minus fast_hot ripple (mV)", ripple),
+        Constraint("slow_cold final value minus the 30 us wake-up need, calibrated (V)", wakeup),
+        Constraint("200 mV minus fast_hot ripple, calibrated (mV)", ripple),
         Constraint("tt peak current minus 1.25 uA (duty below 1)", duty),
     ]
     return objective, constraints

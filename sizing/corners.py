@@ -1,5 +1,5 @@
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 # The sizing runs at these three corners of the locked limits, in this order.
@@ -14,6 +14,7 @@ class Corner:
     temp: float
     res: str = "typical"
     cap: str = "typical"
+    params: dict = field(default_factory=dict, compare=False, hash=False)
 
 
 def read_corners(path, names=CORNER_NAMES):
@@ -32,6 +33,7 @@ def read_corners(path, names=CORNER_NAMES):
                 temp=float(entry["temp"]),
                 res=entry.get("res", "typical"),
                 cap=entry.get("cap", "typical"),
+                params=dict(entry.get("params", {})),
             )
         except KeyError as missing:
             raise ValueError(f"{path}: corner {entry.get('name', '?')} lacks {missing}") from None

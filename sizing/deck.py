@@ -7,7 +7,9 @@ from .estimates import STAGES
 CLOCK_EDGE_NS = 2.0
 WINDOW_US = 1.0  # settle and average window, rounded up to whole periods
 TREND_US = 2.5  # three windows of the trend that a rerun extrapolates
-LOAD_PF = 10.0
+# The load line is a DC figure. The 10 pF of the macro's load would only slow
+# the settling of HV, so the open-loop runs carry 1 pF.
+LOAD_PF = 1.0
 CLOCK_WIRE_FF = 10.0
 MISSING = -1e9
 # Longer steps miss part of the edge current (2 % of I_SUNK at 12.5 ns).

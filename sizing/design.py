@@ -22,11 +22,13 @@ class Factor:
 
 # FACTORS
 # Engineering units throughout: um, pF, ns, V, uA, MOhm, us, mV.
+# The first run's optimum sat on the faces wp = 8 um and tclk = 150 ns, so the
+# cube moved to hold it inside.
 FACTORS = (
     Factor("wn", "um", 2.0, 8.0),
-    Factor("wp", "um", 2.0, 8.0),
+    Factor("wp", "um", 4.0, 12.0),
     Factor("cpump", "pF", 0.5, 1.5),
-    Factor("tclk", "ns", 150.0, 350.0),
+    Factor("tclk", "ns", 100.0, 250.0),
 )
 NAMES = tuple(factor.name for factor in FACTORS)
 

@@ -8,7 +8,7 @@ from . import estimates
 from .choice import PumpModel, derived, pinned, pump_problem, solve, starts
 from .design import FACTORS, NAMES, to_coded, to_physical
 from .surface import fit, term_names
-from .table import check_design, latest, responses
+from .table import TableError, check_design, latest, responses
 
 RESPONSES = ("hv_v", "isunk_ua")
 # Grid of the chosen point as it goes into the netlist
@@ -33,8 +33,8 @@ def rounded(physical):
                      for factor, value in zip(FACTORS, physical)])
 
 
-def choose(fits, corners):
-    model = PumpModel(fits)
+def choose(fits, corners, scale=None):
+    model = PumpModel(fits, scale=scale)
     objective, constraints = pump_problem(model, to_physical)
     chosen, candidates = solve(objective, constraints, starts())
     physical = rounded(to_physical(chosen.coded))
@@ -51,17 +51,18 @@ def choose(fits, corners):
         "feasible": all(value >= -1e-6 for value in margins.values()),
         "pinned": pinned(chosen.coded),
         "predicted": predicted,
+        "scale": model.scale,
     }
 
 
-def measured(runs, corner, cpump_pf, tclk_ns):
+def measured(runs, corner, cpump_pf, tclk_ns, scale=None):
     by_load = {run.load_ua: run for run in latest(runs)
                if run.kind == "confirmation" and run.corner == corner}
     low, high = estimates.LOADS_UA
     if not all(load in by_load and by_load[load].ok for load in (low, high)):
         return None
     return derived(by_load[low].hv_v, by_load[high].hv_v,
-                   by_load[low].isunk_ua, by_load[high].isunk_ua, cpump_pf, tclk_ns)
+                   by_load[low].isunk_ua, by_load[high].isunk_ua, cpump_pf, tclk_ns, scale)
 
 
 # FILES
@@ -102,8 +103,8 @@ FIGURE_UNITS = {
     "rout_mohm": ("Rout", "MOhm"),
     "hv_regulated_load_v": ("HV at 1.25 uA", "V"),
     "imax_ua": ("Imax at 7 V", "uA"),
-    "wakeup_us": ("wake-up estimate", "us"),
-    "ripple_mv": ("ripple estimate", "mV"),
+    "wakeup_us": ("wake-up estimate, calibrated", "us"),
+    "ripple_mv": ("ripple estimate, calibrated", "mV"),
     "regulated_supply_ua": ("regulated supply current", "uA"),
 }
 
@@ -138,7 +139,7 @@ def confirmation_rows(runs, choice):
     rows = []
     cpump, tclk = choice["physical"][2], choice["physical"][3]
     for corner, predicted in choice["predicted"].items():
-        simulated = measured(runs, corner, cpump, tclk)
+        simulated = measured(runs, corner, cpump, tclk, choice.get("scale"))
         for key in COMMON_FIGURES + CORNER_FIGURES.get(corner, ()):
             value = predicted[key]
             label, unit = FIGURE_UNITS[key]
@@ -154,3 +155,40 @@ def write_confirmation(path, rows):
         for corner, label, unit, predicted, simulated, difference in rows:
             writer.writerow([corner, label, unit, number(predicted, 5), number(simulated, 5),
                              number(difference, 3)])
+
+
+# CALIBRATION
+CALIBRATION_HEADER = ["estimate", "corner", "simulated", "estimated", "factor"]
+
+
+def write_calibration(path, calibrations):
+    with Path(path).open("w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(CALIBRATION_HEADER)
+        for item in calibrations:
+            writer.writerow([item.name, item.corner, number(item.simulated, 6), number(item.estimated, 6),
+                             number(item.factor, 6)])
+
+
+def read_calibration(path):
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"no calibration table {path}")
+    with path.open(newline="") as handle:
+        rows = list(csv.reader(handle))
+    if not rows or rows[0] != CALIBRATION_HEADER:
+        raise TableError(f"{path}: the header is not {', '.join(CALIBRATION_HEADER)}")
+    scale = {}
+    for row in rows[1:]:
+        if len(row) != len(CALIBRATION_HEADER):
+            raise TableError(f"{path}: a row has {len(row)} cells")
+        try:
+            factor = float(row[4])
+        except ValueError:
+            raise TableError(f"{path}: factor {row[4]} is not a number") from None
+        if not (math.isfinite(factor) and factor > 0):
+            raise TableError(f"{path}: factor {row[4]} is not a positive number")
+        scale[row[0]] = factor
+    if set(scale) != {"wakeup", "ripple"}:
+        raise TableError(f"{path}: the factors are {', '.join(sorted(scale)) or 'none'}, not wakeup and ripple")
+    return scale

@@ -14,10 +14,10 @@ from .design import point_kind, to_physical
 from .table import EXTRA_FIGURES, FIGURES, Run, RunOutputError, read_figures
 
 # RUN LENGTH AND SETTLING
-RUN_US = 9.0
+RUN_US = 14.0
 SLOPE_LIMIT_MV_PER_US = 5.0
 DESIGN_ATTEMPTS = 3
-CALIBRATION_ATTEMPTS = 3
+CALIBRATION_ATTEMPTS = 5
 # A rerun starts from the value that three trend windows of its last try
 # extrapolate to, with the ratio of steps held below this so that a noisy
 # run cannot throw the next preset far away.
@@ -65,6 +65,7 @@ class Runner:
         self.log = log
         self.lock = threading.Lock()
         self.runs = []
+        self.states = {}
         setup.work.mkdir(parents=True, exist_ok=True)
         (setup.work / ".spiceinit").write_text(SPICEINIT)
         for path in [*setup.cells, setup.kit_cells]:
@@ -124,24 +125,32 @@ class Runner:
         final = extrapolated(figures["hv_trend1_v"], figures["hv_trend2_v"], figures["hv_trend3_v"])
         return run, final, state
 
-    def settle(self, run, attempts):
-        # A rerun starts from the end state of the previous try, stretched so
-        # that HV starts at the value that its trend extrapolates to.
-        state = None
+    def settle(self, run, attempts, state=None):
+        # A rerun continues from the end state of the previous try, so the
+        # tries add up to one longer run. Stretching that state to the value
+        # that the trend extrapolates to overshot on slow points. Without an
+        # end state, a rerun starts from the ladder at the extrapolated value.
         while True:
             run, final, state = self.simulate(run, state)
             with self.lock:
                 self.runs.append(run)
             if run.status != "unsettled" or run.attempt >= attempts or final is None:
+                with self.lock:
+                    self.states[(run.point, run.corner, run.load_ua)] = state
                 return run
-            run = replace(run, attempt=run.attempt + 1, preset_v=round(final, 4),
+            preset = state["hv"] if state else final
+            run = replace(run, attempt=run.attempt + 1, preset_v=round(preset, 4),
                           hv_v=math.nan, isunk_ua=math.nan, slope_mv_per_us=math.nan,
                           status="not run")
 
-    def run_all(self, plans, attempts):
+    def run_all(self, plans, attempts, states=None, extra=()):
+        # extra: further jobs (callables) that share the pool, such as the
+        # calibration's cycle runs. Their results come back second.
+        states = states or {}
         with ThreadPoolExecutor(max_workers=self.setup.jobs) as pool:
-            futures = [pool.submit(self.settle, run, attempts) for run in plans]
-            return [future.result() for future in futures]
+            others = [pool.submit(job) for job in extra]
+            futures = [pool.submit(self.settle, run, attempts, states.get(id(run))) for run in plans]
+            return [future.result() for future in futures], [future.result() for future in others]
 
 
 def plan(point_name, kind, coded, corner, load_ua, preset_v):
@@ -167,22 +176,28 @@ def calibrated_line(centre_runs, corner, point, centre):
     return voc, rout * scale
 
 
-def run_design(runner, design, corners, loads=estimates.LOADS_UA):
-    centre_index = next(i for i, coded in enumerate(design) if point_kind(coded) == "centre")
-    centre_coded = design[centre_index]
-    centre_point = Point(*(float(value) for value in to_physical(centre_coded)))
+def centre_of(design):
+    index = next(i for i, coded in enumerate(design) if point_kind(coded) == "centre")
+    return index, design[index], Point(*(float(value) for value in to_physical(design[index])))
+
+
+def run_design(runner, design, corners, loads=estimates.LOADS_UA, extra=()):
+    centre_index, centre_coded, centre_point = centre_of(design)
 
     # CENTRE FIRST
+    # The calibration's cycle runs at the centre share the pool with it.
     plans = []
     for corner in corners.values():
         voc, rout = rough_line(corner, centre_point)
         for load in loads:
             plans.append(plan(str(centre_index + 1), "centre", centre_coded, corner, load,
                               voc - rout * estimates.total_ua(load)))
-    centre_runs = runner.run_all(plans, CALIBRATION_ATTEMPTS)
+    centre_runs, extra_results = runner.run_all(plans, CALIBRATION_ATTEMPTS, extra=extra)
 
     # THE REST OF THE DESIGN
-    plans = []
+    # Each run starts from the settled end state of the centre at its corner
+    # and load, stretched to the output that the centre's line predicts.
+    plans, states = [], {}
     for index, coded in enumerate(design):
         if index == centre_index:
             continue
@@ -190,12 +205,16 @@ def run_design(runner, design, corners, loads=estimates.LOADS_UA):
         for corner in corners.values():
             voc, rout = calibrated_line(centre_runs, corner, point, centre_point)
             for load in loads:
-                plans.append(plan(str(index + 1), point_kind(coded), coded, corner, load,
-                                  voc - rout * estimates.total_ua(load)))
+                run = plan(str(index + 1), point_kind(coded), coded, corner, load,
+                           voc - rout * estimates.total_ua(load))
+                centre_state = runner.states.get((str(centre_index + 1), corner.name, load))
+                if centre_state:
+                    states[id(run)] = centre_state
+                plans.append(run)
     # Long periods and small capacitors settle slowest, so they go first.
     plans.sort(key=lambda run: -run.tclk_ns / run.cpump_pf)
-    runner.run_all(plans, DESIGN_ATTEMPTS)
-    return runner.runs
+    runner.run_all(plans, DESIGN_ATTEMPTS, states)
+    return runner.runs, centre_runs, extra_results
 
 
 def run_confirmation(runner, coded, predicted, corners, loads=estimates.LOADS_UA):
@@ -204,7 +223,7 @@ def run_confirmation(runner, coded, predicted, corners, loads=estimates.LOADS_UA
         for load in loads:
             preset = predicted[corner.name][load]
             plans.append(plan("chosen", "confirmation", coded, corner, load, preset))
-    return runner.run_all(plans, CALIBRATION_ATTEMPTS)
+    return runner.run_all(plans, CALIBRATION_ATTEMPTS)[0]
 
 
 def default_setup(root, work, cells_dir, limits, jobs):

@@ -2,6 +2,7 @@ cycle: enable, wake-up, regulation and disable of the whole macro
 
 .param tclk=250n
 .param t_rst=0.2u t_en=0.5u t_off=50u t_stop=56u
+.csparam t_rst={t_rst}
 
 .include $ROOT/build/kit/sc_hd_cells.spice
 .include $ROOT/cells/hv_top.spice
@@ -29,7 +30,8 @@ rref vref_src VREF 20k
 xtop CLK EN RST_N VREF HV HV_OK TIMEOUT VDD 0 hv_top
 
 * LOAD
-iload HV 0 {iload}
+* The EEPROM draws its write current only while EN is high.
+iload HV 0 pwl(0 0 {t_en} 0 {t_en+1u} {iload} {t_off} {iload} {t_off+1u} 0)
 cload HV 0 {cload}
 cok HV_OK 0 5f
 ctimeout TIMEOUT 0 5f
@@ -37,13 +39,20 @@ ctimeout TIMEOUT 0 5f
 * Tolerances looser than the defaults halve the run time. At tt they moved
 * hv_mean_v by 3 mV, ripple_mv by 1 mV and wakeup_us by 0.12 us.
 .options method=trap reltol=3e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-13
+
+* RESET STATE
+* The d_cosim outputs read 0 at the operating point, before the sequencer's
+* first evaluation at t = 0. The buffered outputs start from their reset values,
+* so that DISCH holds HV at 0 V from the start.
+.ic v(xtop.disch)={vdd} v(xtop.cmp_en)=0 v(xtop.pump_allow)=0 v(hv_ok)=0 v(timeout)=0
 .tran 20n {t_stop}
 
 .control
 set num_threads=1
 save v(en) v(clk) v(hv) v(hv_ok) v(xtop.cmp) v(xtop.clkp) i(vdd_macro)
 save v(xtop.ph1) v(xtop.ph1b) v(xtop.ph2) v(xtop.ph2b) v(vdd)
-save v(xtop.xpump.s1) v(xtop.xpump.s2) v(xtop.xpump.s3) v(xtop.xpump.s4) v(xtop.xpump.s5) v(xtop.xpump.a1) v(xtop.xpump.b1) v(xtop.xpump.a2) v(xtop.xpump.b2) v(xtop.xpump.a3) v(xtop.xpump.b3) v(xtop.xpump.a4) v(xtop.xpump.b4) v(xtop.xpump.a5) v(xtop.xpump.b5) v(xtop.xpump.a6) v(xtop.xpump.b6) v(xtop.xpump.a5m) v(xtop.xpump.b5m) v(xtop.xpump.a6m) v(xtop.xpump.b6m) v(xtop.xpump.ga1) v(xtop.xpump.gb1) v(xtop.xpump.ga2) v(xtop.xpump.gb2) v(xtop.xpump.ga3) v(xtop.xpump.gb3) v(xtop.xpump.ga4) v(xtop.xpump.gb4) v(xtop.xpump.ga5) v(xtop.xpump.gb5)
+set pump_path = xtop.xpump
+.include $ROOT/tb/pump_save.inc
 run
 
 * The figures come from the waveforms, in the bench's post step.
@@ -52,8 +61,16 @@ set wr_vecnames
 option numdgt=7
 wrdata cycle.dat v(en) v(clk) v(hv) v(hv_ok) v(xtop.cmp) v(xtop.clkp) i(vdd_macro)
 
+* RESET
+let hv_reset = -1e3
+meas tran hv_reset find v(hv) at=$&t_rst
+if hv_reset < -1e2
+  echo "cycle: a measure failed"
+  quit 1
+end
+echo "hv_reset_v = $&hv_reset"
+
 * DEVICE STRESS
-set pump_path = xtop.xpump
 set pump_ports = ( xtop.ph1 xtop.ph1b xtop.ph2 xtop.ph2b hv vdd )
 .endc
 

@@ -31,19 +31,7 @@ xdischarge HV DISCH 0 hv_discharge
 set num_threads=1
 save v(hv) i(vhv)
 run
-
-* Each figure is averaged over the last microsecond of its state.
-let t_from = t_seven - 1u
-meas tran sink avg i(vhv) from=$&t_from to=$&t_seven
-let t_from = t_off - 1u
-meas tran sink7 avg i(vhv) from=$&t_from to=$&t_off
-let t_from = t_stop - 1u
-meas tran leak avg i(vhv) from=$&t_from to=$&t_stop
-let sink_ua = -1e6 * sink
-let sink7_ua = -1e6 * sink7
-let off_leak_na = -1e9 * leak
-echo "sink_ua = $&sink_ua"
-echo "sink7_ua = $&sink7_ua"
-echo "off_leak_na = $&off_leak_na"
 .endc
+
+.include $ROOT/tb/discharge_measure.inc
 .end

@@ -1,4 +1,4 @@
-open_loop: clock driver and pump, clock always on, 1 uA and 10 pF load
+open_loop: clock driver and pump, clock always on, 1 uA and 10 pF load, and a copy with HV held at 7 V
 
 .param tclk=250n
 .param t_stop=16u
@@ -13,6 +13,7 @@ open_loop: clock driver and pump, clock always on, 1 uA and 10 pF load
 * SUPPLIES
 * The blocks have their own source, so that supply_ua counts them alone.
 vdd_macro VDD 0 {vdd}
+vdd_held VDDH 0 {vdd}
 vdd_bench VDDB 0 {vdd}
 
 * CLOCK
@@ -28,6 +29,13 @@ xpump PH1 PH1B PH2 PH2B HV VDD 0 hv_pump
 iload HV 0 {iload}
 cload HV 0 {cload}
 
+* HELD COPY
+* A second clock driver and pump on their own supply, with HV held at 7.0 V,
+* for the efficiency at the regulated output.
+xclkgen_held CLKP PH1H PH1BH PH2H PH2BH VDDH 0 hv_clkgen
+xpump_held PH1H PH1BH PH2H PH2BH HVH VDDH 0 hv_pump
+vhold HVH 0 7.0
+
 * PRESET
 * Stage outputs near their settled values at tt. The clock starts low, so odd
 * stages start with node a low and even stages with node a high.
@@ -42,41 +50,34 @@ cload HV 0 {cload}
 + v(xpump.a6)={vdd*(1+g1+5*g)} v(xpump.b6)={vdd*(1+g1+4*g)}
 + v(xpump.a5m)={vdd*(1+g1+3*g)/2} v(xpump.b5m)={vdd*(2+g1+4*g)/2}
 + v(xpump.a6m)={vdd*(2+g1+5*g)/2} v(xpump.b6m)={vdd*(1+g1+4*g)/2}
+.ic v(xpump_held.s1)={vdd*(1+g1)} v(xpump_held.s2)={vdd*(1+g1+g)} v(xpump_held.s3)={vdd*(1+g1+2*g)}
++ v(xpump_held.s4)={vdd*(1+g1+3*g)} v(xpump_held.s5)={vdd*(1+g1+4*g)}
++ v(xpump_held.a1)={vdd} v(xpump_held.b1)={vdd*(1+g1)}
++ v(xpump_held.a2)={vdd*(1+g1+g)} v(xpump_held.b2)={vdd*(1+g1)}
++ v(xpump_held.a3)={vdd*(1+g1+g)} v(xpump_held.b3)={vdd*(1+g1+2*g)}
++ v(xpump_held.a4)={vdd*(1+g1+3*g)} v(xpump_held.b4)={vdd*(1+g1+2*g)}
++ v(xpump_held.a5)={vdd*(1+g1+3*g)} v(xpump_held.b5)={vdd*(1+g1+4*g)}
++ v(xpump_held.a6)={vdd*(1+g1+5*g)} v(xpump_held.b6)={vdd*(1+g1+4*g)}
++ v(xpump_held.a5m)={vdd*(1+g1+3*g)/2} v(xpump_held.b5m)={vdd*(2+g1+4*g)/2}
++ v(xpump_held.a6m)={vdd*(2+g1+5*g)/2} v(xpump_held.b6m)={vdd*(1+g1+4*g)/2}
 
 .tran 1n {t_stop}
 
 .control
 set num_threads=1
-save v(hv) i(vdd_macro) v(vdd) v(ph1) v(ph1b) v(ph2) v(ph2b)
-save v(xpump.s1) v(xpump.s2) v(xpump.s3) v(xpump.s4) v(xpump.s5) v(xpump.a1) v(xpump.b1) v(xpump.a2) v(xpump.b2) v(xpump.a3) v(xpump.b3) v(xpump.a4) v(xpump.b4) v(xpump.a5) v(xpump.b5) v(xpump.a6) v(xpump.b6) v(xpump.a5m) v(xpump.b5m) v(xpump.a6m) v(xpump.b6m) v(xpump.ga1) v(xpump.gb1) v(xpump.ga2) v(xpump.gb2) v(xpump.ga3) v(xpump.gb3) v(xpump.ga4) v(xpump.gb4) v(xpump.ga5) v(xpump.gb5)
+save v(hv) i(vdd_macro) v(vdd) v(ph1) v(ph1b) v(ph2) v(ph2b) i(vhold) i(vdd_held)
+set pump_path = xpump
+.include $ROOT/tb/pump_save.inc
 run
 
-* A failed measure keeps the value it had, so each starts at a marker.
-let t_end = t_stop
-let t_last = t_stop - 1u
-let t_before = t_stop - 2u
-let hv_last = -1e3
-let hv_before = -1e3
-let supply = 1e3
-meas tran hv_last avg v(hv) from=$&t_last to=$&t_end
-meas tran hv_before avg v(hv) from=$&t_before to=$&t_last
-meas tran supply avg i(vdd_macro) from=$&t_last to=$&t_end
-if hv_last < -1e2 or hv_before < -1e2 or supply > 1e2
-  echo "open_loop: a measure failed"
-  quit 1
-end
-
-* FIGURES
-let hv_ratio = hv_last / (7 * supply_voltage)
-let settle_mv_per_us = (hv_last - hv_before) * 1e3
-let supply_ua = -supply * 1e6
-echo "hv_v = $&hv_last"
-echo "hv_ratio = $&hv_ratio"
-echo "settle_mv_per_us = $&settle_mv_per_us"
-echo "supply_ua = $&supply_ua"
+* INPUTS OF THE MEASURE
+let output = v(hv)
+let supply_current = i(vdd_macro)
+let held_current = i(vhold)
+let held_supply_current = i(vdd_held)
+.include $ROOT/tb/open_loop_measure.inc
 
 * STRESS
-set pump_path = xpump
 set pump_ports = ( ph1 ph1b ph2 ph2b hv vdd )
 .endc
 

@@ -4,6 +4,7 @@ pump_stage: charge returned through the switches of stage 3
 .param t_stop=4u
 .csparam tclk={tclk}
 .csparam t_stop={t_stop}
+.csparam supply={vdd}
 
 .include $ROOT/build/kit/sc_hd_cells.spice
 .include $ROOT/cells/hv_clkgen.spice
@@ -46,46 +47,23 @@ cload HV 0 {cload}
 
 .control
 set num_threads=1
-save @m.xpump.xmna3.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xpump.xmnb3.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xpump.xmpa3.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xpump.xmpb3.msky130_fd_pr__pfet_g5v0d10v5[id] v(xpump.s2) v(xpump.s3) v(xpump.a3) v(xpump.b3)
+save @m.xpump.xmna3.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xpump.xmnb3.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xpump.xmpa3.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xpump.xmpb3.msky130_fd_pr__pfet_g5v0d10v5[id] v(xpump.s2) v(xpump.s3) v(xpump.a3) v(xpump.b3) v(ph1) v(ph2)
 run
 
-* SWITCH CURRENTS
-* The sign of the kit's drain current follows the device's own mode, so the
-* direction is taken from the terminal voltages. A channel conducts from its
-* higher terminal to its lower one, resolved here to 1 uV.
+* INPUTS OF THE MEASURE
+* Magnitudes of the four switch currents of stage 3, its input, output and
+* node voltages, and the first pair of phases.
 let n_a = abs(@m.xpump.xmna3.msky130_fd_pr__nfet_g5v0d10v5[id])
 let n_b = abs(@m.xpump.xmnb3.msky130_fd_pr__nfet_g5v0d10v5[id])
 let p_a = abs(@m.xpump.xmpa3.msky130_fd_pr__pfet_g5v0d10v5[id])
 let p_b = abs(@m.xpump.xmpb3.msky130_fd_pr__pfet_g5v0d10v5[id])
-let in_a_difference = v(xpump.s2) - v(xpump.a3)
-let in_a = (1 + in_a_difference / (abs(in_a_difference) + 1e-6)) / 2
-let in_b_difference = v(xpump.s2) - v(xpump.b3)
-let in_b = (1 + in_b_difference / (abs(in_b_difference) + 1e-6)) / 2
-let out_a_difference = v(xpump.a3) - v(xpump.s3)
-let out_a = (1 + out_a_difference / (abs(out_a_difference) + 1e-6)) / 2
-let out_b_difference = v(xpump.b3) - v(xpump.s3)
-let out_b = (1 + out_b_difference / (abs(out_b_difference) + 1e-6)) / 2
-let forward = n_a * in_a + n_b * in_b + p_a * out_a + p_b * out_b
-let returned = n_a * (1 - in_a) + n_b * (1 - in_b) + p_a * (1 - out_a) + p_b * (1 - out_b)
-
-* WINDOW
-* The last four clock periods, after the preset has settled.
-let t_end = t_stop
-let t_start = t_stop - 4 * tclk
-let charge_forward = -1
-let charge_returned = -1
-meas tran charge_forward integ forward from=$&t_start to=$&t_end
-meas tran charge_returned integ returned from=$&t_start to=$&t_end
-if charge_forward <= 0 or charge_returned < 0
-  echo "pump_stage: a measure failed"
-  quit 1
-end
-
-* FIGURES
-let returned_pct = 100 * charge_returned / charge_forward
-let forward_pc = charge_forward / 4 * 1e12
-echo "returned_pct = $&returned_pct"
-echo "forward_pc_per_cycle = $&forward_pc"
+let stage_in = v(xpump.s2)
+let stage_out = v(xpump.s3)
+let node_a = v(xpump.a3)
+let node_b = v(xpump.b3)
+let phase1 = v(ph1)
+let phase2 = v(ph2)
+.include $ROOT/tb/pump_stage_measure.inc
 .endc
 
 .end

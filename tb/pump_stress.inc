@@ -4,7 +4,7 @@
 *   set pump_path = xtop.xpump
 *   set pump_ports = ( xtop.ph1 xtop.ph1b xtop.ph2 xtop.ph2b hv vdd )
 * and saves those six nets and the pump nodes s1 to s5, a1 to a6, b1 to b6,
-* a5m, b5m, a6m, b6m, ga1 to ga5 and gb1 to gb5.
+* a5m, b5m, a6m, b6m, ga1 to ga5, gb1 to gb5, gpa1 to gpa6 and gpb1 to gpb6.
 
 .control
 
@@ -19,7 +19,7 @@ set stress_branch = ( a b )
 set stress_partner = ( b a )
 
 * A missing net would leave a figure at zero, so every net is checked first.
-foreach net s1 s2 s3 s4 s5 a1 b1 a2 b2 a3 b3 a4 b4 a5 b5 a6 b6 a5m b5m a6m b6m ga1 gb1 ga2 gb2 ga3 gb3 ga4 gb4 ga5 gb5
+foreach net s1 s2 s3 s4 s5 a1 b1 a2 b2 a3 b3 a4 b4 a5 b5 a6 b6 a5m b5m a6m b6m ga1 gb1 ga2 gb2 ga3 gb3 ga4 gb4 ga5 gb5 gpa1 gpb1 gpa2 gpb2 gpa3 gpb3 gpa4 gpb4 gpa5 gpb5 gpa6 gpb6
   let found = 0
   let found = length(v({$pump_path}.{$net}))
   if found = 0
@@ -36,8 +36,11 @@ foreach net $pump_ports
   end
 end
 
-let mim_max = 0
-let vds_max = 0
+* ENVELOPES
+* The largest MIM voltage and the largest g5v0d10v5 Vds at each time point, in
+* stress_mim and stress_vds, for a deck that needs the time above a rating.
+let stress_mim = 0 * v({$pump_ports[5]})
+let stress_vds = 0 * v({$pump_ports[5]})
 let vgs_max = 0
 let vgd_max = 0
 let vbs_max = 0
@@ -45,14 +48,13 @@ let stress_found = 0
 
 foreach k 1 2 3 4 5 6
 
-  * Stage 1 sits on the substrate.
+  * Each stage's NMOS sit in a p-well on the stage input.
   if $k = 1
     let input = v({$pump_ports[6]})
-    let well = 0 * input
   else
     let input = v({$pump_path}.{$stress_input[$k]})
-    let well = input
   end
+  let well = input
   if $k = 6
     let output = v({$pump_ports[5]})
   else
@@ -75,13 +77,13 @@ foreach k 1 2 3 4 5 6
     * PUMP CAPACITORS
     if $k > 4
       let middle = v({$pump_path}.{$branch}{$k}m)
-      let t = vecmax(abs(node - middle))
-      let mim_max = (mim_max + t + abs(mim_max - t)) / 2
-      let t = vecmax(abs(middle - clock))
-      let mim_max = (mim_max + t + abs(mim_max - t)) / 2
+      let across = abs(node - middle)
+      let stress_mim = (stress_mim + across + abs(stress_mim - across)) / 2
+      let across = abs(middle - clock)
+      let stress_mim = (stress_mim + across + abs(stress_mim - across)) / 2
     else
-      let t = vecmax(abs(node - clock))
-      let mim_max = (mim_max + t + abs(mim_max - t)) / 2
+      let across = abs(node - clock)
+      let stress_mim = (stress_mim + across + abs(stress_mim - across)) / 2
     end
 
     * INPUT SWITCH
@@ -90,8 +92,8 @@ foreach k 1 2 3 4 5 6
     else
       let gate = v({$pump_path}.g{$branch}{$k})
     end
-    let t = vecmax(abs(node - input))
-    let vds_max = (vds_max + t + abs(vds_max - t)) / 2
+    let across = abs(node - input)
+    let stress_vds = (stress_vds + across + abs(stress_vds - across)) / 2
     let t = vecmax(abs(gate - input))
     let vgs_max = (vgs_max + t + abs(vgs_max - t)) / 2
     let t = vecmax(abs(gate - node))
@@ -101,35 +103,56 @@ foreach k 1 2 3 4 5 6
     let vbs_max = (vbs_max + t + abs(vbs_max - t)) / 2
 
     * OUTPUT SWITCH
-    * Gate on the partner node, n-well on the stage output.
-    let t = vecmax(abs(output - node))
-    let vds_max = (vds_max + t + abs(vds_max - t)) / 2
-    let t = vecmax(abs(partner - output))
+    * Gate on its control inverter, n-well on the stage output.
+    let pgate = v({$pump_path}.gp{$branch}{$k})
+    let across = abs(output - node)
+    let stress_vds = (stress_vds + across + abs(stress_vds - across)) / 2
+    let t = vecmax(abs(pgate - output))
     let vgs_max = (vgs_max + t + abs(vgs_max - t)) / 2
-    let t = vecmax(abs(partner - node))
+    let t = vecmax(abs(pgate - node))
     let vgd_max = (vgd_max + t + abs(vgd_max - t)) / 2
     let high = (node + output + abs(node - output)) / 2
     let t = vecmax(output - high)
     let vbs_max = (vbs_max + t + abs(vbs_max - t)) / 2
 
-    * GATE DRIVE INVERTER
-    * Its rail is the same branch of the next stage, its n-well on the rail.
+    * OUTPUT SWITCH INVERTER
+    * Input on the node, rails on the stage output and the partner node.
+    let across = abs(output - pgate)
+    let stress_vds = (stress_vds + across + abs(stress_vds - across)) / 2
+    let across = abs(pgate - partner)
+    let stress_vds = (stress_vds + across + abs(stress_vds - across)) / 2
+    let t = vecmax(abs(node - output))
+    let vgs_max = (vgs_max + t + abs(vgs_max - t)) / 2
+    let t = vecmax(abs(node - partner))
+    let vgs_max = (vgs_max + t + abs(vgs_max - t)) / 2
+    let t = vecmax(abs(node - pgate))
+    let vgd_max = (vgd_max + t + abs(vgd_max - t)) / 2
+    let high = (pgate + output + abs(pgate - output)) / 2
+    let t = vecmax(output - high)
+    let vbs_max = (vbs_max + t + abs(vbs_max - t)) / 2
+    let low = (pgate + partner - abs(pgate - partner)) / 2
+    let t = vecmax(low - well)
+    let vbs_max = (vbs_max + t + abs(vbs_max - t)) / 2
+
+    * INPUT SWITCH INVERTER
+    * Input on the node, rails on the same branch of the next stage (its n-well
+    * too) and on the partner node.
     if $k < 6
       let rail = v({$pump_path}.{$branch}{$stress_next[$k]})
-      let t = vecmax(abs(rail - gate))
-      let vds_max = (vds_max + t + abs(vds_max - t)) / 2
-      let t = vecmax(abs(gate - input))
-      let vds_max = (vds_max + t + abs(vds_max - t)) / 2
+      let across = abs(rail - gate)
+      let stress_vds = (stress_vds + across + abs(stress_vds - across)) / 2
+      let across = abs(gate - partner)
+      let stress_vds = (stress_vds + across + abs(stress_vds - across)) / 2
       let t = vecmax(abs(node - rail))
       let vgs_max = (vgs_max + t + abs(vgs_max - t)) / 2
-      let t = vecmax(abs(node - input))
+      let t = vecmax(abs(node - partner))
       let vgs_max = (vgs_max + t + abs(vgs_max - t)) / 2
       let t = vecmax(abs(node - gate))
       let vgd_max = (vgd_max + t + abs(vgd_max - t)) / 2
       let high = (gate + rail + abs(gate - rail)) / 2
       let t = vecmax(rail - high)
       let vbs_max = (vbs_max + t + abs(vbs_max - t)) / 2
-      let low = (gate + input - abs(gate - input)) / 2
+      let low = (gate + partner - abs(gate - partner)) / 2
       let t = vecmax(low - well)
       let vbs_max = (vbs_max + t + abs(vbs_max - t)) / 2
     end
@@ -140,6 +163,8 @@ end
 * FIGURES
 * Twelve branches must have been read, else a net was missing.
 if stress_found = 12
+  let mim_max = vecmax(stress_mim)
+  let vds_max = vecmax(stress_vds)
   echo "mim_max_v = $&mim_max"
   echo "g5_vds_max_v = $&vds_max"
   echo "g5_vgs_max_v = $&vgs_max"

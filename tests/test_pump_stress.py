@@ -11,7 +11,8 @@ NODES = (["ph1", "ph1b", "ph2", "ph2b", "hv", "vdd"]
          + [f"s{k}" for k in range(1, 6)]
          + [f"{branch}{k}" for k in range(1, 7) for branch in "ab"]
          + ["a5m", "b5m", "a6m", "b6m"]
-         + [f"g{branch}{k}" for k in range(1, 6) for branch in "ab"])
+         + [f"g{branch}{k}" for k in range(1, 6) for branch in "ab"]
+         + [f"gp{branch}{k}" for k in range(1, 7) for branch in "ab"])
 
 
 def stress(tmp_path, **values):
@@ -51,15 +52,34 @@ def test_output_switch_of_the_last_stage(tmp_path):
     assert figures["mim_max_v"] == pytest.approx(0.0, abs=1e-6)
 
 
-def test_reverse_body_of_the_first_stage(tmp_path):
-    # Stage 1 NMOS sit on the substrate, so their source at VDD is reverse bias.
-    code, figures = stress(tmp_path, vdd=1.8, a1=1.8, b1=1.8)
+def test_output_switch_gate_from_its_inverter(tmp_path):
+    # The output switch gate of a3 at 2.0 V. On the partner node it would read 0.
+    code, figures = stress(tmp_path, gpa3=2.0)
     assert code == 0
-    assert figures["vbs_reverse_max_v"] == pytest.approx(1.8, abs=1e-6)
+    assert figures["g5_vgs_max_v"] == pytest.approx(2.0, abs=1e-6)
+    assert figures["g5_vgd_max_v"] == pytest.approx(2.0, abs=1e-6)
+    assert figures["g5_vds_max_v"] == pytest.approx(2.0, abs=1e-6)
 
 
-def test_missing_pump_node_fails(tmp_path):
-    deck = DECK.read_text().replace("vga3 ga3 VSS {ga3}\n", "")
+def test_first_stage_well_on_its_input(tmp_path):
+    # Stage 1 NMOS sit in a p-well on VDD. On the substrate they would read 1.8 V.
+    code, figures = stress(tmp_path, vdd=1.8, a1=3.0, b1=3.0)
+    assert code == 0
+    assert figures["vbs_reverse_max_v"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_reverse_body_of_a_well_below_its_inverters(tmp_path):
+    # Stage 3's p-well sits on s2 at 1.0 V, its control inverters' NMOS at
+    # 3.5 V: 2.5 V of reverse bias. A well on the substrate would read 3.5 V.
+    code, figures = stress(tmp_path, s2=1.0, a3=3.5, b3=3.5, ga3=3.5, gb3=3.5, gpa3=3.5, gpb3=3.5)
+    assert code == 0
+    assert figures["vbs_reverse_max_v"] == pytest.approx(2.5, abs=1e-6)
+
+
+@pytest.mark.parametrize("line", ["vga3 ga3 VSS {ga3}\n", "vgpb6 gpb6 VSS {gpb6}\n"])
+def test_missing_pump_node_fails(tmp_path, line):
+    assert line in DECK.read_text()
+    deck = DECK.read_text().replace(line, "")
     broken = tmp_path / "broken"
     broken.mkdir()
     (broken / "case.inc").write_text("".join(f".param {node}=0\n" for node in NODES))

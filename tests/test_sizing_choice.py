@@ -137,7 +137,8 @@ def test_runner_keeps_failures_and_reruns_a_drifting_run(tmp_path):
     runner = Runner(setup, log=lambda line: None)
     coded = face_centred()[0]
     plans = [plan(str(point), "factorial", coded, corners["tt"], 0.5, 8.0) for point in (1, 2, 3, 4)]
-    final = runner.run_all(plans, 2)
+    final, extra = runner.run_all(plans, 2)
+    assert extra == []
     assert [run.status for run in final] == ["ok", "no figure", "failed, exit 1", "ok"]
     assert final[0].hv_v == pytest.approx(8.0)
     assert final[3].attempt == 2 and final[3].preset_v == pytest.approx(8.08)
@@ -155,10 +156,14 @@ def test_fit_command_on_a_recorded_table(tmp_path, capsys):
     from sizing.table import write_table
 
     write_table(tmp_path / "runs.csv", known_runs())
+    assert main(["fit", "--table", str(tmp_path / "runs.csv"), "--out", str(tmp_path / "out")]) == 1
+    assert "no calibration table" in capsys.readouterr().err
+    (tmp_path / "calibration.csv").write_text((CASES / "calibration.csv").read_text())
     assert main(["fit", "--table", str(tmp_path / "runs.csv"), "--out", str(tmp_path / "out")]) == 0
     for name in ("README.md", "coefficients.csv", "residuals.csv", "choice.csv", "confirmation.csv"):
         assert (tmp_path / "out" / name).is_file()
     assert "chosen wn = " in capsys.readouterr().out
+    assert "## Calibration" in (tmp_path / "out" / "README.md").read_text()
     assert main(["fit", "--table", str(CASES / "runs_missing_column.csv"), "--out", str(tmp_path / "bad")]) == 1
     assert "missing column isunk_ua" in capsys.readouterr().err
     assert main(["fit", "--table", str(CASES / "runs_short_design.csv"), "--out", str(tmp_path / "short")]) == 1

@@ -30,7 +30,7 @@ def test_instances_load_and_preset():
     text = deck()
     assert "xpump PH1 PH1B PH2 PH2B HV VDD 0 hv_pump wn=4 wp=4 cpump=1p" in text
     assert "xclkgen CLKP PH1 PH1B PH2 PH2B VDD 0 hv_clkgen" in text
-    assert "iload HV 0 2.25u" in text and "cload HV 0 10p" in text
+    assert "iload HV 0 2.25u" in text and "cload HV 0 1p" in text
     presets = " ".join(line for line in text.splitlines() if line.startswith(".ic"))
     for node in ["s1", "s5", "a1", "b6", "a5m", "b6m"]:
         assert f"v(xpump.{node})=" in presets

@@ -28,7 +28,7 @@ def test_design_parts():
 def test_coding_round_trip_and_ranges():
     assert np.allclose(to_physical([-1, -1, -1, -1]), [f.low for f in FACTORS])
     assert np.allclose(to_physical([1, 1, 1, 1]), [f.high for f in FACTORS])
-    assert np.allclose(to_physical([0, 0, 0, 0]), [5.0, 5.0, 1.0, 250.0])
+    assert np.allclose(to_physical([0, 0, 0, 0]), [5.0, 8.0, 1.0, 175.0])
     point = np.array([3.2, 7.1, 0.8, 199.0])
     assert np.allclose(to_physical(to_coded(point)), point)
 

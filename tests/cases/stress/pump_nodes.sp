@@ -36,6 +36,18 @@ vga4 ga4 VSS {ga4}
 vgb4 gb4 VSS {gb4}
 vga5 ga5 VSS {ga5}
 vgb5 gb5 VSS {gb5}
+vgpa1 gpa1 VSS {gpa1}
+vgpb1 gpb1 VSS {gpb1}
+vgpa2 gpa2 VSS {gpa2}
+vgpb2 gpb2 VSS {gpb2}
+vgpa3 gpa3 VSS {gpa3}
+vgpb3 gpb3 VSS {gpb3}
+vgpa4 gpa4 VSS {gpa4}
+vgpb4 gpb4 VSS {gpb4}
+vgpa5 gpa5 VSS {gpa5}
+vgpb5 gpb5 VSS {gpb5}
+vgpa6 gpa6 VSS {gpa6}
+vgpb6 gpb6 VSS {gpb6}
 .ends hv_pump
 
 vph1 ph1 0 {ph1}

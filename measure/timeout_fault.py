@@ -1,0 +1,48 @@
+from .cycle import DISCHARGED_V, clock_period
+from .sequence import never_high, rises_between, time_above, wake_start
+from .waveform import MeasureError, first_crossing, value_at
+
+COLUMNS = ("time", "v(en)", "v(clk)", "v(hv)", "v(hv_ok)", "v(timeout)", "v(xtop.cmp)", "v(xtop.clkp)",
+           "v(xtop.pump_allow)", "stress_mim", "stress_vds")
+
+# Ratings of the kit's devices
+HV_RATING_V = 10.5
+VDS_RATING_V = 10.5
+MIM_RATING_V = 5.0
+
+
+def figures(waves, vdd):
+    time, half = waves.time, vdd / 2
+    hv, clkp = waves["v(hv)"], waves["v(xtop.clkp)"]
+    period = clock_period(time, waves["v(clk)"], half)
+
+    t_enable = first_crossing(time, waves["v(en)"], half, True, what="EN")
+    t_wake = wake_start(time, waves["v(xtop.pump_allow)"], half, t_enable)
+    t_timeout = first_crossing(time, waves["v(timeout)"], half, True, after=t_enable, what="TIMEOUT")
+
+    # The loop must have stayed open, with the pump running up to the timeout.
+    if not never_high(time, waves["v(xtop.cmp)"], half, t_enable, t_timeout, "CMP"):
+        raise MeasureError("CMP rose before the timeout, so the loop was not open")
+    if not never_high(time, waves["v(hv_ok)"], half, t_enable, time[-1], "HV_OK"):
+        raise MeasureError("HV_OK rose, so the loop was not open")
+    if len(rises_between(time, clkp, half, t_timeout - 2 * period, t_timeout + period / 2)) == 0:
+        raise MeasureError("the pump clock was not running at the timeout")
+
+    # STOP
+    # The pulse that starts with the timeout's own clock edge is the last.
+    late = rises_between(time, clkp, half, t_timeout + period / 2, time[-1])
+    stopped = len(late) == 0 and value_at(time, clkp, time[-1]) < half
+
+    # DISCHARGE
+    t_low = first_crossing(time, hv, DISCHARGED_V, False, after=t_timeout, what="HV")
+
+    return {
+        "timeout_us": (t_timeout - t_wake) * 1e6,
+        "timeout_from_enable_us": (t_timeout - t_enable) * 1e6,
+        "pump_stopped": int(stopped),
+        "discharge_us": (t_low - t_timeout) * 1e6,
+        "hv_peak_v": float(hv.max()),
+        "hv_over_us": time_above(time, hv, HV_RATING_V) * 1e6,
+        "mim_over_us": time_above(time, waves["stress_mim"], MIM_RATING_V) * 1e6,
+        "vds_over_us": time_above(time, waves["stress_vds"], VDS_RATING_V) * 1e6,
+    }

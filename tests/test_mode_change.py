@@ -1,0 +1,225 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from measure import early_trip, enable_restart, timeout_fault
+from measure.sequence import time_above
+from measure.waveform import MeasureError, Waveforms
+
+ROOT = Path(__file__).resolve().parents[1]
+VDD = 1.98
+PERIOD = 250e-9
+STEP = 5e-9
+US = 1e-6
+
+
+def level(time, start, stop=np.inf):
+    return np.where((time > start) & (time < stop), VDD, 0.0)
+
+
+def clock(time, start, stop):
+    high = np.mod(time, PERIOD) < PERIOD / 2
+    return np.where(high & (time >= start) & (time < stop), VDD, 0.0)
+
+
+def write(path, columns):
+    names = list(columns)
+    data = np.column_stack([columns[name] for name in names])
+    lines = [" ".join(names)] + [" ".join(f"{value:.9e}" for value in row) for row in data]
+    path.write_text("\n".join(lines) + "\n")
+
+
+# TIME ABOVE
+
+def test_time_above_a_triangle():
+    time = np.array([0.0, 2.0, 4.0])
+    assert time_above(time, np.array([0.0, 2.0, 0.0]), 1.0) == pytest.approx(2.0)
+    assert time_above(time, np.array([0.0, 2.0, 0.0]), 1.5) == pytest.approx(1.0)
+
+
+def test_time_above_never_and_always():
+    time = np.linspace(0, 1, 11)
+    assert time_above(time, np.full(11, 3.0), 5.0) == 0.0
+    assert time_above(time, np.full(11, 6.0), 5.0) == pytest.approx(1.0)
+
+
+# SYNTHETIC TIMEOUT
+# EN at 0.5 us, wake-up at 1.25 us, TIMEOUT at 101.25 us. HV ramps to 11.5 V
+# in 30 us, then falls to 0 V in 1 us from the timeout. A MIM is over its
+# rating from 20 to 80 us, a Vds from 50 to 60 us.
+
+T_ENABLE = 0.5e-6
+T_WAKE = 1.25e-6
+T_TIMEOUT = 101.25e-6
+
+
+def timeout_waves(running=False, trip=False, discharged=True):
+    time = np.arange(0, 106.5e-6 + STEP / 2, STEP)
+    hv = np.interp(time, [0, T_WAKE, T_WAKE + 30 * US], [0, 0, 11.5])
+    low = 0.0 if discharged else 5.0
+    hv = np.where(time > T_TIMEOUT, np.interp(time, [T_TIMEOUT, T_TIMEOUT + US], [11.5, low]), hv)
+    stop = np.inf if running else T_TIMEOUT + PERIOD / 2
+    return {
+        "time": time,
+        "v(en)": level(time, T_ENABLE),
+        "v(clk)": clock(time, 0, np.inf),
+        "v(hv)": hv,
+        "v(hv_ok)": np.zeros_like(time),
+        "v(timeout)": level(time, T_TIMEOUT),
+        "v(xtop.cmp)": level(time, 50 * US, 51 * US) if trip else np.zeros_like(time),
+        "v(xtop.clkp)": clock(time, 1.5e-6, stop),
+        "v(xtop.pump_allow)": level(time, T_WAKE, T_TIMEOUT),
+        "stress_mim": np.interp(time, [0, 20 * US, 20.001 * US, 80 * US, 80.001 * US], [4, 4, 6, 6, 4]),
+        "stress_vds": np.interp(time, [0, 50 * US, 50.001 * US, 60 * US, 60.001 * US], [3, 3, 12, 12, 3]),
+    }
+
+
+def timeout_figures(**options):
+    return timeout_fault.figures(Waveforms(timeout_waves(**options)), VDD)
+
+
+def test_timeout_known_answers():
+    values = timeout_figures()
+    assert values["timeout_us"] == pytest.approx(100.0, abs=0.01)
+    assert values["timeout_from_enable_us"] == pytest.approx(100.75, abs=0.01)
+    assert values["pump_stopped"] == 1
+    assert values["discharge_us"] == pytest.approx(10.5 / 11.5, abs=0.01)
+    assert values["hv_peak_v"] == pytest.approx(11.5, abs=1e-3)
+    hv_over = T_TIMEOUT + US / 11.5 - (T_WAKE + 30 * US * 10.5 / 11.5)
+    assert values["hv_over_us"] == pytest.approx(hv_over / US, abs=0.01)
+    assert values["mim_over_us"] == pytest.approx(60.0, abs=0.01)
+    assert values["vds_over_us"] == pytest.approx(10.0, abs=0.01)
+
+
+def test_timeout_clock_left_running():
+    assert timeout_figures(running=True)["pump_stopped"] == 0
+
+
+def test_timeout_needs_an_open_loop():
+    with pytest.raises(MeasureError, match="CMP rose"):
+        timeout_figures(trip=True)
+
+
+def test_timeout_without_discharge_fails():
+    with pytest.raises(MeasureError, match="HV does not fall"):
+        timeout_figures(discharged=False)
+
+
+def test_timeout_command_fails_without_envelopes(tmp_path):
+    columns = timeout_waves()
+    del columns["stress_mim"]
+    write(tmp_path / "timeout_fault.dat", columns)
+    result = subprocess.run([sys.executable, "-m", "measure", "timeout_fault", "--dir", str(tmp_path), "--vdd",
+                             str(VDD)], cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 1
+    assert "=" not in result.stdout
+    assert "stress_mim" in result.stderr
+
+
+# SYNTHETIC EARLY TRIP
+# HV ramps at 0.5 V/us from the wake-up, CMP rises at 4.75 us with HV at
+# 1.75 V, and TIMEOUT follows at 5.25 us.
+
+def early_waves(ok_at=None, timeout=True):
+    time = np.arange(0, 7e-6 + STEP / 2, STEP)
+    return {
+        "time": time,
+        "v(en)": level(time, T_ENABLE),
+        "v(hv)": np.interp(time, [0, T_WAKE, 7e-6], [0, 0, 0.5 * (7 - 1.25)]),
+        "v(hv_ok)": np.zeros_like(time) if ok_at is None else level(time, ok_at),
+        "v(timeout)": level(time, 5.25e-6) if timeout else np.zeros_like(time),
+        "v(xtop.cmp)": level(time, 4.75e-6),
+        "v(xtop.pump_allow)": level(time, T_WAKE, 5.25e-6),
+    }
+
+
+def test_early_trip_known_answers():
+    values = early_trip.figures(Waveforms(early_waves()), VDD)
+    assert values["early_fault_us"] == pytest.approx(4.0, abs=0.01)
+    assert values["fault_from_enable_us"] == pytest.approx(4.75, abs=0.01)
+    assert values["trip_us"] == pytest.approx(3.5, abs=0.01)
+    assert values["trip_hv_v"] == pytest.approx(1.75, abs=0.01)
+    assert values["hv_ok_held_low"] == 1
+
+
+def test_early_trip_hv_ok_raised():
+    assert early_trip.figures(Waveforms(early_waves(ok_at=5.2e-6)), VDD)["hv_ok_held_low"] == 0
+
+
+def test_early_trip_without_timeout_fails():
+    with pytest.raises(MeasureError, match="TIMEOUT"):
+        early_trip.figures(Waveforms(early_waves(timeout=False)), VDD)
+
+
+# SYNTHETIC RESTART
+# EN drops at 8.1 us for one clock period. HV falls from 3.425 V to 0.3 V
+# while EN is low, ramps again from 9.25 us and reaches 7.0 V at 23.25 us,
+# where CMP rises. HV_OK follows at 23.75 us.
+
+T_DROP = 8.1e-6
+T_RESTART = 8.35e-6
+
+
+def restart_waves(running=False, timeout=False, ok_at=23.75e-6, trip_at=23.25e-6, ok_early=False):
+    time = np.arange(0, 25e-6 + STEP / 2, STEP)
+    en = level(time, T_ENABLE, T_DROP) + level(time, T_RESTART)
+    hv = np.interp(time, [0, T_WAKE, T_DROP, T_RESTART, 9.25e-6, 23.25e-6],
+                   [0, 0, 3.425, 0.3, 0.3, 7.0])
+    clkp = clock(time, 1.5e-6, T_DROP) + clock(time, 9.5e-6, 23.25e-6)
+    if running:
+        clkp = clock(time, 1.5e-6, 23.25e-6)
+    hv_ok = np.zeros_like(time) if ok_at is None else level(time, ok_at)
+    if ok_early:
+        hv_ok = hv_ok + level(time, 5e-6, T_DROP)
+    return {
+        "time": time,
+        "v(en)": en,
+        "v(clk)": clock(time, 0, np.inf),
+        "v(hv)": hv,
+        "v(hv_ok)": hv_ok,
+        "v(timeout)": level(time, 20e-6) if timeout else np.zeros_like(time),
+        "v(xtop.cmp)": level(time, trip_at, trip_at + 0.3e-6),
+        "v(xtop.clkp)": clkp,
+    }
+
+
+def restart_figures(**options):
+    return enable_restart.figures(Waveforms(restart_waves(**options)), VDD)
+
+
+def test_restart_known_answers():
+    values = restart_figures()
+    assert values["clean_restart"] == 1
+    assert values["drop_ns"] == pytest.approx(250.0, abs=STEP * 1e9 + 0.1)
+    assert values["restart_hv_v"] == pytest.approx(0.3, abs=0.01)
+    assert values["trip_hv_v"] == pytest.approx(7.0, abs=0.01)
+    assert values["hv_ok_us"] == pytest.approx(15.4, abs=0.01)
+
+
+def test_restart_clock_running_while_en_low():
+    assert restart_figures(running=True)["clean_restart"] == 0
+
+
+def test_restart_with_timeout():
+    assert restart_figures(timeout=True)["clean_restart"] == 0
+
+
+def test_restart_trip_below_the_target():
+    # CMP at 2.93 V after the restart, and HV_OK after it.
+    values = restart_figures(trip_at=14.75e-6, ok_at=15.25e-6)
+    assert values["trip_hv_v"] == pytest.approx(0.3 + 6.7 * 5.5 / 14, abs=0.01)
+    assert values["clean_restart"] == 0
+
+
+def test_restart_without_hv_ok():
+    values = restart_figures(ok_at=None)
+    assert values["clean_restart"] == 0
+    assert "hv_ok_us" not in values
+
+
+def test_restart_needs_the_drop_in_wake_up():
+    with pytest.raises(MeasureError, match="HV_OK was high before EN fell"):
+        restart_figures(ok_early=True)

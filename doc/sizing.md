@@ -1,0 +1,31 @@
+# Response-surface sizing of the pump
+
+We size the six-stage CTS pump with its clock driver by a response surface, following "An Efficient Model to Evaluate the Impact of Design Parameters on Charge Pump Circuits' Performances: Application on RFID Circuits" (sections 3 and 4). The paper fits quadratics of HV and I_SUNK over Wn, Wp, Cpump and the clock period from a small set of simulations. We use a face-centred central composite design in place of its Doehlert matrix. `make rsm` runs the package sizing, which writes the tables of runs/rsm and nothing else.
+
+## Design and runs
+
+- The four factors are coded from -1 to +1 over the ranges in the settings table of runs/rsm. The design has 16 factorial points, 8 axial points on the faces and the centre, 25 in all.
+- Every point runs open loop at tt, slow_cold and fast_hot (corners from the locked limits) at two load points, 0.5 and 2 uA plus the divider's 0.25 uA. HV carries 1 pF in these runs, not the macro's 10 pF, since the load line is a DC figure and 10 pF would only slow the settling of HV. The clock enters through a kit buffer on its own supply, so I_SUNK is the supply current of the clock driver and the pump together.
+- The centre runs first, from a ladder of stage voltages on a rough load line. Every other point starts from the settled end state of the centre at the same corner and load, stretched about VDD to the output that the centre's load line predicts for that point (Rout scaled as T / C).
+- A run lasts 14 us rounded up to whole periods. HV and I_SUNK are averaged over the last whole number of periods that spans 1 us. The settle slope is the change of the mean HV between the last two such windows. A run whose slope exceeds 5 mV/us continues from its own end state, so that its tries add up to one longer run, up to five tries at the centre and for the confirmation and three elsewhere. A run that printed no end state restarts from the ladder at the value that its last three windows extrapolate to. A run that still has not settled after its tries, or printed no figure, stays in the table with its status and is left out of the fit.
+- We fit a full quadratic (15 coefficients) with numpy least squares to HV and to I_SUNK at each corner and load, 12 surfaces in all.
+
+## Calibration
+
+The wake-up and ripple limits rest on estimates from the load line, so we calibrate them against the cycle bench once, at the centre point.
+
+- While the centre runs, the cycle bench (tb/cycle.sp, the whole macro with the sequencer) runs twice with the pump at the centre's sizes and period, once at slow_cold for the wake-up time and once at fast_hot for the ripple, measured by the bench's own post step.
+- Each factor is the simulated figure over the estimate from the centre's own load line at that corner. The choice multiplies the estimates by these factors. The factors are in calibration.csv.
+
+## Choice
+
+The choice uses the surfaces through the load line of each corner. The two load points give Rout = (HV(0.75 uA) - HV(2.25 uA)) / 1.5 uA and Voc = HV(0.75 uA) + 0.75 uA x Rout. scipy's SLSQP starts from the centre and the 16 corners of the half cube and keeps the best feasible result inside the cube. It holds these limits.
+
+- The slow_cold open-loop HV at 1.25 uA is at least 7.94 V.
+- The calibrated slow_cold wake-up estimate is at most 30 us. The estimate is Rout Ceff ln(V_inf / (V_inf - 6.65 V)), with V_inf = Voc - 1.25 uA x Rout and Ceff = 10 pF + 1.5 pF + 2 N Cpump / 3 for N = 6. The solver holds the same bound written as the final value it needs, which stays defined where V_inf is below 6.65 V.
+- The calibrated fast_hot ripple estimate is at most 200 mV. With Imax = (Voc - 7 V) / Rout and Cout = 11.5 pF, the estimate sums Imax T / (2 Cout) for a half period, (Imax - 1.25 uA) td / Cout for the run-on while the loop stops (td = 100 ns + T / 2), and 1.25 uA x T / Cout for the restart.
+- As a guard, Imax at tt exceeds 1.25 uA, so that the skip-mode duty stays below one.
+
+The objective is the regulated supply current at tt. In skip mode the pump runs a duty D = 1.25 uA / Imax, and while it runs it delivers Imax at 7 V. With I_SUNK = a + b I from the two load points, the mean supply current is D (a + b Imax) = 1.25 uA x (a / Imax + b). The clock driver's share of a is paid only while the pump runs, which the duty accounts for.
+
+The chosen point is rounded to 0.01 um, 0.01 pF and 1 ns. Confirmation runs at that point at the three corners are compared with the surfaces' prediction. The point then goes into cells/hv_pump.py and the sequencer's clock period, and the cycle bench runs it at the three corners.

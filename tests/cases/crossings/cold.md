@@ -1,0 +1,4 @@
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| delay for a 10 mV overdrive | at most 100 | 64.481 | ns | cold | 64.481 | 64.481 | met on the schematic |
+| supply current with CMP_EN low | at most 20 | 25.5 | nA | cold | 25.5 | 25.5 | missed on the schematic |
