@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before design work began, from the specification and the plan alone. Each reviewer worked concrete cases through it: ordinary operation, limits and mode changes, and budgets. All findings came from reading and hand arithmetic on the kit's model cards, and nothing was simulated then. The plan was fixed before any circuit was drawn, and no requirement was eased. A second reading of the fixed plan found two more cases (rows 14 and 15). Row 16 came up while the clock driver was designed.
 
-The last column gives the bench or run that covers each row and its status in the current tree. The figures come from the whole sign-off run named in the README's results table, at tt, slow_cold and fast_hot with ten mismatch samples at tt. Extraction comes later and is listed in the sign-off pending list until then.
+The last column gives the bench or run that covers each row and its status in the current tree. The figures come from the whole sign-off run named in the README's results table, at tt, slow_cold and fast_hot with ten mismatch samples at tt, with the pump's extracted layout in every bench.
 
 .. list-table::
    :header-rows: 1
@@ -17,18 +17,18 @@ The last column gives the bench or run that covers each row and its status in th
    * - 1
      - NMOS transfer switches gated straight from the next stage see about one stage gain of gate drive in the blocking phase and return charge. The PMOS gets too little gate drive, so the pump cannot reach 7 V.
      - serious
-     - NMOS switches gated from the next stage through a control inverter. PMOS pair cross-coupled in the stage, and the stage 6 NMOS pair too.
-     - open_loop and pump_stage benches, row function_tt. Open loop at slow_cold gives 0.768 of 7 VDD and function_tt is met. The pump_stage row is missed (44 to 79 % returned) and pending.
+     - NMOS switches gated from the next stage through a control inverter, the stage 6 NMOS pair cross-coupled. The PMOS pair, first cross-coupled, now has control inverters too (row 17).
+     - open_loop and pump_stage benches, row function_tt. Open loop at slow_cold gives 0.831 of 7 VDD and function_tt is met. The pump_stage row is missed (12.5 to 24.4 % returned) and pending.
    * - 2
      - Stage 5 and 6 pump capacitors and the divider's upper capacitor would hold 5.3 to 6.1 V, past the 5.0 V range of the MIM model.
      - serious
      - Two series MIM capacitors of twice the value where a capacitor would see more than 5.0 V, middle node held by a high-value resistor. The divider's upper capacitor is split at the unit-15 node.
-     - cycle bench, mim_max_v against the project row mim_stress. Met at every corner, largest 4.83 V at slow_cold.
+     - cycle bench, mim_max_v against the project row mim_stress. Met at every corner, largest 4.51 V at fast_hot.
    * - 3
      - The poly capacitance of the 28 MOhm divider lags the tap by about 3 us on a ramp, adding ripple and moving the mean.
      - serious
      - The capacitive divider dominates: Cup at least three times the upper leg's poly capacitance.
-     - divider bench, hv_error_mv on a 0.5 V/us ramp (row divider_ramp), ripple row. Met at every corner, worst 11.6 mV at slow_cold.
+     - divider bench, hv_error_mv on a 0.5 V/us ramp (row divider_ramp), ripple row. Met at every corner, worst -21.3 mV at fast_hot with the wider units of row 24.
    * - 4
      - At slow_cold the OTA output falls only to the tail node, so a standard inverter never outputs 1 and the loop never closes.
      - serious
@@ -38,62 +38,62 @@ The last column gives the bench or run that covers each row and its status in th
      - The wake-up budget left out the load line and the charge stored in the stages, so the least-current point takes 42 to 56 us at slow_cold.
      - serious
      - The sizing fits open-circuit voltage and output resistance at three corners from two load points and bounds the slow_cold wake-up estimate to 30 us and the fast_hot ripple estimate to 200 mV.
-     - make rsm with its confirmation runs, wakeup row. Run recorded. The chosen point missed its own open-loop confirmation at slow_cold, so the pump keeps the start point. The wakeup row is met at every corner (worst 25.9 us).
+     - make rsm with its confirmation runs, wakeup row. Run recorded. The chosen points of both runs missed their confirmation, so the pump keeps the start point (row 18). The wakeup row is met at every corner (worst 24.4 us at slow_cold).
    * - 6
      - A falling-edge flop ahead of the clock gate lets the pump run up to a period after the trip, so ripple reaches about 360 mV at fast_hot.
      - serious
      - CMP drives the enable of the kit clock gate directly. The flops serve arming, HV_OK and the fault checks only.
-     - cycle bench, gate_latency_ns, ripple row. Ripple met at every corner (worst 144 mV at fast_hot). The gate stops the pump within half a clock period at tt.
+     - cycle bench, gate_latency_ns, ripple row. Ripple met at every corner (worst 141 mV at fast_hot). The gate stops the pump within half a clock period at tt.
    * - 7
      - With no valid trip the pump runs open loop and passes 10.5 V at fast_hot before the 100 us timeout.
      - serious
      - FAULT stops the pump and discharges HV. The exposure window before the timeout is a known limit for the datasheet.
-     - mode-change bench with the comparator held off at fast_hot. Not built yet, pending.
+     - timeout_fault bench at fast_hot, rows timeout_time, timeout_stop and timeout_discharge. Met, TIMEOUT at 100.0 us and HV under 1.0 V 0.53 us later. The exposure is in row 22.
    * - 8
      - With VREF at 0 V the sequencer arms and trips near 1 V, then reports HV_OK.
      - minor
      - A trip before the minimum count of cycles is a fault and raises TIMEOUT.
-     - Sequencer logic in place. The mode-change bench and the sequencer bench are not built yet, pending.
+     - early_trip bench at fast_hot, rows early_trip_fault and early_trip_hv_ok. Met at fast_hot (TIMEOUT 4.25 us into wake-up). At tt and slow_cold the trip comes after the 5 us minimum, pending. The sequencer bench is not built yet.
    * - 9
      - The clock gate loads its enable only while CLK is low, so a clock stopped high leaves CLKP high in OFF.
      - minor
      - A kit and3 with EN and RST_N after the clock gate.
-     - powerdown bench with the clock held high and held low. Met in the logic. The powerdown figure is 75 nA at fast_hot, met.
+     - powerdown bench with the clock held high and held low. Met in the logic. The powerdown figure is 58.5 nA at fast_hot, met.
    * - 10
      - The clock driver's power was under-budgeted by a factor of about three.
      - minor
      - Budget written as C V f times the duty, about 35 uW in all.
-     - power row. Met at tt, 30.7 uW for the whole macro.
+     - power row. Met at tt, 21.7 uW for the whole macro.
    * - 11
      - Sixteen cycle runs of 120 s plus faults exceed the 30-minute aim of CI.
      - serious
      - One cycle run at most 70 s on one thread. Faults aim at short benches.
-     - CI wall time printed by the CI script. The cycle run takes 79 to 95 s on one thread at tt, over the 70 s aim, and is pending after three attempts.
+     - CI wall time printed by the CI script, 766 s. A cycle run on the extracted pump took 101 to 124 s on one thread in that run, over the 70 s aim, and is pending after three attempts.
    * - 12
      - A mismatch row runs at the typical corner only, so one row could not hold the mean at the other corners.
      - serious
      - Two rows, the mean at every corner and the mean over ten mismatch samples at tt.
-     - rows hv_mean and hv_mean_mismatch. Both rows met, the mismatch row at 6.990 to 7.029 V.
+     - rows hv_mean and hv_mean_mismatch. Both rows met, the mismatch row at 7.014 to 7.060 V.
    * - 13
      - The g5v0d10v5 models hold the body bias to 5.5 V reverse, so an NMOS on the substrate in stages 5 and 6 is outside the model.
      - serious
-     - Isolated p-wells over deep n-well from stage 2, each tied to its stage input.
-     - cycle bench, vbs_reverse_max_v against the project row body_stress. Met at every corner, largest 1.98 V.
+     - Isolated p-wells over deep n-well from stage 2, each tied to its stage input, and from stage 1 too since row 23.
+     - cycle bench, vbs_reverse_max_v against the project row body_stress. Met at every corner, largest 1.88 V.
    * - 14
      - EN falling while the clock stops in the same instant leaves the sequencer in REGULATE, with HV_OK high and the comparator on. An EN low pulse between two clock edges is never seen.
      - serious
      - EN low or RST_N low clears every sequencer register at once, the EN synchroniser included. The powerdown bench starts each case from regulation and stops the clock together with EN.
-     - powerdown bench. Fixed in the sequencer. The powerdown bench starts both cases from regulation.
+     - powerdown bench and enable_restart bench. Fixed in the sequencer. The powerdown bench starts both cases from regulation, and the enable_restart row is met at fast_hot.
    * - 15
      - A lower capacitor of Cup x 29/6 leaves the poly lag in place, so HV first regulates near 7.45 V and the mean over the first 20 us after HV_OK exceeds 7.3 V.
      - serious
      - The lower capacitor is reduced by the lag over the parallel leg resistance, counting the comparator's gate capacitance. The hv_mean_v window starts at HV_OK.
-     - divider bench hv_error_mv, cycle bench hv_mean_v. Met. The divider ramp error is 3.9 mV at tt and the mean over the first 20 us after HV_OK is 7.01 V at tt.
+     - divider bench hv_error_mv, cycle bench hv_mean_v. Met. The divider ramp error is 0.4 mV at tt and the mean over the first 20 us after HV_OK is 7.04 V at tt.
    * - 16
      - The plan asks for every phase low with CLKP low. With both plates of a stage low the PMOS pair conducts backwards, so holding that state through a skip would drain HV. A two-phase driver built from inverter chains also cannot tell a held-low clock from its normal low half.
      - minor
      - We keep PH2 and PH2B high while CLKP is low, in skip mode and in power-down. No static current flows from a plate held high.
-     - powerdown bench, clock held low. Met, 64 nA at fast_hot with the clock held low.
+     - powerdown bench, clock held low. Met at fast_hot, 58.5 nA for the worse of the two held states.
 
 Mode-change benches
 -------------------
@@ -138,3 +138,63 @@ The open-loop run also gives the exposure before the timeout, for the datasheet.
    * - g5v0d10v5 Vds
      - 2.74 V
      - 0 us above 10.5 V
+
+Review of the first landing
+---------------------------
+
+The first landing was read as at a design review, from its netlists, benches and the waveforms of a clean-clone CI run. Each finding below has a fix and a run that covers it. Rows 23 to 25 came up while the fixes were made. The figures name their runs. "CI run" means the whole run named in the README's results table, on the extracted pump.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Finding
+     - Severity
+     - Fix
+     - Covered by, status
+   * - 17
+     - Charge recirculates in every stage. The pump_stage bench returned 44 to 79 % of the forward charge. While both plates of a stage are low in the dead time, the output PMOS pair conducts backwards with its gates on the low partner node, and the input NMOS of the charged node feeds the node that has just fallen.
+     - serious
+     - A control inverter on each output switch gate (own node in, rails on the stage output and the partner node), the input switch's control inverter with its low rail on the partner, and a dead time of 0.6 to 1.1 ns in place of 3 ns, since the output switches no longer need it. With both plates high the input switches' control inverters fight and return more charge, which was the cause of the earlier stage 1 collapse. Seven attempts are in the design failures.
+     - pump_stage bench (reverse_charge, clock_dead_time), open_loop bench (efficiency_pct). At tt on the schematic the returned charge fell from 60 to 10.4 %, and the efficiency at 7 V rose from 31.8 to 49.7 % (one open_loop run each). reverse_charge is still missed on the extracted pump in the CI run (15.8 % at tt, 12.5 % at slow_cold, 24.4 % at fast_hot) and pending.
+   * - 18
+     - The sizing's choice was not the pump in cells/, and most of its runs had not settled.
+     - serious
+     - A second run with Wp 4 to 12 um and Tclk 100 to 250 ns, runs that continue from their own end state and start from the centre's settled state, 1 pF on HV in the open-loop runs, and the wake-up and ripple estimates calibrated against one cycle run each at the centre (factors 1.66 and 0.45). The method is in the document Response-surface sizing of the pump.
+     - make rsm (runs/rsm). 144 of 150 design cases settled. The choice (Wn 8, Wp 12 um, 1.23 pF, 228 ns) missed its confirmation again, since ten design cases and the confirmation at tt ran with the pump's two branches unequal (row 25). The pump keeps Wn = Wp = 4 um, 1 pF and 250 ns, which the CI run regulates at every corner. Pending as rsm_second_run.
+   * - 19
+     - The pump carried 12 % of each MIM capacitance as its met3 bottom plate, about ten times the kit's figure.
+     - moderate
+     - The kit's extraction figures (12.4 aF/um2 and 41 aF/um) until the layout existed, then the extracted layout.
+     - Pump layout extraction. The phases carry 47 to 78 fF each to VSS with their tracks, against 360 to 600 fF a phase in the old estimate.
+   * - 20
+     - HV started at -0.58 V, since the 1 uA load was on before the macro and DISCH was 0 at the operating point.
+     - moderate
+     - The load follows EN. The buffered sequencer outputs start from their reset values, because the d_cosim outputs read 0 at the operating point.
+     - cycle bench, row hv_reset (within 0.1 V of 0). Met at every corner in the CI run, within 0.4 uV of 0.
+   * - 21
+     - ngspice drops the temperature coefficient of res_xhigh_po, so the comparator's bias current does not move with temperature.
+     - moderate
+     - The crossings run scales the bias resistor by the kit's coefficient (-2.47e-3 per K at 2 kOhm per square) at both temperature ends. A known limit for the datasheet.
+     - make crossings (runs/crossings). With the scaled resistor the comparator gives 64.5 ns at slow_cold and 31.1 ns at fast_hot, off current at most 4.3 nA, output high at least 98 % of VDD. All rows hold.
+   * - 22
+     - The MIM capacitors hold more than 5.0 V outside regulation, 5.37 V open loop at slow_cold and 5.91 V at tt.
+     - moderate
+     - The timeout_fault bench prints the exposure before the 100 us timeout. A known limit for the datasheet.
+     - timeout_fault bench at fast_hot. In the CI run HV peaks at 10.98 V and stays above 10.5 V for 62.9 us, a MIM capacitor holds up to 6.53 V and stays above 5.0 V for 81.7 us, and no Vds exceeds 10.5 V, before the timeout stops the pump.
+   * - 23
+     - Stage 1's NMOS sat on the substrate with their sources at VDD. At slow_cold the body effect left the stage in two states, one with half the gain, and the sizing runs there never settled.
+     - serious
+     - Stage 1 sits in an isolated p-well on VDD like the other stages.
+     - One open-loop run at the sizing's centre at slow_cold and 2.25 uA settled at 8.39 V. The body_stress row is met, at most 1.88 V in the CI run.
+   * - 24
+     - The divider's worst of ten mismatch samples gave a ratio error of +0.54 %.
+     - moderate
+     - Units 0.69 um wide. The larger poly capacitance needs Cup = 4.0 pF, so HV carries 3.8 pF of divider.
+     - divider_ratio_mismatch row, ten samples at tt. Met in the CI run, worst +0.34 % (sample 3). Wake-up at tt is 18.0 us, inside the 20 us stretch row.
+   * - 25
+     - In open-loop runs from some presets the pump's two branches settle unequal, with HV lower at light load than at heavy load. It showed in ten of 75 design cases of the sizing, mostly with Wp = 12 um or Wn = 8 um, and at the chosen point at tt, also with 10 pF on HV.
+     - serious
+     - Not found yet. The control inverters' partner rails are not the cause (the same state with both rails on the stage input). The cycle bench, which starts from 0 V, regulates at every corner at the sizes kept.
+     - Open. Listed with rsm_second_run.

@@ -6,7 +6,7 @@ Each entry gives what failed, its cause and the fix we kept.
 Pump and clock driver
 ---------------------
 
-- **Junction diodes stall the transient.** With the kit's p-well to deep n-well and deep n-well to substrate diode models in the pump, a 1 us run had not finished after 12 minutes, with the timestep near 1e-21 s. We model both junctions as fixed capacitances (25 fF and 30 fF a stage) until the layout gives extracted values.
+- **Junction diodes stall the transient.** With the kit's p-well to deep n-well and deep n-well to substrate diode models in the pump, a 1 us run had not finished after 12 minutes, with the timestep near 1e-21 s. We modelled both junctions as fixed capacitances (25 fF and 30 fF a stage) until the layout existed. Magic's extraction now gives both, as area capacitances of 120 aF/um2 with no sidewall and no bias dependence: 14.6 fF of p-well to deep n-well and 31.5 fF of deep n-well to substrate a stage. From the kit's diode model parameters, worked by hand, the p-well junction holds about 44 fF at one stage gain of reverse bias and the deep n-well about 38 to 44 fF at 3 to 6 V. The difference, about 3 % of the pump capacitance a stage, is left out of the simulations and stays a known limit.
 - **Both plates high in the dead time.** With an ideal clock, 4 ns of dead time with both plates high gave 8.53 V open loop against 9.38 V with both low, because stage 1 collapses. The clock driver makes non-overlapping highs.
 - **Dead time too short.** Feedback inverters of L = 0.8 um gave 1.2 ns of dead time at tt. At L = 2 um it is 3.3 ns at tt and 2.7 ns at fast_hot, which costs 0.4 V of open-loop output at tt.
 - **Node name shadowed a control parameter.** Saving v(vdd) turned the parameter vdd into a vector in .control, so a figure became a vector and its echo failed. The bench names the parameter supply_voltage.
@@ -25,7 +25,8 @@ Pump and clock driver
 
   The rest flows through the input switch of the node that is about to rise, in the dead time and in the first part of its rising edge, before its control inverter turns it off. The reverse_charge row stays open. The same changes raised the open-loop output at tt from 9.46 to 10.5 V at 1 uA and cut the supply current there from 41.3 to 19.1 uA.
 - **Stage 1 in two states at slow_cold.** The first sizing runs at slow_cold and 2.25 uA never settled at the centre point. HV fell for 10 us with stage 1 at a gain of 0.5 VDD, then rose by 0.9 V in 3 us as stage 1 reached 0.8 VDD. Stage 1's NMOS sat on the substrate with their sources at VDD or above, so the body effect at -20 C left the control inverters' NMOS with about 0.3 V of overdrive. In a run of that deck with stage 1's NMOS in a p-well on VDD, HV settled at 8.39 V with a slope of 0.5 mV/us. Stage 1 now sits in an isolated p-well like the others. Gating stage 1's output switches from the partner node also settled, at 7.97 V.
-- **Slow settling of the sizing runs.** The first sizing run settled 130 of 323 tries. With 10 pF on HV the slowest points settle with a time constant near 12 us, and the extrapolated rerun overshot. The open-loop runs now carry 1 pF on HV, since the load line is a DC figure, and start from the centre's settled state.
+- **Slow settling of the sizing runs.** The first sizing run settled 130 of 323 tries. With 10 pF on HV the slowest points settle with a time constant near 12 us, and a rerun stretched to the value that the trend extrapolated to overshot in both directions. The open-loop runs now carry 1 pF on HV, since the load line is a DC figure, start from the centre's settled state, and continue from their own end state when they have not settled. The second run settled 144 of its 150 design cases.
+- **Unequal branches in the sizing runs.** The second sizing run chose Wn 8 um, Wp 12 um, 1.23 pF and 228 ns, and its confirmation at tt gave 8.49 V at 0.75 uA but 9.53 V at 2.25 uA. In the light-load run the two branches of every stage settled unequal (stage 1's node a fell to 1.06 V, node b to 1.71 V), while the heavy-load run was symmetric. Ten of the 75 design cases had the same rising load line, and the fit took them in, so it predicted an output resistance near zero at the choice. The same run from the same state with 10 pF on HV, and with both control inverters' low rails on the stage input, stayed unequal. The cause is not found. The pump keeps the start point, which the cycle bench regulates at every corner from 0 V.
 
 Comparator
 ----------

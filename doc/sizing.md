@@ -28,4 +28,4 @@ The choice uses the surfaces through the load line of each corner. The two load 
 
 The objective is the regulated supply current at tt. In skip mode the pump runs a duty D = 1.25 uA / Imax, and while it runs it delivers Imax at 7 V. With I_SUNK = a + b I from the two load points, the mean supply current is D (a + b Imax) = 1.25 uA x (a / Imax + b). The clock driver's share of a is paid only while the pump runs, which the duty accounts for.
 
-The chosen point is rounded to 0.01 um, 0.01 pF and 1 ns. Confirmation runs at that point at the three corners are compared with the surfaces' prediction. The point then goes into cells/hv_pump.py and the sequencer's clock period, and the cycle bench runs it at the three corners.
+The chosen point is rounded to 0.01 um, 0.01 pF and 1 ns. Confirmation runs at that point at the three corners are compared with the surfaces' prediction. When the confirmation holds, the point goes into cells/hv_pump.py, the layout script's sizes and the sequencer's clock period (its CLOCK_NS parameter, which keeps the 100 us timeout and the 5 us minimum in microseconds), and the cycle bench runs it at the three corners.
