@@ -4,6 +4,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from sizing.deck import SPICEINIT
+
 # The pump_stage bench probes the drain currents of the four switches of
 # stage 3. An extracted netlist renumbers the devices, so the bench runs as a
 # command: this script finds each switch by its model, gate and channel nets
@@ -18,12 +20,6 @@ SWITCHES = {
     "xmpb3": (PFET, "gpb3", {"b3", "s3"}),
 }
 PUMP_INSTANCE = "xpump"
-SPICEINIT = """set num_threads=1
-set ng_nomodcheck
-set norefvalue
-set numdgt=10
-set ngbehavior=hsa
-"""
 
 
 class SwitchError(Exception):

@@ -18,9 +18,9 @@ RUN_US = 14.0
 SLOPE_LIMIT_MV_PER_US = 5.0
 DESIGN_ATTEMPTS = 3
 CALIBRATION_ATTEMPTS = 5
-# A rerun starts from the value that three trend windows of its last try
-# extrapolate to, with the ratio of steps held below this so that a noisy
-# run cannot throw the next preset far away.
+# A rerun without an end state starts from the value that three trend windows
+# of its last try extrapolate to, with the ratio of steps held below this so
+# that a noisy run cannot throw the next preset far away.
 EXTRAPOLATION_RATIO = 0.8
 
 # FIRST GUESS BEFORE THE CENTRE RUNS
