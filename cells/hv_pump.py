@@ -79,16 +79,18 @@ for stage in range(1, STAGES + 1):
         else:
             emit(f"xc{node} {node} {clock} sky130_fd_pr__cap_mim_m3_1 w={{side}} l={{side}}")
         gate = partner if stage == STAGES else f"g{node}"
-        transistor(f"mn{node}", "n", node, gate, source, well, "wn", "input switch")
-        transistor(f"mp{node}", "p", node, f"gp{node}", output, output, "wp", "output switch, n-well on the output")
+        transistor(f"mn{node}", "n", node, gate, source, well, "wn", "input switch, width from the sizing")
+        transistor(f"mp{node}", "p", node, f"gp{node}", output, output, "wp", "output switch, width from the sizing, n-well on the output")
         transistor(f"mop{node}", "p", f"gp{node}", node, output, output, "1",
                    "output switch off, 1 um turns the switch in under 1 ns")
-        transistor(f"mon{node}", "n", f"gp{node}", node, partner, well, "1", "output switch on, rail on the partner")
+        transistor(f"mon{node}", "n", f"gp{node}", node, partner, well, "1",
+                   "output switch on, rail on the partner, 1 um as above")
         if stage < STAGES:
             rail = f"{branch}{stage + 1}"
             transistor(f"mgp{node}", "p", f"g{node}", node, rail, rail, "1",
                        "input switch on, rail from the next stage, 1 um as above")
-            transistor(f"mgn{node}", "n", f"g{node}", node, partner, well, "1", "input switch off, rail on the partner")
+            transistor(f"mgn{node}", "n", f"g{node}", node, partner, well, "1",
+                       "input switch off, rail on the partner, 1 um as above")
 
     emit("")
 
