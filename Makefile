@@ -83,3 +83,21 @@ clean:
 
 crossings: all
 	$(PYTHON) -m crossings --jobs 2
+
+# DATASHEET
+# The datasheet's curves from runs of the regulation, open-loop and
+# comparator benches at the three corners. Rewrites runs/datasheet and the
+# PNGs in doc/. Not part of the tests.
+.PHONY: datasheet
+
+datasheet: all
+	$(PYTHON) -m datasheet
+
+# MODEL RECORDS
+# The model bench at tt over the supply, one run at a time on two ngspice
+# processes, then the model alone over the load and through a train of writes.
+# Rewrites runs/model. Not part of the tests.
+.PHONY: model_records
+
+model_records: all
+	$(PYTHON) -m measure.model_records --out runs/model

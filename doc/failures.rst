@@ -34,7 +34,8 @@ Comparator
 - **Too slow.** The first cut with a 0.5 uA tail and a full copy of the load in the inverter gave 105 ns at tt and 125 ns at slow_cold, since the output node had to fall about 0.5 V with 70 nA into 10 to 14 fF. The tail is now 1.0 uA, each load is two series units and the inverter PMOS is one unit, so the trip sits above the balanced output. It gives 60 ns at slow_cold.
 - **Offset.** The lvt mirror dominates the offset. A larger input pair (2 by 4 um) narrowed the ten-sample spread a little. Larger mirror devices cost up to 17 ns at slow_cold, so we did not use them.
 - **Parameter shadowed by a node.** A control parameter named vref took the node vector v(vref), so the crossing measures failed. The bench names it reference.
-- **Threshold ramp too narrow.** A ramp of 10 mV either side missed a mismatch sample whose trip lay beyond it. The ramp spans 30 mV either side at 3 mV/us.
+- **Threshold ramp too narrow.** A ramp of 10 mV either side missed a mismatch sample whose trip lay beyond it. The ramp then spanned 30 mV either side at 3 mV/us.
+- **No trip on the ramp with the planted input fault.** With the reference-side input device drawn 1 um wide, the trip lies 53 mV below VREF at tt, beyond the 30 mV ramp, so the deck found no trip and the whole run failed instead of a row. The ramp now spans 60 mV either side at 6 mV/us, and the fault run at tt gives -53.3 mV with comparator_below missed.
 
 Divider
 -------
@@ -64,7 +65,8 @@ Whole macro
 Mode changes
 ------------
 
-- **Early trip taken as valid at tt and slow_cold.** With VREF at 0 V the comparator trips once the tap passes the threshold of its input device, at HV 2.14 V at fast_hot, 2.53 V at tt and 2.92 V at slow_cold. At fast_hot the trip comes 3.5 us into wake-up, inside the minimum count of 5 us, and the sequencer raises TIMEOUT. At tt and slow_cold it comes 6.0 and 9.5 us into wake-up, so the sequencer takes it as the first valid trip and raises HV_OK with HV near 2.5 to 3 V. The tt and slow_cold figures come from one run each of the early_trip deck lengthened to 20 and 30 us. A minimum count longer than the slowest of these trips would catch them, but it must stay below the fastest valid first trip (15.3 us into wake-up at fast_hot in the enable_restart run), so the margin is narrow. The sequencer is not changed yet and the case stays in the pending list.
+- **Early trip taken as valid at tt and slow_cold.** With VREF at 0 V the comparator trips once the tap passes the threshold of its input device, at HV 2.14 V at fast_hot, 2.53 V at tt and 2.92 V at slow_cold. At fast_hot the trip came 3.5 us into wake-up, inside the minimum count of 5 us, and the sequencer raised TIMEOUT. At tt and slow_cold it came 6.0 and 9.5 us into wake-up, so the sequencer took it as the first valid trip and raised HV_OK with HV near 2.5 to 3 V. The tt and slow_cold figures come from one run each of the early_trip deck lengthened to 20 and 30 us. The minimum count must lie above the slowest of these trips and below the fastest valid first trip (15.3 us into wake-up at fast_hot in the enable_restart run, 14.4 us to 6.65 V in the cycle run). It is now 11.5 us (46 clock periods), near the middle of that window. In one early_trip run at slow_cold on the working tree the trip came 8.7 us into wake-up and TIMEOUT followed at 9.25 us, with HV_OK low. The early_trip rows now run at every corner, and the bench runs 13 us.
+
 
 Block mismatch
 --------------

@@ -1,7 +1,7 @@
 early_trip: VREF at 0 V, so the comparator trips long before the target
 
 .param tclk=250n
-.param t_rst=0.2u t_en=0.5u t_stop=7u
+.param t_rst=0.2u t_en=0.5u t_stop=13u
 
 .include $ROOT/build/kit/sc_hd_cells.spice
 .include $ROOT/cells/hv_top.spice

@@ -1,0 +1,91 @@
+// Real-number model of the high-voltage generator around the sequencer's RTL.
+`timescale 1ns / 1ps
+
+module hv_model #(
+    // PUMP
+    parameter real OPEN_VOLTAGE      = 13.0,
+    parameter real OUTPUT_RESISTANCE = 1.0e6,
+    parameter real QUIESCENT_CURRENT = 2.0e-6,
+    parameter real CURRENT_GAIN      = 7.0,
+    parameter real HEAVY_OPEN_VOLTAGE      = OPEN_VOLTAGE,       // line below the knee, one line by default
+    parameter real HEAVY_OUTPUT_RESISTANCE = OUTPUT_RESISTANCE,
+    parameter real STORED_CAPACITANCE = 4.0e-12,  // F, about 2 N Cpump / 3 held in the stages
+    // COMPARATOR
+    parameter real OFFSET            = 0.0,
+    parameter real DELAY_NS          = 60.0,
+    parameter real COMPARATOR_CURRENT = 1.0e-6,
+    parameter real INPUT_ON          = 0.43,
+    // DIVIDER AND DISCHARGE
+    parameter real RATIO             = 6.0 / 35.0,
+    parameter real DIVIDER_RESISTANCE = 28.0e6,
+    parameter real DIVIDER_CAPACITANCE = 0.0,  // F, speed-up capacitors seen from HV, left out by default
+    parameter real ON_RESISTANCE     = 10.0e3,
+    // CLOCK AND STEP
+    parameter int  CLOCK_NS          = 250,
+    parameter real STEP_NS           = 1.0
+) (
+    input  logic clk,
+    input  logic rst_n,
+    input  logic en,
+    input  real  vref,
+    input  real  load_current,       // A, drawn from HV
+    input  real  load_capacitance,   // F, on HV
+    output real  hv,
+    output real  supply_current,     // A, from VDD
+    output logic hv_ok,
+    output logic timeout,
+    output logic cmp,
+    output logic clkp
+);
+
+  logic pump_allow, cmp_enable, discharge;
+  real  pump_current, pump_supply, divider_current, discharge_current, comparator_supply, tap;
+
+  // SEQUENCER
+  hv_seq #(.CLOCK_NS(CLOCK_NS)) sequencer (
+      .clk(clk), .rst_n(rst_n), .en(en), .cmp(cmp),
+      .pump_enable(pump_allow), .cmp_enable(cmp_enable), .discharge(discharge),
+      .hv_ok(hv_ok), .timeout(timeout)
+  );
+
+  // CLOCK GATE
+  hv_clock_gate_model gate (
+      .clk(clk), .pump_allow(pump_allow), .cmp(cmp), .en(en), .rst_n(rst_n), .clkp(clkp)
+  );
+
+  // ANALOG BLOCKS
+  hv_pump_model #(
+      .OPEN_VOLTAGE(OPEN_VOLTAGE), .OUTPUT_RESISTANCE(OUTPUT_RESISTANCE),
+      .HEAVY_OPEN_VOLTAGE(HEAVY_OPEN_VOLTAGE), .HEAVY_OUTPUT_RESISTANCE(HEAVY_OUTPUT_RESISTANCE),
+      .QUIESCENT_CURRENT(QUIESCENT_CURRENT), .CURRENT_GAIN(CURRENT_GAIN), .CLOCK_NS(CLOCK_NS)
+  ) pump (
+      .clkp(clkp), .hv(hv), .current(pump_current), .supply(pump_supply)
+  );
+
+  hv_divider_model #(.RATIO(RATIO), .RESISTANCE(DIVIDER_RESISTANCE)) divider (
+      .hv(hv), .tap(tap), .current(divider_current)
+  );
+
+  hv_comp_model #(.OFFSET(OFFSET), .DELAY_NS(DELAY_NS), .CURRENT(COMPARATOR_CURRENT),
+                  .INPUT_ON(INPUT_ON)) comparator (
+      .enable(cmp_enable), .tap(tap), .vref(vref), .cmp(cmp), .supply(comparator_supply)
+  );
+
+  hv_discharge_model #(.ON_RESISTANCE(ON_RESISTANCE)) discharger (
+      .gate(discharge), .hv(hv), .current(discharge_current)
+  );
+
+  assign supply_current = pump_supply + comparator_supply;
+
+  // OUTPUT NODE
+  // (Cload + Cstored + Cdivider) dHV/dt = Ipump - Iload - Idivider - Idischarge,
+  // by forward Euler in fixed steps.
+  initial hv = 0.0;
+
+  always #(STEP_NS) begin
+    hv = hv + (pump_current - load_current - divider_current - discharge_current)
+              * STEP_NS * 1.0e-9 / (load_capacitance + STORED_CAPACITANCE + DIVIDER_CAPACITANCE);
+    if (hv < 0.0) hv = 0.0;
+  end
+
+endmodule
