@@ -143,13 +143,13 @@ def main(argv=None):
     parser.add_argument("--work", default="build/datasheet")
     parser.add_argument("--doc", default="doc")
     parser.add_argument("--record", default="runs/datasheet")
-    parser.add_argument("steps", nargs="*", default=list(STEPS), choices=list(STEPS))
+    parser.add_argument("steps", nargs="*", choices=list(STEPS))
     args = parser.parse_args(argv)
     work, doc = Path(args.work), Path(args.doc)
     made = commit()
     rows = []
     try:
-        for step in args.steps:
+        for step in args.steps or list(STEPS):
             STEPS[step](work, doc, rows)
     except RunError as error:
         print(f"datasheet: {error}", file=sys.stderr)
