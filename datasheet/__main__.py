@@ -143,8 +143,11 @@ def main(argv=None):
     parser.add_argument("--work", default="build/datasheet")
     parser.add_argument("--doc", default="doc")
     parser.add_argument("--record", default="runs/datasheet")
-    parser.add_argument("steps", nargs="*", choices=list(STEPS))
+    parser.add_argument("steps", nargs="*", help=f"some of {", ".join(STEPS)}, all by default")
     args = parser.parse_args(argv)
+    unknown = [step for step in args.steps if step not in STEPS]
+    if unknown:
+        parser.error(f"no step {unknown[0]}")
     work, doc = Path(args.work), Path(args.doc)
     made = commit()
     rows = []

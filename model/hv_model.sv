@@ -2,24 +2,26 @@
 `timescale 1ns / 1ps
 
 module hv_model #(
+    // The defaults are the model bench's extraction at tt, with the extracted
+    // pump. The model bench sets every parameter itself.
     // PUMP
-    parameter real OPEN_VOLTAGE      = 13.0,
-    parameter real OUTPUT_RESISTANCE = 1.0e6,
-    parameter real QUIESCENT_CURRENT = 2.0e-6,
-    parameter real CURRENT_GAIN      = 7.0,
-    parameter real HEAVY_OPEN_VOLTAGE      = OPEN_VOLTAGE,       // line below the knee, one line by default
-    parameter real HEAVY_OUTPUT_RESISTANCE = OUTPUT_RESISTANCE,
+    parameter real OPEN_VOLTAGE      = 10.9648,
+    parameter real OUTPUT_RESISTANCE = 0.529077e6,
+    parameter real QUIESCENT_CURRENT = 15.7467e-6,
+    parameter real CURRENT_GAIN      = 5.53702,
+    parameter real HEAVY_OPEN_VOLTAGE      = 20.3979,     // line below the knee
+    parameter real HEAVY_OUTPUT_RESISTANCE = 2.03748e6,
     parameter real STORED_CAPACITANCE = 4.0e-12,  // F, about 2 N Cpump / 3 held in the stages
     // COMPARATOR
-    parameter real OFFSET            = 0.0,
-    parameter real DELAY_NS          = 60.0,
-    parameter real COMPARATOR_CURRENT = 1.0e-6,
+    parameter real OFFSET            = -1.481e-3,
+    parameter real DELAY_NS          = 46.674,
+    parameter real COMPARATOR_CURRENT = 1.46056e-6,
     parameter real INPUT_ON          = 0.43,
     // DIVIDER AND DISCHARGE
-    parameter real RATIO             = 6.0 / 35.0,
-    parameter real DIVIDER_RESISTANCE = 28.0e6,
-    parameter real DIVIDER_CAPACITANCE = 0.0,  // F, speed-up capacitors seen from HV, left out by default
-    parameter real ON_RESISTANCE     = 10.0e3,
+    parameter real RATIO             = 0.171698,
+    parameter real DIVIDER_RESISTANCE = 27.9486e6,
+    parameter real DIVIDER_CAPACITANCE = 3.73324e-12,  // F, speed-up capacitors seen from HV
+    parameter real ON_RESISTANCE     = 7.04325e3,
     // CLOCK AND STEP
     parameter int  CLOCK_NS          = 250,
     parameter real STEP_NS           = 1.0

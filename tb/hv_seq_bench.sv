@@ -15,6 +15,9 @@ module hv_seq_bench;
   localparam real RIPPLE_V     = 0.3;
   localparam real NEVER_OFFSET = 1.0e3;      // V, a comparator that never trips
   localparam real HOLD_NS      = 8 * PERIOD;
+  localparam real STEP_VREF_V  = 0.6;        // VREF after the step
+  localparam int  STEP_CYCLES  = 8;          // periods past the minimum count
+  localparam real STEP_PHASE   = 0.1;        // of a period, after a rising edge
   localparam real END_NS       = 2.0e6;
 
   // State codes of hv_seq
@@ -58,20 +61,24 @@ module hv_seq_bench;
   // the sequencer.
   int  min_cycles, timeout_cycles;
   real ratio, offset, input_on, delay_ns, open_voltage, output_resistance;
-  real stored_capacitance, divider_resistance, on_resistance;
+  real heavy_open_voltage, heavy_output_resistance;
+  real stored_capacitance, divider_resistance, divider_capacitance, on_resistance;
 
   initial begin
-    min_cycles         = dut.sequencer.MIN_CYCLES;
-    timeout_cycles     = dut.sequencer.TIMEOUT_CYCLES;
-    ratio              = dut.RATIO;
-    offset             = dut.OFFSET;
-    input_on           = dut.INPUT_ON;
-    delay_ns           = dut.DELAY_NS;
-    open_voltage       = dut.OPEN_VOLTAGE;
-    output_resistance  = dut.OUTPUT_RESISTANCE;
-    stored_capacitance = dut.STORED_CAPACITANCE;
-    divider_resistance = dut.DIVIDER_RESISTANCE;
-    on_resistance      = dut.ON_RESISTANCE;
+    min_cycles              = dut.sequencer.MIN_CYCLES;
+    timeout_cycles          = dut.sequencer.TIMEOUT_CYCLES;
+    ratio                   = dut.RATIO;
+    offset                  = dut.OFFSET;
+    input_on                = dut.INPUT_ON;
+    delay_ns                = dut.DELAY_NS;
+    open_voltage            = dut.OPEN_VOLTAGE;
+    output_resistance       = dut.OUTPUT_RESISTANCE;
+    heavy_open_voltage      = dut.HEAVY_OPEN_VOLTAGE;
+    heavy_output_resistance = dut.HEAVY_OUTPUT_RESISTANCE;
+    stored_capacitance      = dut.STORED_CAPACITANCE;
+    divider_resistance      = dut.DIVIDER_RESISTANCE;
+    divider_capacitance     = dut.DIVIDER_CAPACITANCE;
+    on_resistance           = dut.ON_RESISTANCE;
   end
 
   // EXPECTED VALUES
@@ -84,22 +91,79 @@ module hv_seq_bench;
   endfunction
 
   function automatic real capacitance();
-    return load_capacitance + stored_capacitance;
+    return load_capacitance + stored_capacitance + divider_capacitance;
   endfunction
 
-  // HV with the pump running settles at Voc behind Rout, less the load and
-  // divider currents.
+  // The pump delivers the lower of its two lines. They cross at the knee.
+  function automatic real knee();
+    real slope;
+    slope = 1.0 / output_resistance - 1.0 / heavy_output_resistance;
+    if (slope == 0.0) return -1.0;  // parallel lines, one of them throughout
+    return (open_voltage / output_resistance - heavy_open_voltage / heavy_output_resistance) / slope;
+  endfunction
+
+  function automatic bit light_line_at(input real level);
+    return (open_voltage - level) / output_resistance < (heavy_open_voltage - level) / heavy_output_resistance;
+  endfunction
+
+  function automatic real pump_current(input real level);
+    return light_line_at(level) ? (open_voltage - level) / output_resistance
+                                : (heavy_open_voltage - level) / heavy_output_resistance;
+  endfunction
+
+  // On one line the pump, load and divider currents are linear in HV, so HV
+  // moves exponentially towards the line's end level.
+  function automatic real line_conductance(input bit light);
+    return 1.0 / (light ? output_resistance : heavy_output_resistance) + 1.0 / divider_resistance;
+  endfunction
+
+  function automatic real line_end(input bit light);
+    return ((light ? open_voltage / output_resistance : heavy_open_voltage / heavy_output_resistance)
+            - load_current) / line_conductance(light);
+  endfunction
+
+  function automatic real line_tau_ns(input bit light);
+    return 1.0e9 * capacitance() / line_conductance(light);
+  endfunction
+
+  // HV with the pump running settles at the lower of the two end levels.
   function automatic real open_level();
-    return (open_voltage / output_resistance - load_current)
-           / (1.0 / output_resistance + 1.0 / divider_resistance);
+    return line_end(1'b1) < line_end(1'b0) ? line_end(1'b1) : line_end(1'b0);
   endfunction
 
-  function automatic real charge_tau_ns();
-    return 1.0e9 * capacitance() / (1.0 / output_resistance + 1.0 / divider_resistance);
-  endfunction
-
+  // Time to charge from one level to another, one line at a time, split at
+  // the knee. A level at or above the open level takes a second.
   function automatic real rise_ns(input real from_v, input real to_v);
-    return charge_tau_ns() * $ln((open_level() - from_v) / (open_level() - to_v));
+    real level, top, total;
+    bit  light;
+    if (to_v >= open_level()) return 1.0e9;
+    level = from_v;
+    total = 0.0;
+    while (level < to_v) begin
+      top = (knee() > level && knee() < to_v) ? knee() : to_v;
+      light = light_line_at((level + top) / 2.0);
+      total += line_tau_ns(light) * $ln((line_end(light) - level) / (line_end(light) - top));
+      level = top;
+    end
+    return total;
+  endfunction
+
+  // HV after charging for a time from a level, likewise.
+  function automatic real level_after(input real from_v, input real time_ns);
+    real level, left, to_knee;
+    bit  light;
+    level = from_v;
+    left = time_ns;
+    light = light_line_at(knee() > level ? (level + knee()) / 2.0 : level + 1.0);
+    if (knee() > level && line_end(light) > knee()) begin
+      to_knee = line_tau_ns(light) * $ln((line_end(light) - level) / (line_end(light) - knee()));
+      if (to_knee < left) begin
+        level = knee();
+        left -= to_knee;
+        light = light_line_at(level + 1.0);
+      end
+    end
+    return line_end(light) - (line_end(light) - level) * $exp(-left / line_tau_ns(light));
   endfunction
 
   function automatic real fall_ns(input real from_v, input real to_v);
@@ -114,7 +178,7 @@ module hv_seq_bench;
   function automatic real skip_duty();
     real level;
     level = trip_level(VREF_V);
-    return (load_current + level / divider_resistance) / ((open_voltage - level) / output_resistance);
+    return (load_current + level / divider_resistance) / pump_current(level);
   endfunction
 
   // MONITORS
@@ -290,20 +354,9 @@ module hv_seq_bench;
 
   // CASES
 
-  // Raises EN, or RST_N, from OFF and follows wake-up to HV_OK at the first trip.
-  task automatic enable(input bit by_reset);
-    realtime t_start, t_cross;
-    int wakes, cmps, oks, timeouts;
-    check(dut.sequencer.state === OFF && (by_reset ? en : rst_n) === 1'b1, "not in OFF before the enable");
-    wakes = wake_rises;
-    cmps = cmp_rises;
-    oks = hv_ok_rises;
-    timeouts = timeout_rises;
-    t_start = $realtime;
-    if (by_reset) rst_n = 1'b1;
-    else          en = 1'b1;
-    expect_wake(t_start, wakes);
-    expect_trip(trip_level(vref), cmps, t_cross);
+  // HV_OK at the first trip, on the sequencer's edge after CMP, past the
+  // minimum count.
+  task automatic expect_hv_ok(input int cmps, input int oks, input int timeouts);
     `WAIT_UNTIL(hv_ok_rises != oks, 3 * PERIOD)
     check(hv_ok_rises == oks + 1,
           $sformatf("HV_OK not raised after the first trip, %.2f us into wake-up (minimum count %.2f us)",
@@ -318,6 +371,57 @@ module hv_seq_bench;
     check(timeout_rises == timeouts && dut.timeout === 1'b0, "TIMEOUT raised in a normal wake-up");
     check(dut.sequencer.state === REGULATE && dut.pump_allow === 1'b1 && dut.discharge === 1'b0,
           "not regulating after HV_OK");
+  endtask
+
+  // Raises EN, or RST_N, from OFF and follows wake-up to HV_OK at the first trip.
+  task automatic enable(input bit by_reset);
+    realtime t_start, t_cross;
+    int wakes, cmps, oks, timeouts;
+    check(dut.sequencer.state === OFF && (by_reset ? en : rst_n) === 1'b1, "not in OFF before the enable");
+    wakes = wake_rises;
+    cmps = cmp_rises;
+    oks = hv_ok_rises;
+    timeouts = timeout_rises;
+    t_start = $realtime;
+    if (by_reset) rst_n = 1'b1;
+    else          en = 1'b1;
+    expect_wake(t_start, wakes);
+    expect_trip(trip_level(vref), cmps, t_cross);
+    expect_hv_ok(cmps, oks, timeouts);
+  endtask
+
+  // Raises EN from OFF and, past the minimum count, steps VREF down early in
+  // a clock period. CMP then rises in the first half of a period, where a
+  // first sampling stage on the rising edge would make HV_OK a period late.
+  // The ramp's own trip can land in either half.
+  task automatic reference_step();
+    realtime t_start, t_step;
+    int wakes, cmps, oks, timeouts;
+    check(dut.sequencer.state === OFF && rst_n === 1'b1, "not in OFF before the enable");
+    wakes = wake_rises;
+    cmps = cmp_rises;
+    oks = hv_ok_rises;
+    timeouts = timeout_rises;
+    t_start = $realtime;
+    en = 1'b1;
+    expect_wake(t_start, wakes);
+    #(t_wake + (min_cycles + STEP_CYCLES) * PERIOD - $realtime);
+    at_phase(STEP_PHASE);
+    check(cmp_rises == cmps && dut.sequencer.state === WAKE, "CMP rose or not in WAKE before the step");
+    check(hv > trip_level(STEP_VREF_V),
+          $sformatf("HV %.2f V at the step, under the trip level %.2f V", hv, trip_level(STEP_VREF_V)));
+    t_step = $realtime;
+    vref = STEP_VREF_V;
+    `WAIT_UNTIL(cmp_rises != cmps, delay_ns + 2 * PERIOD)
+    check(cmp_rises == cmps + 1, "CMP did not rise");
+    check(cmp_rises == cmps + 1
+          && t_cmp > t_step + delay_ns - DELAY_TOLERANCE_NS && t_cmp < t_step + delay_ns + DELAY_TOLERANCE_NS,
+          $sformatf("CMP rose %.1f ns after the step, expected %.1f ns", t_cmp - t_step, delay_ns));
+    check(t_cmp - t_clk_rise < PERIOD / 2,
+          $sformatf("CMP rose %.1f ns after a rising clock edge, expected under %.0f ns",
+                    t_cmp - t_clk_rise, PERIOD / 2));
+    expect_hv_ok(cmps, oks, timeouts);
+    vref = VREF_V;
   endtask
 
   // Skip mode after HV_OK: mean and ripple, and bursts of the pump clock in
@@ -443,7 +547,7 @@ module hv_seq_bench;
           $sformatf("TIMEOUT after %.1f periods, expected %0d", (t_stuck_timeout - t_stuck_wake) / PERIOD,
                     timeout_cycles));
     // Open loop from 0 V, with the first pump edge one period after the enable
-    level = open_level() * (1.0 - $exp(-(t_stuck_timeout - t_stuck_wake - PERIOD) / charge_tau_ns()));
+    level = level_after(0.0, t_stuck_timeout - t_stuck_wake - PERIOD);
     check(hv_stuck > (1.0 - RISE_TOLERANCE) * level && hv_stuck < (1.0 + RISE_TOLERANCE) * level,
           $sformatf("HV %.2f V at TIMEOUT, expected %.2f V", hv_stuck, level));
     check(stuck_cmp_rises == 0, "CMP rose");
@@ -569,6 +673,14 @@ module hv_seq_bench;
     en = 1'b0;
     expect_stopped_at_once();
     expect_stays_stopped(HOLD_NS);
+    end_case();
+
+    // TRIP EARLY IN A PERIOD
+    begin_case("VREF step in WAKE");
+    at_phase(0.3);
+    reference_step();
+    at_phase(0.6);
+    stop(1'b0);
     end_case();
 
     // CLOCK HELD

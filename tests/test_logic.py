@@ -95,7 +95,8 @@ def test_unknown_bench_is_refused():
 
 
 def test_sampling_on_the_wrong_edge_is_caught(tmp_path):
-    # CMP sampled on the rising edge moves HV_OK by half a period.
+    # CMP sampled on the rising edge makes HV_OK a whole period late when CMP
+    # rises in the first half of a period.
     root = copy_tree(tmp_path / "root", [("rtl/hv_seq.sv", "always_ff @(negedge clk or negedge clear_n)",
                                           "always_ff @(posedge clk or negedge clear_n)")])
     checks, failures = simulate("bench", tmp_path / "run", root)

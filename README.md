@@ -24,6 +24,8 @@ The clock gate's enable is "pumping allowed and not CMP", taken straight from th
 | hv_discharge | cells/hv_discharge.spice | one nfet_g5v0d10v5 from HV to VSS |
 | hv_seq | rtl/hv_seq.sv | sequencer, run in ngspice through d_cosim and Icarus |
 | hv_top | cells/hv_top.spice | the blocks, the sequencer and the kit's clock gate, and3 and buffers |
+| model | model/*.sv | real-number model of pump, comparator, divider, discharge switch and clock gate around the sequencer's RTL, one module a file |
+| flow | flow/ | the sequencer through the stock OpenROAD flow, its constraints and its timing at the slow and fast libraries |
 
 ## Ports
 
@@ -99,7 +101,7 @@ The tests run pytest, then `signoff run` on each configuration in signoff/, and 
 
     make test
 
-Both need ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Magic, KLayout, the SKY130 kit under `PDK_ROOT`, Python 3 with numpy, scipy and pytest, and the sign-off command `signoff`. The project needs `signoff`, which judges every row of the specification. Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list in signoff/pending. The CI script, which installs what it needs, builds the netlists, the sequencer and the pump layout, and then runs `make test`, took 766 s on a clean clone of commit ebc429e.
+Both need ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Magic, KLayout, Yosys, OpenROAD with its stock flow under `FLOW_HOME`, the SKY130 kit under `PDK_ROOT`, Python 3 with numpy, scipy and pytest, and the sign-off command `signoff`. The project needs `signoff`, which judges every row of the specification. Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list in signoff/pending. The CI script, which installs what it needs, builds the netlists, the sequencer and the pump layout, and then runs `make test`, took 766 s on a clean clone of commit ebc429e.
 
 Other targets, none of them part of the tests:
 
@@ -109,3 +111,6 @@ Other targets, none of them part of the tests:
 | `make layout_picture` | writes doc/hv_pump_layout.png from that layout |
 | `make rsm` | the response-surface sizing, about 41 minutes on three ngspice processes, rewrites runs/rsm |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges, rewrites runs/crossings |
+| `make model_records` | the model bench at tt over the supply, then the model over the load and through a train of writes, about 12 minutes, rewrites runs/model |
+| `make datasheet` | the regulation, open-loop and comparator benches at the three corners, rewrites runs/datasheet and the datasheet's curves in doc/ (needs matplotlib) |
+| `python3 -m flow` | the sequencer through the OpenROAD flow into build/flow, about 100 s on two threads |
