@@ -143,7 +143,7 @@ def main(argv=None):
     parser.add_argument("--work", default="build/datasheet")
     parser.add_argument("--doc", default="doc")
     parser.add_argument("--record", default="runs/datasheet")
-    parser.add_argument("steps", nargs="*", help=f"some of {", ".join(STEPS)}, all by default")
+    parser.add_argument("steps", nargs="*", help="some of " + ", ".join(STEPS) + ", all by default")
     args = parser.parse_args(argv)
     unknown = [step for step in args.steps if step not in STEPS]
     if unknown:
