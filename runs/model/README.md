@@ -45,6 +45,6 @@ EN is high from 0.5 to 50 us of every 56 us, with 1 uA following it, and each wi
 
 ## Run
 
-The runs were made on commit 78b382a, with uncommitted changes to measure/model.py, measure/model_records.py, model/, rtl/hv_seq.sv, tb/comparator.sp, tb/comparator_measure.inc, tb/early_trip.sp, tb/hv_seq_bench.sv, tb/hv_seq_reset.sv, tb/model_cycle.sv, tb/noise.sp.
+The runs were made on commit 44e7ad5, with no uncommitted change to the design, model or benches.
 
-The supply sweep is `signoff sim signoff/hvgen.toml model --corner tt --samples 0 --at vdd=1.62,1.71,1.8,1.89,1.98 -j 1 --out build/model_records/supply`, which took 11 minutes and exited with status 0 (signoff sim also exits with 1 when a row is missed). Its run folders are under build/model_records/supply.
+The supply sweep is `signoff sim signoff/hvgen.toml model --corner tt --samples 0 --at vdd=1.62,1.71,1.8,1.89,1.98 -j 1 --out build/model_records/supply`, which took 12 minutes and exited with status 0 (signoff sim also exits with 1 when a row is missed). Its run folders are under build/model_records/supply.
