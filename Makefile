@@ -86,8 +86,8 @@ crossings: all
 
 # DATASHEET
 # The datasheet's curves from runs of the regulation, open-loop and
-# comparator benches at the three corners. Rewrites runs/datasheet and the
-# PNGs in doc/. Not part of the tests.
+# comparator benches at the three corners, and the noise estimate. Rewrites
+# runs/datasheet and the PNGs in doc/. Not part of the tests.
 .PHONY: datasheet
 
 datasheet: all

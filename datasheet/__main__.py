@@ -116,7 +116,19 @@ def comparator(work, doc, rows):
     plt.close(figure_)
 
 
-STEPS = {"regulation": regulation, "open_loop": open_loop, "comparator": comparator}
+# NOISE
+
+def noise(work, doc, rows):
+    out = work / "noise"
+    simulate("noise", out)
+    for corner in CORNERS:
+        folder = run_folder(out, "noise", corner)
+        values = figures(folder)
+        for name in ("gain", "tap_noise_uv", "hv_noise_uv", "unit_noise_ratio"):
+            rows.append(("noise", corner, name, figure(values, name, folder)))
+
+
+STEPS = {"regulation": regulation, "open_loop": open_loop, "comparator": comparator, "noise": noise}
 
 
 def write_record(record, rows, made):

@@ -35,7 +35,7 @@ Comparator
 - **Offset.** The lvt mirror dominates the offset. A larger input pair (2 by 4 um) narrowed the ten-sample spread a little. Larger mirror devices cost up to 17 ns at slow_cold, so we did not use them.
 - **Parameter shadowed by a node.** A control parameter named vref took the node vector v(vref), so the crossing measures failed. The bench names it reference.
 - **Threshold ramp too narrow.** A ramp of 10 mV either side missed a mismatch sample whose trip lay beyond it. The ramp then spanned 30 mV either side at 3 mV/us.
-- **No trip on the ramp with the planted input fault.** With the reference-side input device drawn 1 um wide, the trip lies 53 mV below VREF at tt, beyond the 30 mV ramp, so the deck found no trip and the whole run failed instead of a row. The ramp now spans 60 mV either side at 6 mV/us, and the fault run at tt gives -53.3 mV with comparator_below missed.
+- **No trip on the ramp with the planted input fault.** With the reference-side input device drawn 1 um wide, the trip lies 53 mV below VREF at tt, beyond the 30 mV ramp, so the deck found no trip and the whole run failed instead of a row. A ramp of 60 mV either side then measured -53.3 mV at tt and -49.0 mV at slow_cold, but the sign-off's fault run found no trip at fast_hot, so that row gave no value there and the fault did not count as caught. At fast_hot the trip lies at -61.3 mV. The ramp now spans 100 mV either side at 10 mV/us.
 
 Divider
 -------

@@ -1,6 +1,6 @@
 comparator: levels, decision at 10 mV, delay and power-down of hv_comp
 
-.param step=10m span=60m edge=20n
+.param step=10m span=100m edge=20n
 .param t_enable=2u t_below=6u t_above=9u t_ramp=11u ramp=20u t_stop={t_ramp+2*ramp}
 .csparam supply={vdd}
 .csparam reference={vref}

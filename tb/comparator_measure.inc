@@ -74,8 +74,8 @@ if t_cross_rise < 0 or t_cross_fall < 0
 end
 
 * THRESHOLD
-* Ramps of 6 mV/us down and up over 60 mV either side of VREF. The delay
-* shifts the two trips apart by about 0.7 mV, and their mean cancels it.
+* Ramps of 10 mV/us down and up over 100 mV either side of VREF. The delay
+* shifts the two trips apart by about 1 mV, and their mean cancels it.
 let t_trip_fall = -1
 let t_trip_rise = -1
 meas tran t_trip_fall when v(cmp)=$&half fall=1 from=$&t_ramp

@@ -75,7 +75,20 @@ The curves come from `make datasheet`, which runs the benches at the three corne
 
 ## Model
 
-MODEL_SECTION
+The real-number model (model/, SystemVerilog, run in Icarus with the sequencer's RTL and the clock gate's logic) describes the pump as the lower of two load lines, each an open-circuit voltage behind an output resistance. At each edge of the gated clock it delivers that line's current for half a period, and it draws Iq + G Iout from the supply while it pumps. HV follows (Cload + Cstored + Cdivider) dHV/dt = Ipump - Iload - HV/Rdivider - Idischarge in 1 ns steps. The comparator trips at (VREF + offset)/ratio after one delay, and the discharge switch is a resistance.
+
+The model bench of the sign-off run takes every parameter at its corner from short transistor runs with the extracted pump:
+
+- the light-load line from the 0.5 and 2 uA points (plus the divider current) with the clock always on,
+- the heavy-load line from HV held at half the target and at the target, since the pump delivers less than the light-load line below a knee near 8 V,
+- offset, delay and supply current from the comparator bench,
+- the divider's ratio, resistance and 100 kHz capacitance, and the switch's resistance at 1.0 V, from an operating point.
+
+The stored charge of the stages (Cstored = 2 N Cpump / 3, 4 pF) is a design value. The same bench then runs the transistor cycle deck and the model with the same timing and compares the regulated means.
+
+MODEL_TABLE
+
+The model's records (make model_records, runs/model) regulate over the supply from 1.62 to 1.98 V at tt within 36 mV of the transistors, over the load from 0 to 2 uA (7.022 to 6.989 V), and through a train of 20 writes, each of which regulates with HV_OK.
 
 ## Known limits
 
