@@ -52,8 +52,8 @@ The last column gives the bench or run that covers each row and its status in th
    * - 8
      - With VREF at 0 V the sequencer arms and trips near 1 V, then reports HV_OK.
      - minor
-     - A trip before the minimum count of cycles is a fault and raises TIMEOUT.
-     - early_trip bench at fast_hot, rows early_trip_fault and early_trip_hv_ok. Met at fast_hot (TIMEOUT 4.25 us into wake-up). At tt and slow_cold the trip comes after the 5 us minimum, pending. The sequencer bench is not built yet.
+     - A trip before the minimum count of cycles is a fault and raises TIMEOUT. The count is 11.5 us (46 periods), since at tt and slow_cold the trip came after the first count of 5 us. It lies between the latest trip with VREF at 0 V and the earliest valid first trip (row 26).
+     - early_trip bench at every corner, rows early_trip_count and early_trip_hv_ok, and early_trip_fault at fast_hot. Met in the CI run, TIMEOUT 6.00 us (tt), 9.25 us (slow_cold) and 4.25 us (fast_hot) into wake-up with HV_OK low. Sequencer bench case VREF at 0 V, met.
    * - 9
      - The clock gate loads its enable only while CLK is low, so a clock stopped high leaves CLKP high in OFF.
      - minor
@@ -68,7 +68,7 @@ The last column gives the bench or run that covers each row and its status in th
      - Sixteen cycle runs of 120 s plus faults exceed the 30-minute aim of CI.
      - serious
      - One cycle run at most 70 s on one thread. Faults aim at short benches.
-     - CI wall time printed by the CI script, 766 s. A cycle run on the extracted pump took 101 to 124 s on one thread in that run, over the 70 s aim, and is pending after three attempts.
+     - CI wall time printed by the CI script, 905 s. A cycle run on the extracted pump took 90 to 153 s on one thread in that run (from the file times of its run folders, the longer ones beside the model benches), over the 70 s aim, and is pending after three attempts.
    * - 12
      - A mismatch row runs at the typical corner only, so one row could not hold the mean at the other corners.
      - serious
@@ -115,7 +115,7 @@ Rows 7, 8 and 14 now have whole-macro benches with the sequencer in d_cosim, run
    * - 8
      - early_trip
      - VREF at 0 V. The comparator trips at HV 2.14 V, 3.52 us into wake-up, TIMEOUT follows at 4.00 us and HV_OK stays low.
-     - rows early_trip_fault and early_trip_hv_ok met at fast_hot. At tt and slow_cold HV_OK is raised, see the pending list
+     - rows early_trip_fault and early_trip_hv_ok met at fast_hot. At tt and slow_cold HV_OK was raised with the first minimum count of 5 us. With 11.5 us the rows hold at every corner (row 8)
    * - 14
      - enable_restart
      - EN low for one clock period at 5.1 us. HV is 0.03 V when EN returns, the next trip comes at 6.99 V and HV_OK follows 16.4 us after the return, with no TIMEOUT.
@@ -198,3 +198,26 @@ The first landing was read as at a design review, from its netlists, benches and
      - serious
      - Not found yet. The control inverters' partner rails are not the cause (the same state with both rails on the stage input). The cycle bench, which starts from 0 V, regulates at every corner at the sizes kept.
      - Open. Listed with rsm_second_run.
+
+Found while the model and the sequencer's benches were built
+------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Finding
+     - Severity
+     - Fix
+     - Covered by, status
+   * - 26
+     - The minimum count leaves a narrow window. A missing reference trips up to 9.3 us into wake-up (slow_cold), and a valid first trip comes 14.7 us in at fast_hot with 1 uA and 10 pF, but earlier with less load. In the model with the fast_hot parameters, 7 pF and no load current put the first valid trip at 10.8 us, inside the count, and the sequencer raised TIMEOUT.
+     - moderate
+     - None in the design. The datasheet asks for about 8 pF or more on HV.
+     - early_trip rows at every corner, sequencer bench. Model runs with the fast_hot parameters, one for each load capacitance, outside any make target.
+   * - 27
+     - The pump's load line bends near 8 V. With HV held, the pump delivers 8.8 uA at 1 V and 6.6 uA at 7 V at tt, while the line through the 0.5 and 2 uA points promises up to twice that at low HV. A model built on that line alone woke up in 8.3 us against 18.0 us on transistors. The same line fed the sizing's wake-up estimate, which is why its calibration factor came out at 1.66.
+     - moderate
+     - The model takes a second line from HV held at half the target and at the target, and pumps the lower of the two.
+     - model bench, row model_agreement. Met at every corner in the CI run (worst 0.051 V at slow_cold).

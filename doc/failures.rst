@@ -96,3 +96,14 @@ Pump layout
   dead_time_ns              0.76722      0.78254
   Wall time                 33.5 s       14.1 s
   ========================  ===========  =======
+
+Model
+-----
+
+- **Wake-up too fast in the model.** The first model used one load line through the 0.5 and 2 uA points and left the divider's capacitance out. At tt it woke up in 8.3 us against 18.0 us for the transistors, so with the minimum count at 11.5 us its first trip came about 9 us into wake-up and the sequencer raised TIMEOUT. On a copy of the sequencer with the old count of 5 us it regulated at 7.017 V against 7.038 V. With HV held at 1, 3, 5, 7 and 9 V at tt the pump delivers 8.78, 8.36, 7.61, 6.57 and 3.61 uA, well under the light-load line below about 8 V, and the divider's speed-up capacitors put 3.7 pF on HV. The model now pumps the lower of two lines, the second through HV held at half the target and at the target, and carries the divider capacitance read at 100 kHz. Both are taken at the corner.
+- **Model ripple low.** The model's ripple is 14 to 28 % under the transistors' (91 against 122 mV at tt). In a copy of the model that kept the stages' charge apart from HV while the clock is stopped and shared it at the next burst, the ripple came to 115, 77 and 136 mV and the mean errors to 20, 47 and 6 mV (tt, slow_cold, fast_hot). We did not keep it, since the sequencer bench predicts the discharge time from a single node. The comparator's delay on the slow regulation ramp, longer than at its 10 mV step, is a second possible cause that we did not test.
+
+Sequencer bench
+---------------
+
+- **Wrong-edge fault hidden by a late trip.** With the model's defaults set to the typical extraction, the first trip lands late in its clock period, where CMP sampled on the rising edge instead of the falling one gives the same HV_OK time. The test that plants this slip stopped failing. A case now steps VREF to 0.6 V at a tenth of a period, eight periods past the minimum count, and checks HV_OK, so the slip shows again.

@@ -12,11 +12,8 @@ from sizing.deck import SPICEINIT, end_name, preset_lines, preset_values, scaled
 from . import cycle
 from .waveform import MeasureError, Waveforms
 
-# The model bench runs once a corner. It extracts the parameters of the
-# real-number model from short transistor benches at the corner, runs the
-# transistor cycle deck and the model's cycle bench with the same timing, and
-# compares the regulated means. The cycle deck runs in the background while
-# the short benches run one after the other, so two ngspice processes at most.
+# The cycle deck runs in the background while the short benches run one after
+# the other, so a corner takes two ngspice processes at most.
 
 ROOT = Path(__file__).resolve().parents[1]
 LIBRARY_CELLS = ("hv_clkgen", "hv_pump", "hv_divider", "hv_comp", "hv_discharge")

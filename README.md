@@ -38,46 +38,78 @@ The clock gate's enable is "pumping allowed and not CMP", taken straight from th
 | VREF | input | 1.2 V | bandgap reference, gate load only |
 | HV | output | 0 to 7.3 V | regulated output |
 | HV_OK | output | VDD | raised at the first valid trip, cleared on disable |
-| TIMEOUT | output | VDD | raised when no valid trip came within 100 us, or a trip came too early |
+| TIMEOUT | output | VDD | raised when no valid trip came within 100 us of wake-up, or a trip came within the minimum count of 11.5 us |
 
 ## Results
 
-The figures below come from the whole run of `signoff run signoff/hvgen.toml` that the CI script made on a clean clone of commit ebc429e, at the corners tt (1.8 V, 25 C), slow_cold (ss, 1.62 V, -20 C) and fast_hot (ff, 1.98 V, 85 C). Every bench that uses the pump simulated its extracted layout (Magic, capacitance only), in the mismatch run too, as the netlists in the run folders show. signoff's own table (values.csv) labels the deck benches' figures as schematic all the same. The other blocks are schematic netlists with estimated wire loads. Worst is the worst corner, and a mismatch row is the worst of ten fixed-seed samples at tt.
+The figures below come from the whole run of `signoff run signoff/hvgen.toml` that the CI script made on a clean clone of commit 5ce1158, at the corners tt (1.8 V, 25 C), slow_cold (ss, 1.62 V, -20 C) and fast_hot (ff, 1.98 V, 85 C). The source column says what gave each figure. Every bench marked extracted simulated the pump's extracted layout (Magic, capacitance only), in the mismatch run too, as the netlists in the run folders show, with the other blocks as schematic netlists with estimated wire loads. signoff's own table (values.csv) labels the deck benches' figures as schematic all the same. Model is the real-number model in Icarus, RTL the sequencer alone, and flow the sequencer after the OpenROAD flow. Worst is the worst corner, and a mismatch row is the worst of ten fixed-seed samples at tt.
 
-| row | limit | worst | where | status |
-|---|---|---|---|---|
-| regulates with HV_OK raised (function_tt, function) | 1 | 1 | every corner | met |
-| regulated mean output | 6.7 to 7.3 V | 7.043 V | slow_cold | met |
-| regulated mean output, mismatch | 6.7 to 7.3 V | 7.060 V | tt sample 9 | met |
-| wake-up to 6.65 V | at most 40 us | 24.4 us | slow_cold | met |
-| wake-up at typical (stretch) | at most 20 us | 18.0 us | tt | met |
-| ripple in regulation | at most 300 mV | 141 mV | fast_hot | met |
-| supply power in regulation | at most 55 uW | 21.7 uW | tt | met |
-| power-down current, clock held | at most 200 nA | 58.5 nA | fast_hot | met |
-| discharge to 1.0 V | at most 5 us | 0.80 us | slow_cold | met |
-| open loop at 1 uA over 7 VDD (stretch) | at least 0.70 | 0.831 | slow_cold | met |
-| model agreement | at most 0.15 V | | | not built |
-| HV at the end of reset | within 0.1 V of 0 | 0.3 uV | fast_hot | met |
-| largest MIM voltage | at most 5.0 V | 4.51 V | fast_hot | met |
-| largest g5v0d10v5 Vds, Vgs, Vgd | 10.5, 5.5, 5.5 V | 1.98, 3.03, 2.99 V | tt, fast_hot, fast_hot | met |
-| largest reverse body bias | at most 5.5 V | 1.88 V | tt | met |
-| comparator delay, 10 mV overdrive | at most 100 ns | 60.4 ns | slow_cold | met |
-| comparator current with CMP_EN low | at most 20 nA | 4.3 nA | fast_hot | met |
-| comparator offset, mismatch | within 10 mV | -7.66 mV | tt sample 1 | met |
-| divider ratio error | within 0.5 % | 0.157 % | fast_hot | met |
-| divider ratio error, mismatch | within 0.5 % | 0.337 % | tt sample 3 | met |
-| divider error on a 0.5 V/us ramp, referred to HV | within 50 mV | -21.3 mV | fast_hot | met |
-| discharge sink at 1.0 V | at least 50 uA | 97 uA | slow_cold | met |
-| clock dead time | 0.3 to 5 ns | 0.60 ns | fast_hot | met |
-| charge returned per cycle, middle stage | at most 5 % | 24.4 % | fast_hot | missed |
-| TIMEOUT with no trip | 100 us within a period | 100.0 us | fast_hot | met |
-| pump stopped and HV under 1.0 V after TIMEOUT | 5 us | 0.53 us | fast_hot | met |
-| TIMEOUT with VREF at 0 V | within 5 us | 4.25 us | fast_hot | met |
-| enable low for one period in wake-up, clean restart | 1 | 1 | fast_hot | met |
+| row | limit | worst | where | source | status |
+|---|---|---|---|---|---|
+| function_tt | at least 1 | 1 | tt | extracted | met |
+| function | at least 1 | 1 | tt | extracted | met |
+| hv_mean | 6.7 to 7.3 V | 7.043 V | slow_cold | extracted | met |
+| hv_mean_mismatch | 6.7 to 7.3 V | 7.06 V | tt sample 9 | extracted | met |
+| wakeup | at most 40 us | 24.39 us | slow_cold | extracted | met |
+| ripple | at most 300 mV | 140.9 mV | fast_hot | extracted | met |
+| power | at most 55 uW | 21.74 uW | tt | extracted | met |
+| pd_current | at most 200 nA | 58.5 nA | fast_hot | extracted | met |
+| discharge | at most 5 us | 0.7978 us | slow_cold | extracted | met |
+| open_loop (stretch) | at least 0.7 of 7 VDD | 0.8308 | slow_cold | extracted | met |
+| wakeup_fast (stretch) | at most 20 us | 18.0 us | tt | extracted | met |
+| model_agreement | at most 0.15 V | 0.05144 V | slow_cold | model against extracted | met |
+| logic_bench | at most 0 | 0 | no corner | model | met |
+| logic_reset | at most 0 | 0 | no corner | RTL | met |
+| flow_route | at most 0 | 0 | no corner | flow | met |
+| flow_setup_slow | at least 0 ns | 9.361 ns | ss_n40C_1v60 | flow | met |
+| flow_hold_slow | at least 0 ns | 0.6535 ns | ss_n40C_1v60 | flow | met |
+| flow_setup_fast | at least 0 ns | 9.832 ns | ff_n40C_1v95 | flow | met |
+| flow_hold_fast | at least 0 ns | 0.1615 ns | ff_n40C_1v95 | flow | met |
+| hv_reset | -0.1 to 0.1 V | 3.3e-07 V | fast_hot | extracted | met |
+| mim_stress | at most 5.0 V | 4.506 V | fast_hot | extracted | met |
+| vds_stress | at most 10.5 V | 1.984 V | tt | extracted | met |
+| vgs_stress | at most 5.5 V | 3.031 V | fast_hot | extracted | met |
+| vgd_stress | at most 5.5 V | 2.985 V | fast_hot | extracted | met |
+| body_stress | at most 5.5 V | 1.883 V | tt | extracted | met |
+| comparator_above | at least 1 | 1 | tt | schematic | met |
+| comparator_below | at least 1 | 1 | tt | schematic | met |
+| comparator_high | at least 90 % | 98.34 % | slow_cold | schematic | met |
+| comparator_low | -5 to 10 % | 3.9e-05 % | slow_cold | schematic | met |
+| comparator_delay | at most 100 ns | 60.38 ns | slow_cold | schematic | met |
+| comparator_off | at most 20 nA | 4.338 nA | fast_hot | schematic | met |
+| comparator_off_low | at least 1 | 1 | tt | schematic | met |
+| divider_ratio | -0.5 to 0.5 % | 0.1571 % | fast_hot | schematic | met |
+| divider_ramp | -50 to 50 mV | -21.35 mV | fast_hot | schematic | met |
+| discharge_sink | at least 50 uA | 97.07 uA | slow_cold | schematic | met |
+| clock_dead_time | 0.3 to 5 ns | 0.5991 ns | fast_hot | extracted | met |
+| reverse_charge | at most 5 % | 24.42 % | fast_hot | extracted | missed |
+| timeout_time | 99.75 to 100.25 us | 100 us | fast_hot | extracted | met |
+| timeout_stop | at least 1 | 1 | fast_hot | extracted | met |
+| timeout_discharge | at most 5 us | 0.5321 us | fast_hot | extracted | met |
+| early_trip_fault | at most 5 us | 4.25 us | fast_hot | extracted | met |
+| early_trip_count | at most 11.5 us | 9.25 us | slow_cold | extracted | met |
+| early_trip_hv_ok | at least 1 | 1 | tt | extracted | met |
+| enable_restart | at least 1 | 1 | fast_hot | extracted | met |
+| comparator_offset | -10 to 10 mV | -7.934 mV | tt sample 1 | schematic | met |
+| divider_ratio_mismatch | -0.5 to 0.5 % | 0.3368 % | tt sample 3 | schematic | met |
 
-Every row after the model row is the project's own. The mode-change rows run at fast_hot only. The pump's own configuration, `signoff run signoff/hv_pump.toml`, passes DRC, LVS and extraction of the drawn pump and its open-loop row (8.26 V at 1.25 uA at its worst corner against 7.94 V), SIGNOFF PASS in the same CI run. Every row not met and every part not yet built is listed in signoff/pending with its reason. The sequencer's bench, reset test and flow, the model and the datasheet are not built yet.
+The rows from hv_reset on are the project's own. The timeout, early_trip_fault and enable_restart rows run at fast_hot only. The pump's own configuration, `signoff run signoff/hv_pump.toml`, passes DRC, LVS and extraction of the drawn pump and its open-loop row (8.26 V at 1.25 uA at its worst corner against 7.94 V), SIGNOFF PASS in the same CI run. The whole configuration ends SIGNOFF OPEN, since reverse_charge is missed. It and the other open items are listed in signoff/pending with their reasons and best figures. Four planted faults are caught in the same run: crossed_feedback (clock driver, by clock_dead_time), narrow_reference_input (comparator, by comparator_below, and it moves the model's threshold), synchronous_clear (sequencer, by logic_bench) and missing_node_via (pump layout, by LVS).
 
-In the same CI run the open_loop bench gives an efficiency of 49.5 % at slow_cold with HV held at 7.0 V (output power over supply power of clock driver and pump). With no valid trip the pump reaches 10.98 V at fast_hot and a MIM capacitor holds more than 5.0 V for 81.7 us before the timeout stops it (timeout_fault bench). This exposure is a known limit.
+In the same CI run the open_loop bench gives an efficiency of 49.5 % at slow_cold with HV held at 7.0 V (output power over supply power of clock driver and pump). With no valid trip the pump reaches 10.98 V at fast_hot and a MIM capacitor holds more than 5.0 V for 81.7 us before the timeout stops it (timeout_fault bench). The datasheet (doc/datasheet.md) states this and the other known limits.
+
+## Model
+
+The real-number model in model/ describes pump, comparator, divider, discharge switch and clock gate in SystemVerilog around the sequencer's RTL and runs in Icarus. The pump is the lower of two load lines, each an open-circuit voltage behind an output resistance, charged in clock half periods. The model bench of the sign-off run (`python3 -m measure.model`) takes the parameters at its corner from short transistor runs with the extracted pump, runs the transistor cycle deck, runs the model with the same timing, and compares the regulated means. The datasheet describes the model and lists its parameters.
+
+In the CI run the model's regulated mean lies 0.033 V (tt), 0.051 V (slow_cold) and 0.005 V (fast_hot) under the transistors', against 0.15 V. Its ripple is 91, 66 and 108 mV against 122, 90 and 141 mV, its wake-up 17.3, 22.8 and 14.6 us against 18.0, 24.4 and 14.4 us, and its power at tt 20.2 uW against 21.7 uW.
+
+`make model_records` runs the model bench at tt over the supply and the model alone over the load and through a train of 20 writes (runs/model).
+
+## Sequencer
+
+rtl/hv_seq.sv has a self-checking bench around the model (tb/hv_seq_bench.sv) and a reset test (tb/hv_seq_reset.sv), both in Icarus and run by `python3 -m measure.logic bench` and `reset`. The bench drives two copies of the model, one of them with a comparator that never trips, through enable and regulation, EN and RST_N low in each state and with the clock held high and low, short EN pulses, VREF at 0 V, the timeout and enable after a fault. In the CI run the bench made 296 checks with no failure, and the reset test, which holds RST_N low and releases it with EN, CMP and the clock in each of 12 states, found no unknown output in 720 checks.
+
+The sequencer goes through the kit's stock OpenROAD flow on sky130hd with `python3 -m flow`, in the run folder or in build/flow. The flow repairs timing at the ss_n40C_1v60 and ff_n40C_1v95 libraries. A separate OpenROAD session then times the routed layout with its extracted parasitics, one library at a time, with 5 % derates. The script prints the detailed router's violation count and the worst setup and hold slack at each library, and exits non-zero on any missing or unreadable report. The constraints (flow/hv_seq.sdc) bound EN, RST_N and CMP by maximum delays, since they are asynchronous clears and a synchronised input, and budget PUMP_ENABLE for the clock gate's latch. In the CI run the router left no violation, and the worst slacks were 9.36 ns setup and 0.65 ns hold at the slow library, 9.83 ns setup and 0.16 ns hold at the fast one.
 
 ## Pump layout
 
@@ -101,7 +133,7 @@ The tests run pytest, then `signoff run` on each configuration in signoff/, and 
 
     make test
 
-Both need ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Magic, KLayout, Yosys, OpenROAD with its stock flow under `FLOW_HOME`, the SKY130 kit under `PDK_ROOT`, Python 3 with numpy, scipy and pytest, and the sign-off command `signoff`. The project needs `signoff`, which judges every row of the specification. Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list in signoff/pending. The CI script, which installs what it needs, builds the netlists, the sequencer and the pump layout, and then runs `make test`, took 766 s on a clean clone of commit ebc429e.
+Both need ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Magic, KLayout, Yosys, OpenROAD with its stock flow under `FLOW_HOME`, the SKY130 kit under `PDK_ROOT`, Python 3 with numpy, scipy and pytest, and the sign-off command `signoff`. The project needs `signoff`, which judges every row of the specification. Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list in signoff/pending. The CI script, which installs what it needs, builds the netlists, the sequencer and the pump layout, and then runs `make test`, took 905 s on a clean clone of commit 5ce1158.
 
 Other targets, none of them part of the tests:
 

@@ -2,7 +2,7 @@
 
 ## Design
 
-The macro makes the 7.0 V write voltage of a passive UHF RFID tag's EEPROM from the tag's rectified 1.62 to 1.98 V supply, on SKY130, at -20 to 85 C. A six-stage charge-transfer-switch pump with two branches a stage is clocked in bursts. Each stage's switches are gated through small control inverters from the next stage, so that they block fully in the off phase. A res_xhigh_po divider with MIM speed-up capacitors and a five-transistor comparator stop the clock when HV is above 7.0 V and restart it below (skip mode). A SystemVerilog sequencer starts the pump on EN, raises HV_OK at the first valid trip, raises TIMEOUT when none comes in 100 us or one comes too early, and discharges HV when EN falls. At the typical corner the macro draws about 22 uW while it holds 7.0 V into 1 uA.
+The macro makes the 7.0 V write voltage of a passive UHF RFID tag's EEPROM from the tag's rectified 1.62 to 1.98 V supply, on SKY130, at -20 to 85 C. A six-stage charge-transfer-switch pump with two branches a stage is clocked in bursts. Each stage's switches are gated through small control inverters, so that they block fully in the off phase. A res_xhigh_po divider with MIM speed-up capacitors and a five-transistor comparator stop the clock when HV is above 7.0 V and restart it below (skip mode). A SystemVerilog sequencer starts the pump on EN, raises HV_OK at the first valid trip, raises TIMEOUT when none comes in 100 us or one comes too early, and discharges HV when EN falls. At the typical corner the macro draws about 22 uW while it holds 7.0 V into 1 uA.
 
 ```
  CLK ──> dlclkp ──> and3 ──CLKP──> hv_clkgen ──PH1,PH1B,PH2,PH2B──> hv_pump ──HV──┬──> HV (1 uA, 10 pF)
@@ -44,7 +44,56 @@ A trip within the minimum count raises TIMEOUT and discharges HV. This catches a
 
 ## Specification and results
 
-FIGURES_TABLE
+The figures come from the whole sign-off run (`signoff run signoff/hvgen.toml`) that the CI script made on a clean clone of commit 5ce1158, at tt (1.8 V, 25 C), slow_cold (ss, 1.62 V, -20 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 85 C, low). Worst is the worst corner, and a mismatch row is the worst of ten fixed-seed samples at tt. The rows from hv_reset on are the project's own.
+
+| row | limit | worst | where | source | status |
+|---|---|---|---|---|---|
+| function_tt | at least 1 | 1 | tt | extracted | met |
+| function | at least 1 | 1 | tt | extracted | met |
+| hv_mean | 6.7 to 7.3 V | 7.043 V | slow_cold | extracted | met |
+| hv_mean_mismatch | 6.7 to 7.3 V | 7.06 V | tt sample 9 | extracted | met |
+| wakeup | at most 40 us | 24.39 us | slow_cold | extracted | met |
+| ripple | at most 300 mV | 140.9 mV | fast_hot | extracted | met |
+| power | at most 55 uW | 21.74 uW | tt | extracted | met |
+| pd_current | at most 200 nA | 58.5 nA | fast_hot | extracted | met |
+| discharge | at most 5 us | 0.7978 us | slow_cold | extracted | met |
+| open_loop (stretch) | at least 0.7 of 7 VDD | 0.8308 | slow_cold | extracted | met |
+| wakeup_fast (stretch) | at most 20 us | 18.0 us | tt | extracted | met |
+| model_agreement | at most 0.15 V | 0.05144 V | slow_cold | model against extracted | met |
+| logic_bench | at most 0 | 0 | no corner | model | met |
+| logic_reset | at most 0 | 0 | no corner | RTL | met |
+| flow_route | at most 0 | 0 | no corner | flow | met |
+| flow_setup_slow | at least 0 ns | 9.361 ns | ss_n40C_1v60 | flow | met |
+| flow_hold_slow | at least 0 ns | 0.6535 ns | ss_n40C_1v60 | flow | met |
+| flow_setup_fast | at least 0 ns | 9.832 ns | ff_n40C_1v95 | flow | met |
+| flow_hold_fast | at least 0 ns | 0.1615 ns | ff_n40C_1v95 | flow | met |
+| hv_reset | -0.1 to 0.1 V | 3.3e-07 V | fast_hot | extracted | met |
+| mim_stress | at most 5.0 V | 4.506 V | fast_hot | extracted | met |
+| vds_stress | at most 10.5 V | 1.984 V | tt | extracted | met |
+| vgs_stress | at most 5.5 V | 3.031 V | fast_hot | extracted | met |
+| vgd_stress | at most 5.5 V | 2.985 V | fast_hot | extracted | met |
+| body_stress | at most 5.5 V | 1.883 V | tt | extracted | met |
+| comparator_above | at least 1 | 1 | tt | schematic | met |
+| comparator_below | at least 1 | 1 | tt | schematic | met |
+| comparator_high | at least 90 % | 98.34 % | slow_cold | schematic | met |
+| comparator_low | -5 to 10 % | 3.9e-05 % | slow_cold | schematic | met |
+| comparator_delay | at most 100 ns | 60.38 ns | slow_cold | schematic | met |
+| comparator_off | at most 20 nA | 4.338 nA | fast_hot | schematic | met |
+| comparator_off_low | at least 1 | 1 | tt | schematic | met |
+| divider_ratio | -0.5 to 0.5 % | 0.1571 % | fast_hot | schematic | met |
+| divider_ramp | -50 to 50 mV | -21.35 mV | fast_hot | schematic | met |
+| discharge_sink | at least 50 uA | 97.07 uA | slow_cold | schematic | met |
+| clock_dead_time | 0.3 to 5 ns | 0.5991 ns | fast_hot | extracted | met |
+| reverse_charge | at most 5 % | 24.42 % | fast_hot | extracted | missed |
+| timeout_time | 99.75 to 100.25 us | 100 us | fast_hot | extracted | met |
+| timeout_stop | at least 1 | 1 | fast_hot | extracted | met |
+| timeout_discharge | at most 5 us | 0.5321 us | fast_hot | extracted | met |
+| early_trip_fault | at most 5 us | 4.25 us | fast_hot | extracted | met |
+| early_trip_count | at most 11.5 us | 9.25 us | slow_cold | extracted | met |
+| early_trip_hv_ok | at least 1 | 1 | tt | extracted | met |
+| enable_restart | at least 1 | 1 | fast_hot | extracted | met |
+| comparator_offset | -10 to 10 mV | -7.934 mV | tt sample 1 | schematic | met |
+| divider_ratio_mismatch | -0.5 to 0.5 % | 0.3368 % | tt sample 3 | schematic | met |
 
 The source column says what gave each figure:
 
@@ -71,7 +120,7 @@ Pump core layout, 260 by 110 um:
 
 ![pump layout](hv_pump_layout.png)
 
-The curves come from `make datasheet`, which runs the benches at the three corners and writes runs/datasheet with the figures of each run. RUNS_SENTENCE
+The curves come from `make datasheet`, which runs the benches at the three corners and writes runs/datasheet with the figures of each run. The committed curves and runs/datasheet come from its run on commit 5ce1158, the commit of the CI run above.
 
 ## Model
 
@@ -86,16 +135,32 @@ The model bench of the sign-off run takes every parameter at its corner from sho
 
 The stored charge of the stages (Cstored = 2 N Cpump / 3, 4 pF) is a design value. The same bench then runs the transistor cycle deck and the model with the same timing and compares the regulated means.
 
-MODEL_TABLE
+The parameters and results of the model bench in the same CI run:
+
+| | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| light-load line, Voc and Rout | 10.96 V, 0.529 MOhm | 9.97 V, 0.458 MOhm | 11.85 V, 0.595 MOhm |
+| heavy-load line, Voc and Rout | 20.40 V, 2.04 MOhm | 15.97 V, 1.86 MOhm | 21.17 V, 1.86 MOhm |
+| supply, Iq and gain | 15.75 uA, 5.54 | 14.54 uA, 5.43 | 17.39 uA, 5.47 |
+| comparator offset, delay, current | -1.65 mV, 46.7 ns, 1.46 uA | -1.54 mV, 60.4 ns, 1.04 uA | -3.33 mV, 33.9 ns, 2.04 uA |
+| divider ratio, resistance, capacitance | 0.171698, 27.9 MOhm, 3.73 pF | 0.171698, 32.1 MOhm, 4.15 pF | 0.171698, 23.8 MOhm, 3.31 pF |
+| discharge switch | 7.04 kOhm | 10.3 kOhm | 5.62 kOhm |
+| regulated mean, model and transistors | 7.005, 7.038 V | 6.992, 7.043 V | 7.005, 7.010 V |
+| model_agreement | 0.033 V | 0.051 V | 0.005 V |
+| ripple, model and transistors | 91, 122 mV | 66, 90 mV | 108, 141 mV |
+| wake-up, model and transistors | 17.3, 18.0 us | 22.8, 24.4 us | 14.6, 14.4 us |
+| power, model and transistors | 20.2, 21.7 uW | 19.0, 18.9 uW | 24.5, 27.3 uW |
+
+The model's mean runs 5 to 51 mV under the transistors', and its ripple 23 to 27 % under theirs. A likely cause is that the model keeps the stages' charge on HV while the clock is stopped. A copy of the model that shared it at the next burst came closer (Design failures, Model), and we did not keep it.
 
 The model's records (make model_records, runs/model) regulate over the supply from 1.62 to 1.98 V at tt within 36 mV of the transistors, over the load from 0 to 2 uA (7.022 to 6.989 V), and through a train of 20 writes, each of which regulates with HV_OK.
 
 ## Known limits
 
-- **Exposure before the timeout.** With no valid trip (a dead comparator, or VREF above the tap's range) the pump runs open loop until the 100 us timeout. EXPOSURE_SENTENCE
-- **Minimum count.** The first valid trip must come later than 11.5 us after wake-up, and a missing reference trips at up to 9.3 us (early_trip bench at slow_cold). The load capacitance sets how early a valid trip can come. We ran the model with the fast_hot parameters that the model bench extracted on commit 44e7ad5, once for each load, outside any make target. With 10 pF the first trip came 14.7 us after wake-up at 1 uA and 13.1 us with no load current. With 7 pF and no load current it came at 10.8 us, and the sequencer raised TIMEOUT, as it did at 5 pF and 1 uA (10.5 us). HV therefore needs about 8 pF or more of load capacitance.
+- **Exposure before the timeout.** With no valid trip (a dead comparator, or VREF above the tap's range) the pump runs open loop until the 100 us timeout. In the CI run's timeout_fault bench at fast_hot, HV peaked at 10.98 V and stayed above 10.5 V for 62.9 us, and a pump MIM capacitor reached 6.53 V and stayed above its 5.0 V rating for 81.7 us, before the timeout stopped the pump. No device saw more than 10.5 V from drain to source. A user that can detect a missing trip sooner should drop EN.
+- **Minimum count.** The first valid trip must come later than 11.5 us after wake-up, and a missing reference trips up to 9.25 us in (early_trip bench at slow_cold). The load capacitance sets how early a valid trip can come. We ran the model with the fast_hot parameters of the model bench in the CI run, once for each load, outside any make target. With 10 pF the first trip came 14.7 us after wake-up at 1 uA and 13.1 us with no load current, and with 8 pF 13.0 and 11.6 us. With 7 pF and no load current it came at 10.8 us, and with 5 pF and 1 uA at 10.5 us, and the sequencer raised TIMEOUT in both. HV therefore needs 8 pF or more of load capacitance.
 - **Resistor temperature coefficient.** The kit models the body of res_xhigh_po as a resistor whose value depends on its voltage, and ngspice drops the temperature coefficient of such a resistor. The divider ratio does not depend on it, since both legs are the same material, but the comparator's bias resistor keeps its 25 C value at -20 and 85 C. The crossings run (runs/crossings) lengthened that resistor by the kit's coefficients (by 12 % at slow_cold and by -13 % at fast_hot) and every comparator row held, with the delay at 64.5 ns at slow_cold.
-- **Noise.** ngspice has no periodic noise analysis. NOISE_SENTENCE
-- **Regulation error.** The regulated level is taken untrimmed. It is set by the divider ratio (35 units, 6 in the lower leg, 0.157 % of systematic error from the substrate voltage coefficient), the comparator offset and the ripple's asymmetry. The mismatch run gives the spread at tt.
-- **Charge returned by the pump.** The middle stage returns more than the 5 % of its forward charge that we set as our own limit, through the input switch of the node about to rise. It costs efficiency, not function.
+- **Noise.** ngspice has no periodic noise analysis. Its devices are silent in a transient, so the noise of the clocked loop is an estimate from .noise (noise bench, run by `make datasheet` on commit 5ce1158). We first checked that the divider's resistors make noise there. A single divider unit gives 1.5 % of the noise of a plain resistor of its value at every corner, because the kit models its body as a resistor with a voltage-dependent value, which ngspice treats as a noiseless source. The bench therefore feeds the comparator through a plain 4 MOhm resistor, the two legs of the divider in parallel, and leaves the speed-up capacitors out, which overstates the divider's share. With the OTA held at its balance point, its output noise divided by its gain gives 185 uV rms at the tap at tt (187 uV at slow_cold, 202 uV at fast_hot), or 1.08 to 1.18 mV rms referred to HV. That is under 1 % of the 122 to 141 mV ripple, so the regulated mean and ripple rows do not depend on it.
+- **Regulation error.** The regulated level is taken untrimmed. It is set by the divider ratio (35 units, 6 in the lower leg, 0.157 % of systematic error from the substrate voltage coefficient), the comparator offset and the ripple's asymmetry. Over the ten mismatch samples at tt the mean lay between 7.014 and 7.060 V, with a comparator offset of at most -7.93 mV at the tap and a ratio error of at most 0.337 %.
+- **Charge returned by the pump.** The middle stage returns 15.8 % (tt), 12.5 % (slow_cold) and 24.4 % (fast_hot) of its forward charge, against the 5 % that we set as our own limit, through the input switch of the node about to rise. It costs efficiency, not function, and the efficiency at 7.0 V is 49.5 % at slow_cold.
 - **Well junctions.** The extraction carries the well junctions as area capacitances only. The kit's diode models put about 30 fF a stage more on the p-well junction, which the simulations leave out.
