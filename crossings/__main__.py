@@ -1,7 +1,8 @@
 import argparse
-import subprocess
 import sys
 from pathlib import Path
+
+from measure.provenance import ProvenanceError, provenance
 
 from . import readme
 from .run import simulate
@@ -14,22 +15,6 @@ BIAS = "runs/crossings/comparator_bias.toml"
 COMPARATOR = "cells/hv_comp.spice"
 VIEW_SCHEMATIC = "build/crossings/{cell}_bias.spice"
 README = "runs/crossings/README.md"
-
-
-def git(*arguments):
-    done = subprocess.run(["git", *arguments], cwd=ROOT, capture_output=True, text=True)
-    if done.returncode != 0:
-        raise RuntimeError(f"git {' '.join(arguments)} failed: {done.stderr.strip()}")
-    return done.stdout
-
-
-def provenance():
-    commit = git("rev-parse", "--short", "HEAD").strip()
-    changed = sorted(line[3:] for line in git("status", "--porcelain", "--", "cells", "tb").splitlines())
-    if not changed:
-        return f"The runs were made on commit {commit}, with no uncommitted change to the cells or benches."
-    return (f"The runs were made on commit {commit}, with uncommitted changes to "
-            f"{', '.join(changed)}.")
 
 
 def entry(path):
@@ -45,7 +30,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        source = provenance()
+        source = provenance(("cells", "tb"), "the cells or benches")
         crossings = entry(CROSSINGS)
         bias = entry(BIAS)
         check_bias_corners(bias["config"])
@@ -54,7 +39,7 @@ def main(argv=None):
         view = ROOT / VIEW_SCHEMATIC.format(cell="hv_comp")
         view.parent.mkdir(parents=True, exist_ok=True)
         view.write_text(bias_view((ROOT / COMPARATOR).read_text()))
-    except (OSError, KeyError, RuntimeError, TableError, ViewError) as error:
+    except (OSError, KeyError, ProvenanceError, TableError, ViewError) as error:
         print(f"crossings: {error}", file=sys.stderr)
         return 1
 

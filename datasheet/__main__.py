@@ -1,8 +1,9 @@
 import argparse
 import csv
-import subprocess
 import sys
 from pathlib import Path
+
+from measure.provenance import git
 
 import matplotlib
 
@@ -18,11 +19,8 @@ PICTURE = {"figsize": (6.4, 3.4), "dpi": 110}
 
 
 def commit():
-    done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True, text=True)
-    if done.returncode != 0:
-        raise RunError("git rev-parse failed")
-    return done.stdout.strip() + (" with changes" if dirty.stdout.strip() else "")
+    dirty = git("status", "--porcelain", "--untracked-files=no").strip()
+    return git("rev-parse", "--short", "HEAD").strip() + (" with changes" if dirty else "")
 
 
 # REGULATION

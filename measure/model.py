@@ -10,6 +10,7 @@ from pathlib import Path
 from sizing.deck import SPICEINIT, end_name, preset_lines, preset_values, scaled
 
 from . import cycle
+from .command import DeckError, run_deck, signoff_paths
 from .waveform import MeasureError, Waveforms
 
 # The cycle deck runs in the background while the short benches run one after
@@ -169,16 +170,7 @@ def run_ngspice(folder, name, deck):
 # DECKS
 
 def bench_deck(bench, header, netlist, root=ROOT):
-    """A project deck as a run deck: the header and netlist after its title,
-    its own copies of the library cells dropped, $ROOT filled in."""
-    lines = bench.splitlines()
-    if not lines:
-        raise ModelError("the bench is empty")
-    own = {f"cells/{cell}.spice" for cell in LIBRARY_CELLS}
-    body = [line for line in lines[1:]
-            if not (line.lower().startswith(".include") and any(line.rstrip().endswith(path) for path in own))]
-    text = "\n".join(body).replace("$ROOT", str(root))
-    return "\n".join([lines[0], f".include {header}", f".include {netlist}", text]) + "\n"
+    return run_deck(bench, header, netlist, root, LIBRARY_CELLS)
 
 
 def point_deck(title, load, preset, header, netlist, root=ROOT):
@@ -594,9 +586,7 @@ def report(results):
 def main():
     start = time.monotonic()
     try:
-        work = Path(os.environ["SIGNOFF_DIR"])
-        header = Path(os.environ["SIGNOFF_HEADER"])
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        work, header, netlist = signoff_paths()
     except KeyError as missing:
         print(f"model: {missing} is not set", file=sys.stderr)
         return 2
@@ -609,7 +599,7 @@ def main():
     try:
         conditions = conditions_from(os.environ)
         results = simulate(work, header, netlist, conditions, log)
-    except (ModelError, OSError) as error:
+    except (ModelError, DeckError, OSError) as error:
         # No equals sign, so that nothing here reads as a figure.
         print(f"model failed: {error}", file=sys.stderr)
         return 1

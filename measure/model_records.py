@@ -10,6 +10,7 @@ import numpy as np
 
 from . import cycle
 from .model import ROOT, Conditions, ModelError, model_run
+from .provenance import ProvenanceError, provenance
 from .waveform import MeasureError, Waveforms
 
 # Records of the real-number model that take too long for CI. The supply
@@ -57,27 +58,12 @@ LOAD_COLUMNS = ("load_ua", "hv_mean_v", "ripple_mv", "wakeup_us", "hv_ok_us", "p
 TRAIN_COLUMNS = ("write", "wakeup_us", "hv_ok_us", "hv_mean_v", "ripple_mv", "power_uw", "discharge_us",
                  "regulating")
 FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$")
+RECORD_PATHS = ("cells", "tb", "model", "rtl", "measure/model.py", "measure/model_records.py", "measure/cycle.py",
+                "layout")
 
 
 class RecordError(Exception):
     pass
-
-
-def git(*arguments):
-    done = subprocess.run(["git", *arguments], cwd=ROOT, capture_output=True, text=True)
-    if done.returncode != 0:
-        raise RecordError(f"git {' '.join(arguments)} failed: {done.stderr.strip()}")
-    return done.stdout
-
-
-def provenance():
-    commit = git("rev-parse", "--short", "HEAD").strip()
-    paths = ("cells", "tb", "model", "rtl", "measure/model.py", "measure/model_records.py", "measure/cycle.py",
-             "layout")
-    changed = sorted({line[3:] for line in git("status", "--porcelain", "--", *paths).splitlines()})
-    if not changed:
-        return f"The runs were made on commit {commit}, with no uncommitted change to the design, model or benches."
-    return f"The runs were made on commit {commit}, with uncommitted changes to {', '.join(changed)}."
 
 
 # SUPPLY SWEEP
@@ -272,13 +258,13 @@ def main(argv=None):
     args = parser.parse_args(argv)
     out, work = ROOT / args.out, ROOT / args.work
     try:
-        source = provenance()
+        source = provenance(RECORD_PATHS, "the design, model or benches")
         supply, run = supply_sweep(work / "supply", args.signoff)
         nominal = next(row for row in supply if row["vdd_v"] == NOMINAL_SUPPLY)
         values = parameters_of(nominal)
         loads = load_sweep(work / "load", values, NOMINAL_SUPPLY)
         writes = train(work / "train", values, NOMINAL_SUPPLY)
-    except (RecordError, ModelError, MeasureError, OSError) as error:
+    except (RecordError, ProvenanceError, ModelError, MeasureError, OSError) as error:
         print(f"model records failed: {error}", file=sys.stderr)
         return 1
     # Every text is made before the first file is written, so that a failure

@@ -1,10 +1,11 @@
-import os
 import re
 import subprocess
 import sys
 from pathlib import Path
 
 from sizing.deck import SPICEINIT
+
+from .command import DeckError, run_deck, signoff_paths
 
 # The pump_stage bench probes the drain currents of the four switches of
 # stage 3. An extracted netlist renumbers the devices, so the bench runs as a
@@ -69,12 +70,7 @@ def probe(instance, model):
 
 
 def deck_text(bench, header, netlist, root, found):
-    lines = bench.splitlines()
-    if not lines:
-        raise SwitchError("the bench is empty")
-    body = [line for line in lines[1:]
-            if not (line.lower().startswith(".include") and "cells/hv_pump.spice" in line)]
-    text = "\n".join(body).replace("$ROOT", str(root))
+    text = run_deck(bench, header, netlist, root, ("hv_pump",))
     for name, instances in found.items():
         model = SWITCHES[name][0]
         old = probe(name, model)
@@ -84,7 +80,7 @@ def deck_text(bench, header, netlist, root, found):
         total = " + ".join(f"abs({probe(instance, model)})" for instance in instances)
         text = text.replace(f"abs({old})", f"({total})")
         text = text.replace(old, " ".join(probe(instance, model) for instance in instances))
-    return "\n".join([lines[0], f".include {header}", f".include {netlist}", text]) + "\n"
+    return text
 
 
 def main(argv=None):
@@ -93,9 +89,7 @@ def main(argv=None):
         print("usage: python3 -m measure.switches BENCH", file=sys.stderr)
         return 2
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = Path(os.environ["SIGNOFF_HEADER"])
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        folder, header, netlist = signoff_paths()
     except KeyError as missing:
         print(f"switches: {missing} is not set", file=sys.stderr)
         return 2
@@ -105,7 +99,7 @@ def main(argv=None):
                 raise SwitchError(f"no file {path}")
         found = find_switches(subcircuit_devices(netlist.read_text()))
         deck = deck_text(Path(argv[0]).read_text(), header, netlist, Path.cwd(), found)
-    except SwitchError as error:
+    except (SwitchError, DeckError) as error:
         print(f"switches failed: {error}", file=sys.stderr)
         return 1
     (folder / ".spiceinit").write_text(SPICEINIT)
