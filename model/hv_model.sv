@@ -2,8 +2,8 @@
 `timescale 1ns / 1ps
 
 module hv_model #(
-    // The defaults are the model bench's extraction at tt, with the extracted
-    // pump. The model bench sets every parameter itself.
+    // The defaults are the model bench's extraction at tt on commit 44e7ad5,
+    // with the extracted pump. The model bench sets every parameter itself.
     // PUMP
     parameter real OPEN_VOLTAGE      = 10.9648,
     parameter real OUTPUT_RESISTANCE = 0.529077e6,

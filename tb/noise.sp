@@ -28,6 +28,9 @@ rtap tap_src VTAP 4meg
 
 * DEVICE UNDER TEST
 xcomp VTAP VREF VDD CMP VDD 0 hv_comp
+
+* LOAD
+* Clock gate input and 10 fF of wire
 xbuf_load CMP 0 0 VDDB VDDB cmp_load sky130_fd_sc_hd__buf_2
 cwire CMP 0 10f
 
