@@ -7,20 +7,25 @@ from . import calibrate, estimates, simulate
 from .corners import CORNER_NAMES
 from .design import face_centred
 from .readme import write_readme
-from .report import (choose, confirmation_rows, fit_all, read_calibration, write_calibration, write_choice,
-                     write_coefficients, write_confirmation, write_residuals)
+from .report import (choose, confirmation_rows, confirmed, fit_all, left_out_errors, read_calibration,
+                     write_calibration, write_choice, write_coefficients, write_confirmation, write_left_out,
+                     write_residuals, write_screened)
 from .table import TableError, read_table, write_table
 
 
 def analyse(out, command, wall_s, runs, scale):
     try:
-        fits, used = fit_all(runs, CORNER_NAMES)
-        choice = choose(fits, CORNER_NAMES, scale)
+        fits, used, screened = fit_all(runs, CORNER_NAMES)
+        write_screened(out / "screened.csv", screened)
+        errors = left_out_errors(fits, used, CORNER_NAMES, scale)
+        choice = choose(fits, CORNER_NAMES, scale, errors)
     except (TableError, ValueError) as error:
         write_readme(out / "README.md", command, wall_s, runs, None, None, None, failure=str(error))
         raise
+    choice["screened"] = screened
     write_coefficients(out / "coefficients.csv", fits)
     write_residuals(out / "residuals.csv", fits, used)
+    write_left_out(out / "left_out.csv", errors, CORNER_NAMES)
     write_choice(out / "choice.csv", choice)
     return fits, choice
 
@@ -32,6 +37,7 @@ def finish(out, command, wall_s, runs, fits, choice, netlists=None):
     write_readme(out / "README.md", command, wall_s, runs, fits, choice, rows, netlists=netlists)
     names = ("wn", "wp", "cpump", "tclk")
     print("chosen " + ", ".join(f"{name} = {value:g}" for name, value in zip(names, choice["physical"])))
+    print("confirmed" if confirmed(rows) else "not confirmed")
 
 
 def run(arguments):

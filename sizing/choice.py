@@ -1,11 +1,12 @@
 import itertools
+import math
 from dataclasses import dataclass
 
 import numpy as np
 from scipy.optimize import minimize
 
 from . import estimates
-from .design import NAMES
+from .design import NAMES, fit_factors
 
 FEASIBLE_TOLERANCE = 1e-6
 EDGE_TOLERANCE = 1e-3
@@ -73,43 +74,54 @@ def pinned(coded, names=NAMES):
 # Calibration factors of the wake-up and ripple estimates, simulated over
 # estimated at the centre of the design. 1.0 leaves an estimate as it is.
 UNCALIBRATED = {"wakeup": 1.0, "ripple": 1.0}
+CORNERS = ("tt", "slow_cold", "fast_hot")
 
 
 class PumpModel:
-    def __init__(self, fits, loads=estimates.LOADS_UA, scale=None):
+    """The fitted surfaces: at each corner Voc and the conductance 1 / Rout
+    from the load line of each design point, and I_SUNK at each load."""
+
+    def __init__(self, fits, loads=estimates.LOADS_UA, scale=None, trust=None):
         self.fits = fits
         self.loads = loads
         self.scale = dict(scale or UNCALIBRATED)
+        # Leave-one-out RMS error of Rout at each corner, in MOhm
+        self.trust = dict(trust or {})
 
     def response(self, name, corner, load, coded):
-        return float(self.fits[(name, corner, load)](np.asarray(coded, dtype=float)))
+        return float(self.fits[(name, corner, load)](fit_factors(np.asarray(coded, dtype=float))))
+
+    def line(self, corner, coded):
+        voc = self.response("voc_v", corner, None, coded)
+        conductance = self.response("conductance_ua_per_v", corner, None, coded)
+        return voc, (1.0 / conductance if conductance > 0 else math.inf)
 
     def figures(self, corner, coded, cpump_pf, tclk_ns):
         low, high = self.loads
-        hv_low = self.response("hv_v", corner, low, coded)
-        hv_high = self.response("hv_v", corner, high, coded)
+        voc, rout = self.line(corner, coded)
         isunk_low = self.response("isunk_ua", corner, low, coded)
         isunk_high = self.response("isunk_ua", corner, high, coded)
-        return derived(hv_low, hv_high, isunk_low, isunk_high, cpump_pf, tclk_ns, self.scale)
+        return derived(voc, rout, isunk_low, isunk_high, cpump_pf, tclk_ns, self.scale)
 
 
-def derived(hv_low, hv_high, isunk_low, isunk_high, cpump_pf, tclk_ns, scale=None):
+def derived(voc, rout, isunk_low, isunk_high, cpump_pf, tclk_ns, scale=None):
     scale = scale or UNCALIBRATED
-    voc, rout = estimates.load_line(hv_low, hv_high)
+    low, high = (estimates.total_ua(load) for load in estimates.LOADS_UA)
     figures = {
-        "hv_low_v": hv_low,
-        "hv_high_v": hv_high,
+        "hv_low_v": estimates.output_at(voc, rout, low) if math.isfinite(rout) else -math.inf,
+        "hv_high_v": estimates.output_at(voc, rout, high) if math.isfinite(rout) else -math.inf,
         "isunk_low_ua": isunk_low,
         "isunk_high_ua": isunk_high,
         "voc_v": voc,
         "rout_mohm": rout,
-        "hv_regulated_load_v": estimates.output_at(voc, rout, estimates.REGULATED_UA),
+        "hv_regulated_load_v": (estimates.output_at(voc, rout, estimates.REGULATED_UA)
+                                if math.isfinite(rout) else -math.inf),
     }
-    usable = rout > 0 and voc > estimates.TARGET_V
+    usable = 0 < rout < math.inf and voc > estimates.TARGET_V
     imax = estimates.max_current_ua(voc, rout) if usable else float("nan")
     figures["imax_ua"] = imax
     figures["wakeup_us"] = (scale["wakeup"] * estimates.wakeup_us(voc, rout, cpump_pf)
-                            if rout > 0 else float("inf"))
+                            if 0 < rout < math.inf else float("inf"))
     figures["ripple_mv"] = scale["ripple"] * estimates.ripple_mv(voc, rout, tclk_ns) if usable else float("inf")
     figures["regulated_supply_ua"] = (
         estimates.regulated_supply_ua(isunk_low, isunk_high, voc, rout)
@@ -117,54 +129,85 @@ def derived(hv_low, hv_high, isunk_low, isunk_high, cpump_pf, tclk_ns, scale=Non
     return figures
 
 
-def pump_problem(model, to_physical):
+def pump_problem(model, to_physical, corners=CORNERS):
+    # Every margin is written on the conductance, where the surfaces are
+    # smooth, so that a solver step where the fit gives no load line still
+    # has a margin of the right sign.
     def physical(coded):
         wn, wp, cpump, tclk = to_physical(coded)
         return cpump, tclk
 
-    def line(corner, coded):
-        low, high = model.loads
-        hv_low = model.response("hv_v", corner, low, coded)
-        hv_high = model.response("hv_v", corner, high, coded)
-        return estimates.load_line(hv_low, hv_high)
+    def conductance(corner, coded):
+        return model.response("conductance_ua_per_v", corner, None, coded)
+
+    def voc(corner, coded):
+        return model.response("voc_v", corner, None, coded)
+
+    def positive_rout(corner, coded):
+        return 1.0 / max(conductance(corner, coded), 1e-6)
 
     def objective(coded):
         low, high = model.loads
-        voc, rout = line("tt", coded)
-        isunk_low = model.response("isunk_ua", "tt", low, coded)
-        isunk_high = model.response("isunk_ua", "tt", high, coded)
+        corner = "tt"
+        rout = positive_rout(corner, coded)
+        isunk_low = model.response("isunk_ua", corner, low, coded)
+        isunk_high = model.response("isunk_ua", corner, high, coded)
         offset, slope = estimates.supply_line(isunk_low, isunk_high)
-        # (Voc - 7) / Rout is kept away from zero by the guard below, so a
-        # step of the solver outside it cannot flip the sign of the objective.
-        imax = max(estimates.max_current_ua(voc, rout), estimates.REGULATED_UA) if rout > 0 else estimates.REGULATED_UA
+        imax = max(estimates.max_current_ua(voc(corner, coded), rout), estimates.REGULATED_UA)
         return estimates.REGULATED_UA * (offset / imax + slope)
 
     def open_loop(coded):
-        voc, rout = line("slow_cold", coded)
-        return estimates.output_at(voc, rout, estimates.REGULATED_UA) - estimates.OPEN_LOOP_MIN_V
+        corner = "slow_cold"
+        return (estimates.output_at(voc(corner, coded), positive_rout(corner, coded), estimates.REGULATED_UA)
+                - estimates.OPEN_LOOP_MIN_V)
 
-    def wakeup(coded):
-        voc, rout = line("slow_cold", coded)
-        cpump, _ = physical(coded)
-        return estimates.wakeup_margin_v(voc, rout, cpump, estimates.WAKEUP_MAX_US / model.scale["wakeup"])
+    def wakeup(corner):
+        def margin(coded):
+            cpump, _ = physical(coded)
+            return estimates.wakeup_margin_v(voc(corner, coded), positive_rout(corner, coded), cpump,
+                                             estimates.WAKEUP_MAX_US / model.scale["wakeup"])
+        return margin
 
-    def ripple(coded):
-        voc, rout = line("fast_hot", coded)
-        _, tclk = physical(coded)
-        if rout <= 0:
-            return -estimates.RIPPLE_MAX_MV
-        return estimates.RIPPLE_MAX_MV - model.scale["ripple"] * estimates.ripple_mv(voc, rout, tclk)
+    def ripple(corner):
+        def margin(coded):
+            _, tclk = physical(coded)
+            value = voc(corner, coded)
+            rout = positive_rout(corner, coded)
+            if value <= estimates.TARGET_V:
+                return -estimates.RIPPLE_MAX_MV
+            return estimates.RIPPLE_MAX_MV - model.scale["ripple"] * estimates.ripple_mv(value, rout, tclk)
+        return margin
 
-    def duty(coded):
-        voc, rout = line("tt", coded)
-        if rout <= 0:
-            return -1.0
-        return estimates.max_current_ua(voc, rout) - estimates.REGULATED_UA
+    def duty(corner):
+        # Peak current at 7 V above the regulated load, as a conductance
+        def margin(coded):
+            return (conductance(corner, coded) * (voc(corner, coded) - estimates.TARGET_V)
+                    - estimates.REGULATED_UA)
+        return margin
 
-    constraints = [
-        Constraint("slow_cold open-loop HV at 1.25 uA minus 7.94 V", open_loop),
-        Constraint("slow_cold final value minus the 30 us wake-up need, calibrated (V)", wakeup),
-        Constraint("200 mV minus fast_hot ripple, calibrated (mV)", ripple),
-        Constraint("tt peak current minus 1.25 uA (duty below 1)", duty),
-    ]
+    def floor(corner):
+        def margin(coded):
+            cpump, tclk = physical(coded)
+            return 1.0 / estimates.rout_floor_mohm(cpump, tclk) - conductance(corner, coded)
+        return margin
+
+    def trust(corner):
+        def margin(coded):
+            error = model.trust.get(corner)
+            if error is None or not math.isfinite(error):
+                return -1.0
+            return 1.0 / (estimates.ROUT_TRUST_RATIO * error) - conductance(corner, coded)
+        return margin
+
+    constraints = [Constraint("slow_cold open-loop HV at 1.25 uA minus 7.94 V", open_loop)]
+    for corner in corners:
+        constraints += [
+            Constraint(f"{corner} final value minus the {estimates.WAKEUP_MAX_US:g} us wake-up need, "
+                       "calibrated (V)", wakeup(corner)),
+            Constraint(f"{corner} {estimates.RIPPLE_MAX_MV:g} mV minus the ripple, calibrated (mV)", ripple(corner)),
+            Constraint(f"{corner} peak current at 7 V minus 1.25 uA (duty below 1)", duty(corner)),
+            Constraint(f"{corner} conductance under the Rout floor's (uA/V)", floor(corner)),
+            Constraint(f"{corner} conductance under that of {estimates.ROUT_TRUST_RATIO:g} leave-one-out "
+                       "errors of Rout (uA/V)", trust(corner)),
+        ]
     return objective, constraints

@@ -16,6 +16,7 @@ MISSING = -1e9
 MAX_STEP_NS = 1.0
 
 MEASURES = ("hv_before", "hv_last", "supply", "hv_trend1", "hv_trend2", "hv_trend3")
+BRANCH_MEASURES = tuple(f"mean_{branch}{stage}" for stage in range(1, STAGES + 1) for branch in "ab")
 
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
@@ -162,12 +163,23 @@ def deck_text(title, point, corner, load_ua, preset_hv, cycles, cells, kit_cells
         f"meas tran supply avg i(vdd_macro) from={edges[1]:.10g}n to={edges[2]:.10g}n",
         *(f"meas tran hv_trend{i + 1} avg v(hv) from={trends[i]:.10g}n to={trends[i + 1]:.10g}n"
           for i in range(3)),
-        "if " + " or ".join(f"{name} < {MISSING / 10:g}" for name in MEASURES),
+        "* Branch means over the last window",
+        *(f"let {name} = {MISSING:g}" for name in BRANCH_MEASURES),
+        *(f"meas tran {name} avg v(xpump.{name[5:]}) from={edges[1]:.10g}n to={edges[2]:.10g}n"
+          for name in BRANCH_MEASURES),
+        "if " + " or ".join(f"{name} < {MISSING / 10:g}" for name in MEASURES + BRANCH_MEASURES),
         "  echo \"rsm: a measure failed\"",
         "  quit 1",
         "end",
         f"let slope = (hv_last - hv_before) * 1000 / {window * period / 1000:g}",
         "let isunk = -supply * 1e6",
+        "let balance = 0",
+        *(line for stage in range(1, STAGES + 1) for line in (
+            f"let difference = abs(mean_a{stage} - mean_b{stage}) * 1000",
+            "if difference > balance",
+            "  let balance = difference",
+            "end")),
+        "echo \"balance_mv = $&balance\"",
         *(f"echo \"hv_trend{i}_v = $&hv_trend{i}\"" for i in (1, 2, 3)),
         "echo \"hv_v = $&hv_last\"",
         "echo \"isunk_ua = $&isunk\"",

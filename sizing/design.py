@@ -65,3 +65,23 @@ def point_kind(coded):
     if nonzero == 1:
         return "axial"
     return "factorial"
+
+
+# FIT FACTORS
+# The surfaces are fitted in Wn, Wp, Cpump and the clock frequency, each
+# scaled to -1 to +1 over the cube, since an ideal ladder's conductance 2 f C / N
+# is then one cross term.
+FREQUENCY_LOW_MHZ = 1000.0 / FACTORS[3].high
+FREQUENCY_HIGH_MHZ = 1000.0 / FACTORS[3].low
+FIT_NAMES = ("wn", "wp", "cpump", "frequency")
+
+
+def fit_factors(coded):
+    coded = np.asarray(coded, dtype=float)
+    physical = to_physical(coded)
+    frequency = 1000.0 / physical[..., 3]
+    middle = (FREQUENCY_HIGH_MHZ + FREQUENCY_LOW_MHZ) / 2
+    half = (FREQUENCY_HIGH_MHZ - FREQUENCY_LOW_MHZ) / 2
+    factors = np.array(coded, dtype=float, copy=True)
+    factors[..., 3] = (frequency - middle) / half
+    return factors

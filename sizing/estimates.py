@@ -16,9 +16,18 @@ OUTPUT_PF = LOAD_PF + DIVIDER_SERIES_PF
 COMPARATOR_DELAY_NS = 100.0
 
 # LIMITS USED BY THE CHOICE
+# Wake-up at half its 40 us row and ripple at half its 300 mV row, at every
+# corner, so that the fits' errors and the model's fit inside the rows.
 OPEN_LOOP_MIN_V = 7.94
-WAKEUP_MAX_US = 30.0
-RIPPLE_MAX_MV = 200.0
+WAKEUP_MAX_US = 20.0
+RIPPLE_MAX_MV = 150.0
+# An ideal two-branch ladder has Rout = N / (2 f C), and no pump of these
+# stages can beat it. The floor is half of it, below every settled run of the
+# design, and keeps the fit from choosing a point where it predicts none.
+ROUT_FLOOR_FACTOR = 0.5
+# The choice stays where the leave-one-out error of Rout is under a third of
+# its prediction.
+ROUT_TRUST_RATIO = 3.0
 
 
 def total_ua(load_ua):
@@ -61,12 +70,23 @@ def wakeup_margin_v(voc, rout, cpump_pf, limit_us=WAKEUP_MAX_US):
     return output_at(voc, rout, REGULATED_UA) - needed
 
 
+def ideal_rout_mohm(cpump_pf, tclk_ns):
+    # N / (2 f C), with ns over pF in kOhm
+    return STAGES * tclk_ns / (2000 * cpump_pf)
+
+
+def rout_floor_mohm(cpump_pf, tclk_ns):
+    return ROUT_FLOOR_FACTOR * ideal_rout_mohm(cpump_pf, tclk_ns)
+
+
 def ripple_mv(voc, rout, tclk_ns):
     # One half period of pumping, the run-on while the loop stops the clock
-    # (comparator plus up to half a period in the gate), then the droop over
-    # the period it takes to restart. MOhm, uA, ns and pF give V and mV.
+    # (comparator plus up to a whole period in the gate, half a period more
+    # than today's gate needs, which leaves room for a safer gate), then the
+    # droop over the period it takes to restart. MOhm, uA, ns and pF give V
+    # and mV.
     peak = max_current_ua(voc, rout)
-    stop_ns = COMPARATOR_DELAY_NS + tclk_ns / 2
+    stop_ns = COMPARATOR_DELAY_NS + tclk_ns
     half_period = peak * tclk_ns / (2 * OUTPUT_PF)
     run_on = (peak - REGULATED_UA) * stop_ns / OUTPUT_PF
     droop = REGULATED_UA * tclk_ns / OUTPUT_PF

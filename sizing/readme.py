@@ -28,11 +28,15 @@ def write_readme(path, command, wall_s, runs, fits, choice, confirmation, failur
              table(["setting", "value"], [
                  ("run length", f"{simulate.RUN_US:g} us, whole periods"),
                  ("settled when the slope is under", f"{simulate.SLOPE_LIMIT_MV_PER_US:g} mV/us"),
+                 ("balanced when every stage's branch means lie within", f"{simulate.BALANCE_LIMIT_MV:g} mV"),
                  ("tries at the centre and the confirmation", simulate.CALIBRATION_ATTEMPTS),
                  ("tries elsewhere", simulate.DESIGN_ATTEMPTS),
                  ("slow_cold open-loop HV at 1.25 uA", f"at least {estimates.OPEN_LOOP_MIN_V:g} V"),
-                 ("slow_cold wake-up estimate, calibrated", f"at most {estimates.WAKEUP_MAX_US:g} us"),
-                 ("fast_hot ripple estimate, calibrated", f"at most {estimates.RIPPLE_MAX_MV:g} mV"),
+                 ("wake-up estimate at every corner, calibrated", f"at most {estimates.WAKEUP_MAX_US:g} us"),
+                 ("ripple estimate at every corner, calibrated, with a stop latency of 100 ns and one period",
+                  f"at most {estimates.RIPPLE_MAX_MV:g} mV"),
+                 ("Rout floor at every corner", f"{estimates.ROUT_FLOOR_FACTOR:g} N / (2 f C)"),
+                 ("Rout at every corner", f"at least {estimates.ROUT_TRUST_RATIO:g} times its leave-one-out error"),
              ]),
              "", "## Runs", ""]
     design = [run for run in runs if run.kind != "confirmation"]
@@ -63,11 +67,28 @@ def write_readme(path, command, wall_s, runs, fits, choice, confirmation, failur
                   "point (calibration.csv).", "",
                   table(["estimate", "factor"], [(name, number(value, 4)) for name, value in choice["scale"].items()]),
                   ""]
+    screened = choice.get("screened", [])
+    parts += ["## Screening", "",
+              f"The fits leave out {len(screened)} design cases: runs that did not settle, whose "
+              "branches ended unbalanced or that failed, and points whose two loads gave a rising "
+              "load line (screened.csv). Nothing else is left out.", ""]
+    if screened:
+        parts += [table(["point", "corner", "load (uA)", "reason"], screened), ""]
     parts += ["## Fit", "",
-              "Residuals are simulated minus fitted values at the design points that settled.", "",
-              table(["response", "corner", "load", "runs", "RMS residual", "worst residual"],
-                    [(name, corner, f"{load:g} uA", len(result.residuals), number(result.rms, 3),
-                      number(result.worst, 3)) for (name, corner, load), result in fits.items()]),
+              "At each corner the surfaces are Voc and the conductance 1 / Rout of each point's load "
+              "line, and I_SUNK at each load, full quadratics in Wn, Wp, Cpump and the clock frequency. "
+              "Residuals are simulated minus fitted values, and a leave-one-out residual is a run "
+              "against the fit of all the others.", "",
+              table(["response", "corner", "load", "runs", "RMS residual", "worst residual",
+                     "RMS left out"],
+                    [(name, corner, "line" if load is None else f"{load:g} uA", len(result.residuals),
+                      number(result.rms, 3), number(result.worst, 3), number(result.left_out_rms, 3))
+                     for (name, corner, load), result in fits.items()]),
+              "", "Leave-one-out errors of the derived figures, RMS over the points (left_out.csv):", "",
+              table(["corner", "figure", "unit", "RMS left out"],
+                    [(corner, label, unit, number(choice["errors"][(corner, key)], 3))
+                     for corner in choice["predicted"] for key, (label, unit) in FIGURE_UNITS.items()
+                     if (corner, key) in choice["errors"]]),
               "", "## Chosen point", ""]
     parts.append(table(["factor", "coded", "value", "unit"],
                        [(factor.name, number(coded, 3), number(value, 5), factor.unit)
@@ -87,21 +108,32 @@ def write_readme(path, command, wall_s, runs, fits, choice, confirmation, failur
                      "nothing beyond it, so a better point may lie outside the ranges above.")
     else:
         parts.append("The optimum lies inside the cube on every factor.")
+    binding = choice.get("binding", [])
     parts += ["", f"The predicted regulated supply current at tt is {choice['objective_ua']:.3f} uA "
-              f"({choice['objective_ua'] * 1.8:.1f} uW at 1.8 V, clock driver and pump only).", "",
+              f"({choice['objective_ua'] * 1.8:.1f} uW at 1.8 V, clock driver and pump only). "
+              + (f"The limits that bind at the solver's point are: {'; '.join(binding)}."
+                 if binding else "No limit binds at the solver's point."), "",
               table(["limit", "margin"], [(name, number(value, 4)) for name, value in choice["margins"].items()]),
               "", "## Confirmation", "",
               "Predicted figures come from the surfaces at the rounded point, simulated ones from "
-              "the confirmation runs through the same load-line formulas.", "",
-              table(["corner", "figure", "unit", "predicted", "simulated", "difference"],
-                    [(corner, label, unit, number(predicted, 4), number(simulated, 4), number(difference, 3))
-                     for corner, label, unit, predicted, simulated, difference in confirmation]),
+              "the confirmation runs through the same load-line formulas. A figure is confirmed when "
+              "the difference lies within its leave-one-out error at that corner. "
+              + ("Every figure is confirmed." if confirmation and all(row[7] for row in confirmation)
+                 else f"{sum(not row[7] for row in confirmation)} of {len(confirmation)} figures are not."), "",
+              table(["corner", "figure", "unit", "predicted", "simulated", "difference", "left out", "within"],
+                    [(corner, label, unit, number(predicted, 4), number(simulated, 4), number(difference, 3),
+                      number(error, 3), "yes" if within else "no")
+                     for corner, label, unit, predicted, simulated, difference, error, within in confirmation]),
               "", "## Files", "",
               table(["file", "contents"], [
                   ("runs.csv", "every try of every run, with coded and physical factors, corner, load, "
-                               "preset, length in periods, HV, I_SUNK, settle slope and status"),
-                  ("coefficients.csv", "the 15 coefficients of each surface, in coded factors"),
-                  ("residuals.csv", "simulated, fitted and residual value of each run in each fit"),
+                               "preset, length in periods, HV, I_SUNK, settle slope, largest branch "
+                               "difference and status"),
+                  ("screened.csv", "the design cases left out of the fits, with their reasons"),
+                  ("coefficients.csv", "the 15 coefficients of each surface, in the scaled fit factors"),
+                  ("residuals.csv", "simulated, fitted, residual and leave-one-out residual of each "
+                                    "run in each fit"),
+                  ("left_out.csv", "leave-one-out RMS error of every figure at each corner"),
                   ("choice.csv", "the chosen point, its margins and its predicted figures"),
                   ("confirmation.csv", "predicted against simulated figures at the chosen point"),
                   ("calibration.csv", "cycle-bench wake-up at slow_cold and ripple at fast_hot at the centre, "

@@ -1,31 +1,107 @@
 import csv
 import math
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
 from . import estimates
 from .choice import PumpModel, derived, pinned, pump_problem, solve, starts
-from .design import FACTORS, NAMES, to_coded, to_physical
+from .design import FACTORS, NAMES, fit_factors, to_coded, to_physical
 from .surface import fit, term_names
+from .design import FIT_NAMES
 from .table import TableError, check_design, latest, responses
 
-RESPONSES = ("hv_v", "isunk_ua")
 # Grid of the chosen point as it goes into the netlist
 ROUNDING = {"wn": 0.01, "wp": 0.01, "cpump": 0.01, "tclk": 1.0}
+# A margin of the solver's point this close to zero counts as binding.
+BINDING_TOLERANCE = 1e-4
+LINE_RESPONSES = ("voc_v", "conductance_ua_per_v")
+
+
+# SCREENING
+@dataclass
+class Line:
+    point: str
+    corner: str
+    coded: np.ndarray
+    voc_v: float
+    conductance_ua_per_v: float
+    runs: tuple
+
+
+def screen(runs, corners, loads=estimates.LOADS_UA):
+    """Load lines of the design points whose runs at both loads settled with
+    balanced branches, and the design cases left out, each with its reason."""
+    cases = [run for run in latest(runs) if run.kind != "confirmation"]
+    out = [(run.point, run.corner, f"{run.load_ua:g}", run.status) for run in cases if not run.ok]
+    lines = {corner: [] for corner in corners}
+    by_point = {}
+    for run in cases:
+        by_point.setdefault((run.point, run.corner), {})[run.load_ua] = run
+    low, high = loads
+    for (point, corner), pair in sorted(by_point.items()):
+        if corner not in lines or not all(load in pair and pair[load].ok for load in (low, high)):
+            continue
+        voc, rout = estimates.load_line(pair[low].hv_v, pair[high].hv_v)
+        if rout <= 0:
+            out.append((point, corner, "both", f"rising load line, Rout {rout:.4g} MOhm"))
+            continue
+        lines[corner].append(Line(point, corner, pair[low].coded, voc, 1.0 / rout, (pair[low], pair[high])))
+    return lines, sorted(out)
 
 
 # FITS
 def fit_all(runs, corners):
     check_design(runs, corners, estimates.LOADS_UA)
+    lines, screened = screen(runs, corners)
     fits, used = {}, {}
     for corner in corners:
+        cell = lines[corner]
+        coded = np.array([line.coded for line in cell]).reshape(-1, len(NAMES))
+        for name in LINE_RESPONSES:
+            fits[(name, corner, None)] = fit(fit_factors(coded), [getattr(line, name) for line in cell])
+            used[(name, corner, None)] = cell
         for load in estimates.LOADS_UA:
-            for name in RESPONSES:
-                coded, values, cell = responses(runs, corner, load, name)
-                fits[(name, corner, load)] = fit(coded, values)
-                used[(name, corner, load)] = cell
-    return fits, used
+            coded, values, cell = responses(runs, corner, load, "isunk_ua")
+            fits[("isunk_ua", corner, load)] = fit(fit_factors(coded), values)
+            used[("isunk_ua", corner, load)] = cell
+    return fits, used, screened
+
+
+def left_out_errors(fits, used, corners, scale=None):
+    """Leave-one-out error of every figure at each corner: each design point's
+    figures from the fits without it, minus its own, RMS over the points that
+    settled at both loads."""
+    errors = {}
+    low, high = estimates.LOADS_UA
+    for corner in corners:
+        lines = used[("voc_v", corner, None)]
+        voc_out = fits[("voc_v", corner, None)].left_out
+        conductance_out = fits[("conductance_ua_per_v", corner, None)].left_out
+        isunk = {}
+        for load in (low, high):
+            for run, residual in zip(used[("isunk_ua", corner, load)], fits[("isunk_ua", corner, load)].left_out):
+                isunk[(run.point, load)] = (run.isunk_ua, residual)
+        differences = {}
+        for line, voc_error, conductance_error in zip(lines, voc_out, conductance_out):
+            if (line.point, low) not in isunk or (line.point, high) not in isunk:
+                continue
+            physical = to_physical(line.coded)
+            own_low, error_low = isunk[(line.point, low)]
+            own_high, error_high = isunk[(line.point, high)]
+            own = derived(line.voc_v, 1.0 / line.conductance_ua_per_v, own_low, own_high,
+                          physical[2], physical[3], scale)
+            conductance = line.conductance_ua_per_v - conductance_error
+            other = derived(line.voc_v - voc_error, 1.0 / conductance if conductance > 0 else math.inf,
+                            own_low - error_low, own_high - error_high, physical[2], physical[3], scale)
+            for key in own:
+                differences.setdefault(key, []).append(other[key] - own[key])
+        for key, values in differences.items():
+            values = np.array(values, dtype=float)
+            errors[(corner, key)] = float(np.sqrt(np.mean(values ** 2))) if np.all(np.isfinite(values)) else math.inf
+            errors[(corner, key, "points")] = len(values)
+    return errors
 
 
 def rounded(physical):
@@ -33,9 +109,10 @@ def rounded(physical):
                      for factor, value in zip(FACTORS, physical)])
 
 
-def choose(fits, corners, scale=None):
-    model = PumpModel(fits, scale=scale)
-    objective, constraints = pump_problem(model, to_physical)
+def choose(fits, corners, scale=None, errors=None):
+    trust = {corner: (errors or {}).get((corner, "rout_mohm")) for corner in corners}
+    model = PumpModel(fits, scale=scale, trust=trust)
+    objective, constraints = pump_problem(model, to_physical, corners)
     chosen, candidates = solve(objective, constraints, starts())
     physical = rounded(to_physical(chosen.coded))
     coded = to_coded(physical)
@@ -48,10 +125,12 @@ def choose(fits, corners, scale=None):
         "physical": physical,
         "objective_ua": float(objective(coded)),
         "margins": margins,
+        "binding": [name for name, value in chosen.margins.items() if abs(value) <= BINDING_TOLERANCE],
         "feasible": all(value >= -1e-6 for value in margins.values()),
         "pinned": pinned(chosen.coded),
         "predicted": predicted,
         "scale": model.scale,
+        "errors": errors or {},
     }
 
 
@@ -61,7 +140,8 @@ def measured(runs, corner, cpump_pf, tclk_ns, scale=None):
     low, high = estimates.LOADS_UA
     if not all(load in by_load and by_load[load].ok for load in (low, high)):
         return None
-    return derived(by_load[low].hv_v, by_load[high].hv_v,
+    voc, rout = estimates.load_line(by_load[low].hv_v, by_load[high].hv_v)
+    return derived(voc, rout if rout > 0 else math.inf,
                    by_load[low].isunk_ua, by_load[high].isunk_ua, cpump_pf, tclk_ns, scale)
 
 
@@ -72,26 +152,50 @@ def number(value, digits=6):
     return f"{value:.{digits}g}"
 
 
+def load_text(load):
+    return "line" if load is None else f"{load:g}"
+
+
 def write_coefficients(path, fits):
-    names = term_names()
+    names = term_names(FIT_NAMES)
     with Path(path).open("w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["response", "corner", "load_ua", *names, "runs", "rms", "worst"])
+        writer.writerow(["response", "corner", "load_ua", *names, "runs", "rms", "worst", "left_out_rms"])
         for (response, corner, load), result in fits.items():
-            writer.writerow([response, corner, f"{load:g}",
+            writer.writerow([response, corner, load_text(load),
                              *(number(value, 8) for value in result.coefficients),
-                             len(result.residuals), number(result.rms, 4), number(result.worst, 4)])
+                             len(result.residuals), number(result.rms, 4), number(result.worst, 4),
+                             number(result.left_out_rms, 4)])
 
 
 def write_residuals(path, fits, used):
     with Path(path).open("w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["point", "corner", "load_ua", "response", "simulated", "fitted", "residual"])
+        writer.writerow(["point", "corner", "load_ua", "response", "simulated", "fitted", "residual", "left_out"])
         for key, result in fits.items():
             response, corner, load = key
-            for run, fitted, residual in zip(used[key], result.fitted, result.residuals):
-                writer.writerow([run.point, corner, f"{load:g}", response,
-                                 number(getattr(run, response)), number(fitted), number(residual, 4)])
+            for item, fitted, residual, left in zip(used[key], result.fitted, result.residuals, result.left_out):
+                writer.writerow([item.point, corner, load_text(load), response,
+                                 number(getattr(item, response)), number(fitted), number(residual, 4),
+                                 number(left, 4)])
+
+
+def write_screened(path, screened):
+    with Path(path).open("w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["point", "corner", "load_ua", "reason"])
+        writer.writerows(screened)
+
+
+def write_left_out(path, errors, corners):
+    with Path(path).open("w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["corner", "figure", "unit", "left_out_rms", "points"])
+        for corner in corners:
+            for key, (label, unit) in FIGURE_UNITS.items():
+                if (corner, key) in errors:
+                    writer.writerow([corner, label, unit, number(errors[(corner, key)], 4),
+                                     errors[(corner, key, "points")]])
 
 
 FIGURE_UNITS = {
@@ -119,6 +223,8 @@ def write_choice(path, choice):
         writer.writerow(["objective, regulated supply current", "tt", number(choice["objective_ua"], 5), "uA"])
         for name, value in choice["margins"].items():
             writer.writerow([f"margin: {name}", "", number(value, 4), ""])
+        for name in choice.get("binding", []):
+            writer.writerow([f"binding: {name}", "", "", ""])
         for corner, figures in choice["predicted"].items():
             for key, value in figures.items():
                 label, unit = FIGURE_UNITS[key]
@@ -127,34 +233,41 @@ def write_choice(path, choice):
 
 # Figures that a limit or the objective reads at each corner
 COMMON_FIGURES = ("hv_low_v", "hv_high_v", "isunk_low_ua", "isunk_high_ua", "voc_v", "rout_mohm",
-                  "hv_regulated_load_v")
-CORNER_FIGURES = {
-    "tt": ("imax_ua", "regulated_supply_ua"),
-    "slow_cold": ("wakeup_us",),
-    "fast_hot": ("imax_ua", "ripple_mv"),
-}
+                  "hv_regulated_load_v", "imax_ua", "wakeup_us", "ripple_mv")
+CORNER_FIGURES = {"tt": ("regulated_supply_ua",)}
 
 
 def confirmation_rows(runs, choice):
+    # Each confirmed figure against its prediction, and whether the
+    # difference lies within the figure's leave-one-out error at that corner.
     rows = []
     cpump, tclk = choice["physical"][2], choice["physical"][3]
+    errors = choice.get("errors", {})
     for corner, predicted in choice["predicted"].items():
         simulated = measured(runs, corner, cpump, tclk, choice.get("scale"))
         for key in COMMON_FIGURES + CORNER_FIGURES.get(corner, ()):
             value = predicted[key]
             label, unit = FIGURE_UNITS[key]
             result = simulated[key] if simulated else float("nan")
-            rows.append((corner, label, unit, value, result, result - value))
+            error = errors.get((corner, key), float("nan"))
+            difference = result - value
+            within = bool(math.isfinite(difference) and math.isfinite(error) and abs(difference) <= error)
+            rows.append((corner, label, unit, value, result, difference, error, within))
     return rows
+
+
+def confirmed(rows):
+    return bool(rows) and all(row[7] for row in rows)
 
 
 def write_confirmation(path, rows):
     with Path(path).open("w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["corner", "figure", "unit", "predicted", "simulated", "difference"])
-        for corner, label, unit, predicted, simulated, difference in rows:
+        writer.writerow(["corner", "figure", "unit", "predicted", "simulated", "difference", "left_out_rms",
+                         "within"])
+        for corner, label, unit, predicted, simulated, difference, error, within in rows:
             writer.writerow([corner, label, unit, number(predicted, 5), number(simulated, 5),
-                             number(difference, 3)])
+                             number(difference, 3), number(error, 3), "yes" if within else "no"])
 
 
 # CALIBRATION

@@ -16,6 +16,9 @@ from .table import EXTRA_FIGURES, FIGURES, Run, RunOutputError, read_figures
 # RUN LENGTH AND SETTLING
 RUN_US = 14.0
 SLOPE_LIMIT_MV_PER_US = 5.0
+# The branch_balance bench's limit. A branch left behind differs by 0.2 V or
+# more at some stage.
+BALANCE_LIMIT_MV = 50.0
 DESIGN_ATTEMPTS = 3
 CALIBRATION_ATTEMPTS = 5
 # A rerun without an end state starts from the value that three trend windows
@@ -114,14 +117,17 @@ class Runner:
         run.hv_v = figures["hv_v"]
         run.isunk_ua = figures["isunk_ua"]
         run.slope_mv_per_us = figures["slope_mv_per_us"]
+        run.balance_mv = figures["balance_mv"]
         if finished.returncode != 0:
             run.status = f"failed, exit {finished.returncode}"
         elif abs(run.slope_mv_per_us) > SLOPE_LIMIT_MV_PER_US:
             run.status = "unsettled"
+        elif run.balance_mv > BALANCE_LIMIT_MV:
+            run.status = "unbalanced"
         else:
             run.status = "ok"
         self.log(f"{name}: HV {run.hv_v:.3f} V, I_SUNK {run.isunk_ua:.2f} uA, "
-                 f"slope {run.slope_mv_per_us:.2f} mV/us, {run.status}")
+                 f"slope {run.slope_mv_per_us:.2f} mV/us, branches {run.balance_mv:.1f} mV apart, {run.status}")
         final = extrapolated(figures["hv_trend1_v"], figures["hv_trend2_v"], figures["hv_trend3_v"])
         return run, final, state
 
@@ -141,7 +147,7 @@ class Runner:
             preset = state["hv"] if state else final
             run = replace(run, attempt=run.attempt + 1, preset_v=round(preset, 4),
                           hv_v=math.nan, isunk_ua=math.nan, slope_mv_per_us=math.nan,
-                          status="not run")
+                          balance_mv=math.nan, status="not run")
 
     def run_all(self, plans, attempts, states=None, extra=()):
         # extra: further jobs (callables) that share the pool, such as the

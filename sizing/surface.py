@@ -29,6 +29,19 @@ class Fit:
     coefficients: np.ndarray
     fitted: np.ndarray
     residuals: np.ndarray
+    leverage: np.ndarray
+
+    @property
+    def left_out(self):
+        # Leave-one-out residuals, each run against the fit of all the others,
+        # from the hat matrix: e / (1 - h). A run that alone fixes a
+        # coefficient has h = 1 and no such residual.
+        with np.errstate(divide="ignore", invalid="ignore"):
+            return np.where(self.leverage < 1 - 1e-9, self.residuals / (1 - self.leverage), np.inf)
+
+    @property
+    def left_out_rms(self):
+        return float(np.sqrt(np.mean(self.left_out ** 2)))
 
     @property
     def rms(self):
@@ -57,7 +70,8 @@ def fit(coded, values):
     if rank < matrix.shape[1]:
         raise ValueError(f"design points fix only {rank} of {matrix.shape[1]} coefficients")
     fitted = matrix @ coefficients
-    return Fit(coefficients, fitted, values - fitted)
+    leverage = np.einsum("ij,ji->i", matrix, np.linalg.pinv(matrix))
+    return Fit(coefficients, fitted, values - fitted, leverage)
 
 
 def predict(coefficients, coded):

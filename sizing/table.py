@@ -8,7 +8,7 @@ import numpy as np
 
 from .design import NAMES, face_centred
 
-FIGURES = ("hv_v", "isunk_ua", "slope_mv_per_us")
+FIGURES = ("hv_v", "isunk_ua", "slope_mv_per_us", "balance_mv")
 EXTRA_FIGURES = ("hv_trend1_v", "hv_trend2_v", "hv_trend3_v")
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
@@ -67,6 +67,7 @@ class Run:
     hv_v: float = math.nan
     isunk_ua: float = math.nan
     slope_mv_per_us: float = math.nan
+    balance_mv: float = math.nan
     status: str = "not run"
 
     @property
@@ -80,7 +81,7 @@ class Run:
 
 COLUMNS = tuple(field.name for field in fields(Run))
 NUMBER_COLUMNS = tuple(field.name for field in fields(Run) if field.type in (float, int, "float", "int"))
-FIGURE_COLUMNS = ("hv_v", "isunk_ua", "slope_mv_per_us")
+FIGURE_COLUMNS = ("hv_v", "isunk_ua", "slope_mv_per_us", "balance_mv")
 
 
 def write_table(path, runs):

@@ -83,14 +83,17 @@ def test_centre_lines_need_both_loads():
 
 # THE CHOICE READS THE FACTORS
 class FlatModel(PumpModel):
-    # HV of Voc - Rout I at every point, with the same line at every corner.
+    # The same load line Voc - Rout I at every point and corner.
     def __init__(self, voc, rout, scale):
         super().__init__({}, scale=scale)
         self.voc, self.rout = voc, rout
 
     def response(self, name, corner, load, coded):
-        total = estimates.total_ua(load)
-        return self.voc - self.rout * total if name == "hv_v" else 10.0 + 7.0 * total
+        if name == "voc_v":
+            return self.voc
+        if name == "conductance_ua_per_v":
+            return 1.0 / self.rout
+        return 10.0 + 7.0 * estimates.total_ua(load)
 
 
 def test_ripple_factor_moves_the_margin():
@@ -99,7 +102,8 @@ def test_ripple_factor_moves_the_margin():
     results = []
     for factor in (1.0, 2.0):
         _, constraints = pump_problem(FlatModel(11.0, 0.4, {"wakeup": 1.0, "ripple": factor}), to_physical)
-        ripple = next(constraint for constraint in constraints if "ripple" in constraint.name)
+        ripple = next(constraint for constraint in constraints if constraint.name.startswith("fast_hot")
+                      and "ripple" in constraint.name)
         results.append(ripple.margin(coded))
     estimate = estimates.ripple_mv(11.0, 0.4, tclk)
     assert results == pytest.approx([estimates.RIPPLE_MAX_MV - estimate, estimates.RIPPLE_MAX_MV - 2 * estimate])
@@ -111,7 +115,8 @@ def test_wakeup_factor_moves_the_margin():
     results = []
     for factor in (1.0, 2.0):
         _, constraints = pump_problem(FlatModel(9.0, 0.5, {"wakeup": factor, "ripple": 1.0}), to_physical)
-        wake = next(constraint for constraint in constraints if "wake-up" in constraint.name)
+        wake = next(constraint for constraint in constraints if constraint.name.startswith("slow_cold")
+                    and "wake-up" in constraint.name)
         results.append(wake.margin(coded))
     assert results[0] == pytest.approx(estimates.wakeup_margin_v(9.0, 0.5, cpump, estimates.WAKEUP_MAX_US))
     assert results[1] == pytest.approx(estimates.wakeup_margin_v(9.0, 0.5, cpump, estimates.WAKEUP_MAX_US / 2))

@@ -16,7 +16,7 @@ LIMITS = Path(__file__).parent.parent / "signoff" / "hvgen.limits.toml"
 # ONE RUN'S OUTPUT
 def test_figures_of_a_good_run():
     figures = read_figures(CASES / "good.log")
-    assert figures == {"hv_v": 8.059, "isunk_ua": 16.2591, "slope_mv_per_us": 1.314}
+    assert figures == {"hv_v": 8.059, "isunk_ua": 16.2591, "slope_mv_per_us": 1.314, "balance_mv": 3.25}
 
 
 @pytest.mark.parametrize("case, message", [
@@ -40,6 +40,7 @@ def synthetic_runs(corners=("tt",), loads=(0.5, 2.0)):
                 run.hv_v = 9.0 - load + 0.3 * coded[0] - 0.2 * coded[3] ** 2
                 run.isunk_ua = 20.0 + 7 * load + 2 * coded[2]
                 run.slope_mv_per_us = 0.5
+                run.balance_mv = 3.0
                 run.status = "ok"
                 runs.append(run)
     return runs
@@ -48,7 +49,7 @@ def synthetic_runs(corners=("tt",), loads=(0.5, 2.0)):
 def test_table_round_trip(tmp_path):
     runs = synthetic_runs()
     runs[3].status = "no figure"
-    runs[3].hv_v = runs[3].isunk_ua = runs[3].slope_mv_per_us = math.nan
+    runs[3].hv_v = runs[3].isunk_ua = runs[3].slope_mv_per_us = runs[3].balance_mv = math.nan
     write_table(tmp_path / "runs.csv", runs)
     back = read_table(tmp_path / "runs.csv")
     assert len(back) == len(runs)

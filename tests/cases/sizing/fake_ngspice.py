@@ -4,7 +4,8 @@ from pathlib import Path
 
 # Stands in for ngspice in the runner's tests. It answers from the deck's
 # title: "point 1" settles, "point 2" prints no figure, "point 3" exits with 1,
-# "point 4" drifts on its first try and settles on its second.
+# "point 4" drifts on its first try and settles on its second, "point 5"
+# settles with its branches 0.4 V apart.
 deck = Path(sys.argv[-1]).read_text()
 title = deck.splitlines()[0]
 point = int(re.search(r"point (\d+)", title).group(1))
@@ -22,3 +23,4 @@ print(f"hv_trend3_v = {preset + 1.75 * step}")
 print(f"hv_v = {preset + 1.75 * step}")
 print("isunk_ua = 20.5")
 print(f"slope_mv_per_us = {250 * step}")
+print(f"balance_mv = {400.0 if point == 5 else 2.5}")
