@@ -47,9 +47,10 @@ cload_b_high hv_b_high 0 1p
 * Stage outputs at the pump_core bench's settled shares of VDD. Both phases
 * start low, so every pump node starts at its stage input and each series
 * middle at the stage node that ties it. Then node a of every stage starts
-* 0.25 V above that and node b 0.25 V below (a_high), or the reverse (b_high).
-* A series middle takes half its node's offset.
-.param r1=1.75 r2=2.36 r3=2.94 r4=3.61 r5=4.09 r6=4.88 skew=0.25
+* 0.5 V above that and node b 0.5 V below (a_high), or the reverse (b_high).
+* A series middle takes half its node's offset. The pump before its ladder
+* returned to balance from 0.25 V each way and stayed 0.6 V apart from 0.5 V.
+.param r1=1.75 r2=2.36 r3=2.94 r4=3.61 r5=4.09 r6=4.88 skew=0.5
 .ic v(xsymmetric.s1)={r1*vdd} v(xsymmetric.s2)={r2*vdd} v(xsymmetric.s3)={r3*vdd}
 + v(xsymmetric.s4)={r4*vdd} v(xsymmetric.s5)={r5*vdd} v(hv_symmetric)={r6*vdd}
 + v(xsymmetric.a1)={vdd} v(xsymmetric.b1)={vdd}

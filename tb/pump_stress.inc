@@ -116,38 +116,44 @@ foreach k 1 2 3 4 5 6
     let vbs_max = (vbs_max + t + abs(vbs_max - t)) / 2
 
     * OUTPUT SWITCH INVERTER
-    * Input on the node, rails on the stage output and the partner node.
-    let across = abs(output - pgate)
+    * Input on the node, rails on the same branch of the next stage (HV in
+    * stage 6), its n-well too, and on the partner node.
+    if $k < 6
+      let prail = v({$pump_path}.{$branch}{$stress_next[$k]})
+    else
+      let prail = output
+    end
+    let across = abs(prail - pgate)
     let stress_vds = (stress_vds + across + abs(stress_vds - across)) / 2
     let across = abs(pgate - partner)
     let stress_vds = (stress_vds + across + abs(stress_vds - across)) / 2
-    let t = vecmax(abs(node - output))
+    let t = vecmax(abs(node - prail))
     let vgs_max = (vgs_max + t + abs(vgs_max - t)) / 2
     let t = vecmax(abs(node - partner))
     let vgs_max = (vgs_max + t + abs(vgs_max - t)) / 2
     let t = vecmax(abs(node - pgate))
     let vgd_max = (vgd_max + t + abs(vgd_max - t)) / 2
-    let high = (pgate + output + abs(pgate - output)) / 2
-    let t = vecmax(output - high)
+    let high = (pgate + prail + abs(pgate - prail)) / 2
+    let t = vecmax(prail - high)
     let vbs_max = (vbs_max + t + abs(vbs_max - t)) / 2
     let low = (pgate + partner - abs(pgate - partner)) / 2
     let t = vecmax(low - well)
     let vbs_max = (vbs_max + t + abs(vbs_max - t)) / 2
 
     * INPUT SWITCH INVERTER
-    * Input on the node, rails on the same branch of the next stage (its n-well
-    * too) and on the partner node.
+    * Input on the stage output, rails on the same branch of the next stage
+    * (its n-well too) and on the partner node.
     if $k < 6
       let rail = v({$pump_path}.{$branch}{$stress_next[$k]})
       let across = abs(rail - gate)
       let stress_vds = (stress_vds + across + abs(stress_vds - across)) / 2
       let across = abs(gate - partner)
       let stress_vds = (stress_vds + across + abs(stress_vds - across)) / 2
-      let t = vecmax(abs(node - rail))
+      let t = vecmax(abs(output - rail))
       let vgs_max = (vgs_max + t + abs(vgs_max - t)) / 2
-      let t = vecmax(abs(node - partner))
+      let t = vecmax(abs(output - partner))
       let vgs_max = (vgs_max + t + abs(vgs_max - t)) / 2
-      let t = vecmax(abs(node - gate))
+      let t = vecmax(abs(output - gate))
       let vgd_max = (vgd_max + t + abs(vgd_max - t)) / 2
       let high = (gate + rail + abs(gate - rail)) / 2
       let t = vecmax(rail - high)
@@ -158,6 +164,11 @@ foreach k 1 2 3 4 5 6
     end
     let stress_found = stress_found + 1
   end
+
+  * LADDER CAPACITOR
+  * Between the stage's input and output
+  let across = abs(output - input)
+  let stress_mim = (stress_mim + across + abs(stress_mim - across)) / 2
 end
 
 * FIGURES

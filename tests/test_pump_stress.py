@@ -44,12 +44,35 @@ def test_series_capacitor_halves(tmp_path):
 
 
 def test_output_switch_of_the_last_stage(tmp_path):
+    # HV alone at 3 V, across the output switch of stage 6 and its ladder MIM
     code, figures = stress(tmp_path, hv=3.0)
     assert code == 0
     assert figures["g5_vds_max_v"] == pytest.approx(3.0, abs=1e-6)
     assert figures["g5_vgs_max_v"] == pytest.approx(3.0, abs=1e-6)
     assert figures["g5_vgd_max_v"] == pytest.approx(0.0, abs=1e-6)
-    assert figures["mim_max_v"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["mim_max_v"] == pytest.approx(3.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("s2, s3", [(0.0, 2.0), (2.0, 0.0)])
+def test_ladder_capacitor_between_stage_nodes(tmp_path, s2, s3):
+    # The ladder MIM of stage 3 holds s3 - s2, of either sign.
+    code, figures = stress(tmp_path, s2=s2, s3=s3)
+    assert code == 0
+    assert figures["mim_max_v"] == pytest.approx(2.0, abs=1e-6)
+
+
+def test_input_switch_inverter_gate_on_the_stage_output(tmp_path):
+    # The input switch inverter of a2 has its gates on s2 and its high rail
+    # on a3. s2 at 2.5 V with a3 at 1.0 V reads 1.5 V from gate to rail; on
+    # the node a2 (0 V) it would read 1.0 V. Every other device reads less.
+    code, figures = stress(tmp_path, s2=2.5, s1=2.5, s3=2.5, a3=1.0, b3=1.0, a2=2.5, b2=2.5, ga2=2.5,
+                           gb2=2.5, gpa2=2.5, gpb2=2.5, gpa3=2.5, gpb3=2.5, ga3=2.5, gb3=2.5, ga1=2.5,
+                           gb1=2.5, gpa1=2.5, gpb1=2.5, a1=2.5, b1=2.5, a4=2.5, b4=2.5, s4=2.5, s5=2.5,
+                           hv=2.5, vdd=2.5, ph1=1.0, ph2=1.0, ph1b=2.5, ph2b=2.5, a5=2.5, b5=2.5,
+                           a6=2.5, b6=2.5, a5m=2.5, b5m=2.5, a6m=2.5, b6m=2.5, ga4=2.5, gb4=2.5, ga5=2.5,
+                           gb5=2.5, gpa4=2.5, gpb4=2.5, gpa5=2.5, gpb5=2.5, gpa6=2.5, gpb6=2.5)
+    assert code == 0
+    assert figures["g5_vgs_max_v"] == pytest.approx(1.5, abs=1e-6)
 
 
 def test_output_switch_gate_from_its_inverter(tmp_path):

@@ -54,8 +54,8 @@ def test_mim_envelope_is_the_larger_at_each_point(tmp_path, a4, b2):
 
 
 def test_vds_envelope_follows_the_output(tmp_path):
-    # HV alone ramps, across the output switch of stage 6.
+    # HV alone ramps, across the output switch of stage 6 and its ladder MIM.
     code, figures = envelope(tmp_path, {"hv": (0.0, 8.0)})
     assert code == 0
     assert figures["vds_early"] == pytest.approx(2.0, abs=1e-6)
-    assert figures["mim_early"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["mim_early"] == pytest.approx(2.0, abs=1e-6)
