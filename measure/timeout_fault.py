@@ -1,9 +1,11 @@
+from . import forward_bias
 from .cycle import DISCHARGED_V, clock_period
 from .sequence import never_high, rises_between, time_above, wake_start
 from .waveform import MeasureError, first_crossing, value_at
 
+PUMP = "xtop.xpump"
 COLUMNS = ("time", "v(en)", "v(clk)", "v(hv)", "v(hv_ok)", "v(timeout)", "v(xtop.cmp)", "v(xtop.clkp)",
-           "v(xtop.pump_allow)", "stress_mim", "stress_vds")
+           "v(xtop.pump_allow)", "stress_mim", "stress_vds", "v(vdd)") + forward_bias.columns(PUMP)
 
 # Ratings of the kit's devices
 HV_RATING_V = 10.5
@@ -36,6 +38,10 @@ def figures(waves, vdd):
     # DISCHARGE
     t_low = first_crossing(time, hv, DISCHARGED_V, False, after=t_timeout, what="HV")
 
+    # FORWARD BIAS
+    # From the timeout, where the discharge starts, to the end of the run.
+    junctions = forward_bias.figures(waves, PUMP, t_timeout, time[-1])
+
     return {
         "timeout_us": (t_timeout - t_wake) * 1e6,
         "timeout_from_enable_us": (t_timeout - t_enable) * 1e6,
@@ -45,4 +51,5 @@ def figures(waves, vdd):
         "hv_over_us": time_above(time, hv, HV_RATING_V) * 1e6,
         "mim_over_us": time_above(time, waves["stress_mim"], MIM_RATING_V) * 1e6,
         "vds_over_us": time_above(time, waves["stress_vds"], VDS_RATING_V) * 1e6,
+        **junctions,
     }

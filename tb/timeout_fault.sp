@@ -64,11 +64,11 @@ set pump_ports = ( xtop.ph1 xtop.ph1b xtop.ph2 xtop.ph2b hv vdd )
 .include $ROOT/tb/pump_stress.inc
 
 .control
-* The figures come from the waveforms and the stress envelopes, in the bench's
-* post step.
+* The figures come from the waveforms, the stress envelopes and the stage
+* nodes, in the bench's post step.
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata timeout_fault.dat v(en) v(clk) v(hv) v(hv_ok) v(timeout) v(xtop.cmp) v(xtop.clkp) v(xtop.pump_allow) stress_mim stress_vds
+wrdata timeout_fault.dat v(en) v(clk) v(hv) v(hv_ok) v(timeout) v(xtop.cmp) v(xtop.clkp) v(xtop.pump_allow) stress_mim stress_vds v(vdd) v(xtop.xpump.s1) v(xtop.xpump.s2) v(xtop.xpump.s3) v(xtop.xpump.s4) v(xtop.xpump.s5) v(xtop.xpump.a6) v(xtop.xpump.b6)
 .endc
 .end

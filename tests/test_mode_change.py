@@ -56,7 +56,30 @@ T_WAKE = 1.25e-6
 T_TIMEOUT = 101.25e-6
 
 
-def timeout_waves(running=False, trip=False, discharged=True):
+# The stage nodes s1 to s5 sit at 1.1 to 1.5 VDD and a6 and b6 on HV up to the
+# timeout, with s3 5 V higher from 50 to 51 us. In the microsecond after the
+# timeout they move in straight lines to the held levels below, so each
+# forward bias peaks at one end of that segment.
+PUMP = "xtop.xpump"
+HELD = {"s1": 3.0, "s2": 2.5, "s3": 4.0, "s4": 3.2, "s5": 6.0, "a6": 7.0, "b6": 5.5}
+
+
+def stage_waves(time, hv, held):
+    nodes = {}
+    for name, value in held.items():
+        if name.startswith("s"):
+            before = VDD * (1 + 0.1 * int(name[1:])) + np.zeros_like(time)
+        else:
+            before = hv.copy()
+        if name == "s3":
+            before = before + np.where((time >= 50 * US) & (time <= 51 * US), 5.0, 0.0)
+        start = float(np.interp(T_TIMEOUT, time, before))
+        after = np.interp(time, [T_TIMEOUT, T_TIMEOUT + US], [start, value])
+        nodes[f"v({PUMP}.{name})"] = np.where(time > T_TIMEOUT, after, before)
+    return nodes
+
+
+def timeout_waves(running=False, trip=False, discharged=True, held=HELD):
     time = np.arange(0, 106.5e-6 + STEP / 2, STEP)
     hv = np.interp(time, [0, T_WAKE, T_WAKE + 30 * US], [0, 0, 11.5])
     low = 0.0 if discharged else 5.0
@@ -67,6 +90,8 @@ def timeout_waves(running=False, trip=False, discharged=True):
         "v(en)": level(time, T_ENABLE),
         "v(clk)": clock(time, 0, np.inf),
         "v(hv)": hv,
+        "v(vdd)": np.full_like(time, VDD),
+        **stage_waves(time, hv, held),
         "v(hv_ok)": np.zeros_like(time),
         "v(timeout)": level(time, T_TIMEOUT),
         "v(xtop.cmp)": level(time, 50 * US, 51 * US) if trip else np.zeros_like(time),
@@ -106,6 +131,60 @@ def test_timeout_needs_an_open_loop():
 def test_timeout_without_discharge_fails():
     with pytest.raises(MeasureError, match="HV does not fall"):
         timeout_figures(discharged=False)
+
+
+# FORWARD BIAS
+# Wells 1, 3 and 5 stay 0.1 VDD reverse biased, and s3's pulse before the
+# timeout lies outside the window.
+
+def test_forward_bias_known_answers():
+    values = timeout_figures()
+    reverse = -0.1 * VDD
+    assert values["well1_forward_v"] == pytest.approx(reverse, abs=1e-6)
+    assert values["well2_forward_v"] == pytest.approx(0.5, abs=1e-6)
+    assert values["well3_forward_v"] == pytest.approx(reverse, abs=1e-6)
+    assert values["well4_forward_v"] == pytest.approx(0.8, abs=1e-6)
+    assert values["well5_forward_v"] == pytest.approx(reverse, abs=1e-6)
+    assert values["well6_forward_v"] == pytest.approx(6.0, abs=1e-6)
+    assert values["drain_a6_forward_v"] == pytest.approx(7.0, abs=1e-6)
+    assert values["drain_b6_forward_v"] == pytest.approx(5.5, abs=1e-6)
+    assert values["forward_max_v"] == pytest.approx(7.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("a6, b6, worst", [(7.0, 5.5, 7.0), (5.5, 7.0, 7.0), (4.0, 3.0, 6.0), (3.0, 4.0, 6.0)])
+def test_forward_bias_takes_the_worst(a6, b6, worst):
+    values = timeout_figures(held={**HELD, "a6": a6, "b6": b6})
+    assert values["drain_a6_forward_v"] == pytest.approx(a6, abs=1e-6)
+    assert values["drain_b6_forward_v"] == pytest.approx(b6, abs=1e-6)
+    assert values["forward_max_v"] == pytest.approx(worst, abs=1e-6)
+
+
+def test_forward_bias_of_the_first_well_follows_vdd():
+    columns = timeout_waves()
+    columns["v(vdd)"] = columns["v(vdd)"] + 2.0
+    values = timeout_fault.figures(Waveforms(columns), VDD)
+    assert values["well1_forward_v"] == pytest.approx(2.0 - 0.1 * VDD, abs=1e-6)
+
+
+def test_forward_bias_without_a_stage_node_fails():
+    columns = timeout_waves()
+    del columns[f"v({PUMP}.s4)"]
+    with pytest.raises(MeasureError, match="s4"):
+        timeout_fault.figures(Waveforms(columns), VDD)
+
+
+def test_timeout_command_fails_on_a_garbled_stage_node(tmp_path):
+    write(tmp_path / "timeout_fault.dat", timeout_waves())
+    lines = (tmp_path / "timeout_fault.dat").read_text().splitlines()
+    fields = lines[100].split()
+    fields[lines[0].split().index(f"v({PUMP}.b6)")] = "1.2.3"
+    lines[100] = " ".join(fields)
+    (tmp_path / "timeout_fault.dat").write_text("\n".join(lines) + "\n")
+    result = subprocess.run([sys.executable, "-m", "measure", "timeout_fault", "--dir", str(tmp_path), "--vdd",
+                             str(VDD)], cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 1
+    assert "=" not in result.stdout
+    assert "line 101" in result.stderr
 
 
 def test_timeout_command_fails_without_envelopes(tmp_path):
