@@ -158,6 +158,19 @@ The model's records (make model_records, runs/model) regulate over the supply fr
 ## Known limits
 
 - **Exposure before the timeout.** With no valid trip (a dead comparator, or VREF above the tap's range) the pump runs open loop until the 100 us timeout. In the CI run's timeout_fault bench at fast_hot, HV peaked at 10.98 V and stayed above 10.5 V for 62.9 us, and a pump MIM capacitor reached 6.53 V and stayed above its 5.0 V rating for 81.7 us, before the timeout stopped the pump. No device saw more than 10.5 V from drain to source. A user that can detect a missing trip sooner should drop EN.
+- **Forward bias in a fast discharge.** Every stage of the pump sits in a p-well on its input over a deep n-well on its output, and the stage 6 PMOS drains sit in an n-well on HV. When the discharge switch pulls HV down, the stage nodes follow more slowly through the output switches, so these junctions go forward. The timeout_fault bench prints the largest forward bias of each junction from the timeout to the end of its run. In its run at fast_hot on commit e634375 (`signoff sim`, extracted pump), HV fell from 10.98 V to under 1.0 V in 0.53 us, and the table below gives the figures. A negative figure is a junction that stayed reverse biased. The extraction carries the well junctions as fixed capacitances, so the simulation shows no current through them, and in silicon they would conduct and carry part of the stage charge into HV. The kit's PMOS model does carry the drain junctions, so the stage 6 drains conducted in the run. A DC sweep of one stage 6 output switch alone at fast_hot, outside any make target, gave 1.8 mA at 1.2 V of forward bias. The stage 2 well was still forward by 0.80 V at the end of the run, 5.25 us after the timeout. The same figures for a disable from regulation have not been run.
+
+| junction | anode over cathode | largest forward bias |
+|---|---|---|
+| stage 1 well | VDD over s1 | -1.28 V |
+| stage 2 well | s1 over s2 | 0.80 V |
+| stage 3 well | s2 over s3 | 0.91 V |
+| stage 4 well | s3 over s4 | 1.28 V |
+| stage 5 well | s4 over s5 | 0.96 V |
+| stage 6 well | s5 over HV | 1.43 V |
+| stage 6 PMOS drain, branch a | a6 over HV | 1.18 V |
+| stage 6 PMOS drain, branch b | b6 over HV | 0.95 V |
+
 - **Minimum count.** The first valid trip must come later than 11.5 us after wake-up, and a missing reference trips up to 9.25 us in (early_trip bench at slow_cold). The load capacitance sets how early a valid trip can come. We ran the model with the fast_hot parameters of the model bench in the CI run, once for each load, outside any make target. With 10 pF the first trip came 14.7 us after wake-up at 1 uA and 13.1 us with no load current, and with 8 pF 13.0 and 11.6 us. With 7 pF and no load current it came at 10.8 us, and with 5 pF and 1 uA at 10.5 us, and the sequencer raised TIMEOUT in both. HV therefore needs 8 pF or more of load capacitance.
 - **Resistor temperature coefficient.** The kit models the body of res_xhigh_po as a resistor whose value depends on its voltage, and ngspice drops the temperature coefficient of such a resistor. The divider ratio does not depend on it, since both legs are the same material, but the comparator's bias resistor keeps its 25 C value at -20 and 85 C. The crossings run (runs/crossings) lengthened that resistor by the kit's coefficients (by 12 % at slow_cold and by -13 % at fast_hot) and every comparator row held, with the delay at 64.5 ns at slow_cold.
 - **Noise.** ngspice has no periodic noise analysis. Its devices are silent in a transient, so the noise of the clocked loop is an estimate from .noise (noise bench, run by `make datasheet` on commit 5ce1158). We first checked that the divider's resistors make noise there. A single divider unit gives 1.5 % of the noise of a plain resistor of its value at every corner, because the kit models its body as a resistor with a voltage-dependent value, which ngspice treats as a noiseless source. The bench therefore feeds the comparator through a plain 4 MOhm resistor, the two legs of the divider in parallel, and leaves the speed-up capacitors out, which overstates the divider's share. With the OTA held at its balance point, its output noise divided by its gain gives 185 uV rms at the tap at tt (187 uV at slow_cold, 202 uV at fast_hot), or 1.08 to 1.18 mV rms referred to HV. That is under 1 % of the 122 to 141 mV ripple, so the regulated mean and ripple rows do not depend on it.
