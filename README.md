@@ -117,7 +117,7 @@ layout/hv_pump.tcl draws the pump core in Magic from the kit's device generators
 
 ![pump layout](doc/hv_pump_layout.png)
 
-The picture comes from `make layout_picture`. Magic's extraction carries the met3 plates, the wiring and both well junctions, the junctions as area capacitances only. The kit's diode models put about 30 fF a stage more on the p-well junction, which the simulations leave out.
+The picture comes from `make layout_picture`. Magic's extraction carries the met3 plates, the wiring and both well junctions, the junctions as area capacitances only. The kit's diode models put about 30 fF a stage more on the p-well junction, which the simulations leave out. It also puts the metal4 over metal3 overlap across every MIM, 1058 fF in all, which the MIM's top plate shields in silicon. The pump's configuration therefore runs its open-loop deck a second time without those capacitors (pump_core_no_overlap bench, row open_loop_no_overlap). In `signoff sim` at slow_cold on commit 64f89ab the output fell from 8.263 V to 8.201 V, against 7.94 V, and signoff/pending keeps the overlap as a tool row.
 
 ## Sizing
 
