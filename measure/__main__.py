@@ -3,11 +3,11 @@ import os
 import sys
 from pathlib import Path
 
-from . import cycle, early_trip, enable_restart, powerdown, timeout_fault
+from . import cycle, early_trip, enable_restart, first_trip, powerdown, timeout_fault
 from .waveform import MeasureError, Waveforms
 
 BENCHES = {"cycle": cycle, "powerdown": powerdown, "timeout_fault": timeout_fault, "early_trip": early_trip,
-           "enable_restart": enable_restart}
+           "enable_restart": enable_restart, "first_trip": first_trip}
 
 
 def main(argv=None):

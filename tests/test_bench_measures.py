@@ -191,3 +191,37 @@ def test_broken_input_fails(tmp_path, bench, changes):
     code, figures = measure(tmp_path, bench, changes)
     assert code != 0
     assert not figures
+
+
+# BRANCH BALANCE
+
+def test_branch_balance_known_answers(tmp_path):
+    code, figures = measure(tmp_path, "branch_balance")
+    assert code == 0
+    assert figures["balance_symmetric_mv"] == pytest.approx(0.0, abs=1.0)
+    assert figures["balance_a_high_mv"] == pytest.approx(200.0, abs=0.5)
+    assert figures["balance_b_high_mv"] == pytest.approx(300.0, abs=0.5)
+    assert figures["hv_a_high_v"] == pytest.approx(9.0, abs=1e-6)
+    assert figures["hv_b_high_v"] == pytest.approx(9.5, abs=1e-6)
+    assert figures["balance_mv"] == pytest.approx(300.0, abs=0.5)
+
+
+@pytest.mark.parametrize("a_high, b_high, worst", [("4.5", "6.3", 500.0), ("4.2", "6.7", 700.0)])
+def test_branch_balance_takes_the_worst_start_in_either_order(tmp_path, a_high, b_high, worst):
+    code, figures = measure(tmp_path, "branch_balance",
+                            [(".param a3_a_high=4.2 b5_b_high=6.3", f".param a3_a_high={a_high} b5_b_high={b_high}")])
+    assert code == 0
+    assert figures["balance_mv"] == pytest.approx(worst, abs=0.5)
+
+
+def test_branch_balance_fails_on_a_missing_node(tmp_path):
+    code, figures = measure(tmp_path, "branch_balance", [("vb6 b6 0", "vb6 b7 0")])
+    assert code != 0
+    assert "balance_mv" not in figures
+
+
+def test_branch_balance_fails_with_a_start_missing(tmp_path):
+    code, figures = measure(tmp_path, "branch_balance",
+                            [("set balance_starts = ( symmetric a_high b_high )", "set balance_starts = ( symmetric a_high )")])
+    assert code != 0
+    assert "balance_mv" not in figures

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure import early_trip, enable_restart, timeout_fault
+from measure import early_trip, enable_restart, first_trip, timeout_fault
 from measure.sequence import time_above
 from measure.waveform import MeasureError, Waveforms
 
@@ -302,3 +302,35 @@ def test_restart_without_hv_ok():
 def test_restart_needs_the_drop_in_wake_up():
     with pytest.raises(MeasureError, match="HV_OK was high before EN fell"):
         restart_figures(ok_early=True)
+
+
+# FIRST TRIP
+def first_waves(trip_at=13.0e-6, ok_at=13.5e-6, timeout_at=None):
+    time = np.arange(0, 20e-6 + STEP / 2, STEP)
+    return {
+        "time": time,
+        "v(en)": level(time, T_ENABLE),
+        "v(hv)": np.interp(time, [0, T_WAKE, 20e-6], [0, 0, 8.0]),
+        "v(hv_ok)": level(time, ok_at),
+        "v(timeout)": np.zeros_like(time) if timeout_at is None else level(time, timeout_at),
+        "v(xtop.cmp)": level(time, trip_at, trip_at + 0.3e-6),
+        "v(xtop.pump_allow)": level(time, T_WAKE),
+    }
+
+
+def test_first_trip_known_answers():
+    values = first_trip.figures(Waveforms(first_waves()), VDD)
+    assert values["first_trip_us"] == pytest.approx(13.0 - T_WAKE / US, abs=0.01)
+    assert values["hv_ok_us"] == pytest.approx(13.5 - T_WAKE / US, abs=0.01)
+    assert values["valid"] == 1
+
+
+def test_first_trip_with_timeout_is_not_valid():
+    assert first_trip.figures(Waveforms(first_waves(timeout_at=13.2e-6)), VDD)["valid"] == 0
+
+
+def test_first_trip_without_hv_ok_fails():
+    waves = first_waves()
+    waves["v(hv_ok)"] = np.zeros_like(waves["time"])
+    with pytest.raises(MeasureError, match="HV_OK"):
+        first_trip.figures(Waveforms(waves), VDD)

@@ -7,8 +7,15 @@ We size the six-stage CTS pump with its clock driver by a response surface, foll
 - The four factors are coded from -1 to +1 over the ranges in the settings table of runs/rsm. The design has 16 factorial points, 8 axial points on the faces and the centre, 25 in all.
 - Every point runs open loop at tt, slow_cold and fast_hot (corners from the locked limits) at two load points, 0.5 and 2 uA plus the divider's 0.25 uA. HV carries 1 pF in these runs, not the macro's 10 pF, since the load line is a DC figure and 10 pF would only slow the settling of HV. The clock enters through a kit buffer on its own supply, so I_SUNK is the supply current of the clock driver and the pump together.
 - The centre runs first, from a ladder of stage voltages on a rough load line. Every other point starts from the settled end state of the centre at the same corner and load, stretched about VDD to the output that the centre's load line predicts for that point (Rout scaled as T / C).
-- A run lasts 14 us rounded up to whole periods. HV and I_SUNK are averaged over the last whole number of periods that spans 1 us. The settle slope is the change of the mean HV between the last two such windows. A run whose slope exceeds 5 mV/us continues from its own end state, so that its tries add up to one longer run, up to five tries at the centre and for the confirmation and three elsewhere. A run that printed no end state restarts from the ladder at the value that its last three windows extrapolate to. A run that still has not settled after its tries, or printed no figure, stays in the table with its status and is left out of the fit.
-- We fit a full quadratic (15 coefficients) with numpy least squares to HV and to I_SUNK at each corner and load, 12 surfaces in all.
+- A run lasts 14 us rounded up to whole periods. HV and I_SUNK are averaged over the last whole number of periods that spans 1 us. The settle slope is the change of the mean HV between the last two such windows. A run whose slope exceeds 5 mV/us continues from its own end state, so that its tries add up to one longer run, up to five tries at the centre and for the confirmation and three elsewhere. A run that printed no end state restarts from the ladder at the value that its last three windows extrapolate to.
+- Each run also prints the largest difference between the means of a stage's nodes a and b over the same window. Over 50 mV, the limit of the branch_balance row, the run counts as unbalanced and does not continue.
+
+## Screening and fit
+
+- A design case (point, corner and load) enters the fit only when its last try settled with balanced branches. A case that did not settle, ended unbalanced, failed or printed no figure stays in runs.csv with its status and is listed in screened.csv with its reason.
+- At each corner, a point whose two loads both entered gives a load line, Rout = (HV(0.75 uA) - HV(2.25 uA)) / 1.5 uA and Voc = HV(0.75 uA) + 0.75 uA x Rout. A line that rises with the load is screened out too, with its Rout as the reason.
+- We fit full quadratics (15 coefficients) with numpy least squares to Voc, to the conductance 1 / Rout, and to I_SUNK at each load, at each corner, 12 surfaces in all. The factors of the fit are Wn, Wp, Cpump and the clock frequency, each scaled to -1 to +1 over the cube. An ideal ladder's conductance 2 f C / N is then a single cross term, and the conductance stays finite where the old fits of HV at two loads let Rout pass through zero.
+- Every surface reports its leave-one-out residuals (each run against the fit of all the others, from the hat matrix), and every derived figure its leave-one-out error: at each point that entered, the figure from the left-out predictions of Voc, conductance and I_SUNK, minus the figure from the point's own runs, RMS over the points (left_out.csv).
 
 ## Calibration
 
@@ -19,13 +26,17 @@ The wake-up and ripple limits rest on estimates from the load line, so we calibr
 
 ## Choice
 
-The choice uses the surfaces through the load line of each corner. The two load points give Rout = (HV(0.75 uA) - HV(2.25 uA)) / 1.5 uA and Voc = HV(0.75 uA) + 0.75 uA x Rout. scipy's SLSQP starts from the centre and the 16 corners of the half cube and keeps the best feasible result inside the cube. It holds these limits.
+The choice uses the load line of each corner from the fitted Voc and conductance. scipy's SLSQP starts from the centre and the 16 corners of the half cube and keeps the best feasible result inside the cube. It holds these limits, each written on the conductance so that it stays smooth.
 
 - The slow_cold open-loop HV at 1.25 uA is at least 7.94 V.
-- The calibrated slow_cold wake-up estimate is at most 30 us. The estimate is Rout Ceff ln(V_inf / (V_inf - 6.65 V)), with V_inf = Voc - 1.25 uA x Rout and Ceff = 10 pF + 1.5 pF + 2 N Cpump / 3 for N = 6. The solver holds the same bound written as the final value it needs, which stays defined where V_inf is below 6.65 V.
-- The calibrated fast_hot ripple estimate is at most 200 mV. With Imax = (Voc - 7 V) / Rout and Cout = 11.5 pF, the estimate sums Imax T / (2 Cout) for a half period, (Imax - 1.25 uA) td / Cout for the run-on while the loop stops (td = 100 ns + T / 2), and 1.25 uA x T / Cout for the restart.
-- As a guard, Imax at tt exceeds 1.25 uA, so that the skip-mode duty stays below one.
+- The calibrated wake-up estimate is at most 20 us at every corner, half the 40 us row. The estimate is Rout Ceff ln(V_inf / (V_inf - 6.65 V)), with V_inf = Voc - 1.25 uA x Rout and Ceff = 10 pF + 1.5 pF + 2 N Cpump / 3 for N = 6. The solver holds the same bound written as the final value it needs, which stays defined where V_inf is below 6.65 V. The factor calibrated at slow_cold serves every corner.
+- The calibrated ripple estimate is at most 150 mV at every corner, half the 300 mV row. With Imax = (Voc - 7 V) / Rout and Cout = 11.5 pF, the estimate sums Imax T / (2 Cout) for a half period, (Imax - 1.25 uA) td / Cout for the run-on while the loop stops, and 1.25 uA x T / Cout for the restart. The stop latency td = 100 ns + T is half a period longer than today's clock gate needs, which leaves room for a gate that waits for a clean clock edge. The factor calibrated at fast_hot serves every corner.
+- Imax exceeds 1.25 uA at every corner, so that the skip-mode duty stays below one.
+- Rout is at least half the ideal ladder's N / (2 f C) at every corner. No pump of these stages can beat the ideal ladder, and half of it lies below the settled runs of the design, so the floor only keeps the solver from points where the fit predicts a pump with no output resistance.
+- Rout is at least three times its leave-one-out error at that corner, so the choice stays where the fit can tell Rout from zero.
 
 The objective is the regulated supply current at tt. In skip mode the pump runs a duty D = 1.25 uA / Imax, and while it runs it delivers Imax at 7 V. With I_SUNK = a + b I from the two load points, the mean supply current is D (a + b Imax) = 1.25 uA x (a / Imax + b). The clock driver's share of a is paid only while the pump runs, which the duty accounts for.
 
-The chosen point is rounded to 0.01 um, 0.01 pF and 1 ns. Confirmation runs at that point at the three corners are compared with the surfaces' prediction. When the confirmation holds, the point goes into cells/hv_pump.py, the layout script's sizes and the sequencer's clock period (its CLOCK_NS parameter, which keeps the 100 us timeout and the 5 us minimum in microseconds), and the cycle bench runs it at the three corners.
+runs/rsm names the limits that bind at the solver's point.
+
+The chosen point is rounded to 0.01 um, 0.01 pF and 1 ns. Confirmation runs at that point at the three corners are compared with the surfaces' prediction, figure by figure. A figure is confirmed when its difference lies within its leave-one-out error at that corner, and the point is confirmed when every figure is. A confirmed point goes into cells/hv_pump.py, which the layout script reads, and the sequencer's clock period (its CLOCK_NS parameter, which keeps the 100 us timeout and the minimum count in microseconds), and the cycle bench runs it at the three corners.
