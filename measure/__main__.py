@@ -24,6 +24,10 @@ def main(argv=None):
     try:
         waves = Waveforms.read(Path(args.dir) / f"{args.bench}.dat", bench.COLUMNS)
         values = bench.figures(waves, float(args.vdd))
+        # A bench with junction figures writes them to a file of their own.
+        if hasattr(bench, "junction_figures"):
+            junctions = Waveforms.read(Path(args.dir) / bench.JUNCTION_FILE, bench.JUNCTION_COLUMNS)
+            values.update(bench.junction_figures(junctions, float(args.vdd)))
     except MeasureError as error:
         # No equals sign, so that nothing here reads as a figure.
         print(f"measure {args.bench} failed: {error}", file=sys.stderr)

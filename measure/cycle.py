@@ -1,5 +1,6 @@
 import numpy as np
 
+from . import forward_bias
 from .waveform import MeasureError, average, crossings, first_crossing, value_at, window
 
 COLUMNS = ("time", "v(en)", "v(clk)", "v(hv)", "v(hv_ok)", "v(xtop.cmp)", "v(xtop.clkp)", "i(vdd_macro)")
@@ -92,3 +93,19 @@ def figures(waves, vdd, window_s=WINDOW_S):
         "gate_latency_ns": latency * 1e9,
         "discharge_us": (t_low - t_disable) * 1e6,
     }
+
+
+# FORWARD BIAS ON DISABLE
+# Written by the deck to a file of its own, so that the cycle figures keep
+# their columns.
+JUNCTION_FILE = "cycle_junctions.dat"
+PUMP = "xtop.xpump"
+JUNCTION_COLUMNS = ("time", "v(en)", "v(hv)", "v(vdd)") + forward_bias.columns(PUMP)
+
+
+def junction_figures(waves, vdd):
+    # From EN falling, where the discharge starts, to the end of the run.
+    time, half = waves.time, vdd / 2
+    t_enable = first_crossing(time, waves["v(en)"], half, True, what="EN")
+    t_disable = first_crossing(time, waves["v(en)"], half, False, after=t_enable, what="EN")
+    return forward_bias.figures(waves, PUMP, t_disable, time[-1])

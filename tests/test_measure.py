@@ -181,7 +181,61 @@ def test_command_fails_on_garbled_run(tmp_path):
 
 def test_command_prints_figures(tmp_path):
     write(tmp_path / "cycle.dat", cycle_waves())
-    result = subprocess.run([sys.executable, "-m", "measure", "cycle", "--dir", str(tmp_path), "--vdd", "1.8"],
-                            cwd=ROOT, capture_output=True, text=True)
+    command = [sys.executable, "-m", "measure", "cycle", "--dir", str(tmp_path), "--vdd", "1.8"]
+    # Without the junction file the command fails.
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 1
+    assert "regulating" not in result.stdout
+    write(tmp_path / cycle.JUNCTION_FILE, junction_waves())
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 0
     assert "regulating = 1" in result.stdout
+    assert "forward_max_v = 0.4" in result.stdout
+
+
+# FORWARD BIAS ON DISABLE
+def junction_waves(well3_peak=0.4, drain_peak=0.2, before=1.5):
+    # Stage nodes on a ladder of 1 V steps from VDD, then EN falls at 10 us
+    # and HV falls under the stages. s2 stands well3_peak over s3 at 11 us,
+    # and a6 drain_peak over HV at 12 us. Before EN falls, s2 stands
+    # `before` over s3, which must not count.
+    time = np.arange(0, 14e-6 + 5e-9, 5e-9)
+    vdd = 1.8
+    en = np.where((time > 1e-6) & (time < 10e-6), vdd, 0.0)
+    waves = {"time": time, "v(en)": en, "v(vdd)": np.full_like(time, vdd)}
+    for k in range(1, 6):
+        waves[f"v(xtop.xpump.s{k})"] = np.full_like(time, vdd + k)
+    waves["v(hv)"] = np.interp(time, [0, 10e-6, 10.5e-6, 14e-6], [vdd + 6, vdd + 6, vdd + 5.5, vdd + 5.5])
+    s3 = waves["v(xtop.xpump.s3)"]
+    s3 -= np.interp(time, [0, 5e-6, 5.5e-6, 6e-6, 10.5e-6, 11e-6, 11.5e-6, 14e-6],
+                    [0, 0, 1 + before, 0, 0, 1 + well3_peak, 0, 0])
+    waves["v(xtop.xpump.a6)"] = waves["v(hv)"] + np.interp(time, [0, 11.5e-6, 12e-6, 12.5e-6, 14e-6],
+                                                          [-1, -1, drain_peak, -1, -1])
+    waves["v(xtop.xpump.b6)"] = waves["v(hv)"] - 1.0
+    return waves
+
+
+def junctions(tmp_path, waves):
+    path = write(tmp_path / cycle.JUNCTION_FILE, waves)
+    return cycle.junction_figures(Waveforms.read(path, cycle.JUNCTION_COLUMNS), 1.8)
+
+
+def test_junctions_known_answers(tmp_path):
+    values = junctions(tmp_path, junction_waves())
+    assert values["well3_forward_v"] == pytest.approx(0.4, abs=1e-3)
+    assert values["drain_a6_forward_v"] == pytest.approx(0.2, abs=1e-3)
+    assert values["well1_forward_v"] == pytest.approx(-1.0, abs=1e-3)
+    assert values["well6_forward_v"] == pytest.approx(-0.5, abs=1e-3)
+
+
+@pytest.mark.parametrize("well, drain, worst", [(0.4, 0.2, 0.4), (0.2, 0.4, 0.4)])
+def test_junctions_worst_in_either_order(tmp_path, well, drain, worst):
+    values = junctions(tmp_path, junction_waves(well3_peak=well, drain_peak=drain))
+    assert values["forward_max_v"] == pytest.approx(worst, abs=1e-3)
+
+
+def test_junctions_missing_node_fails(tmp_path):
+    waves = junction_waves()
+    del waves["v(xtop.xpump.s4)"]
+    with pytest.raises(MeasureError):
+        junctions(tmp_path, waves)
