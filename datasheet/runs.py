@@ -2,7 +2,7 @@ import re
 import subprocess
 from pathlib import Path
 
-from measure.waveform import MeasureError, Waveforms
+from decks.waveform import MeasureError, Waveforms
 
 CONFIG = "signoff/hvgen.toml"
 CORNERS = ("tt", "slow_cold", "fast_hot")

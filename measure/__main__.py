@@ -3,8 +3,10 @@ import os
 import sys
 from pathlib import Path
 
-from . import cycle, early_trip, enable_restart, powerdown, timeout_fault
-from .waveform import MeasureError, Waveforms
+from decks import cycle
+from decks.waveform import MeasureError, Waveforms
+
+from . import early_trip, enable_restart, powerdown, timeout_fault
 
 BENCHES = {"cycle": cycle, "powerdown": powerdown, "timeout_fault": timeout_fault, "early_trip": early_trip,
            "enable_restart": enable_restart}

@@ -1,5 +1,6 @@
+from decks.waveform import first_crossing, value_at
+
 from .sequence import never_high, wake_start
-from .waveform import first_crossing, value_at
 
 COLUMNS = ("time", "v(en)", "v(hv)", "v(hv_ok)", "v(timeout)", "v(xtop.cmp)", "v(xtop.pump_allow)")
 

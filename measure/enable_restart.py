@@ -1,8 +1,9 @@
 import numpy as np
 
-from .cycle import WAKE_LEVEL_V, clock_period
+from decks.cycle import WAKE_LEVEL_V, clock_period
+from decks.waveform import MeasureError, crossings, first_crossing, value_at
+
 from .sequence import never_high, rises_between
-from .waveform import MeasureError, crossings, first_crossing, value_at
 
 COLUMNS = ("time", "v(en)", "v(clk)", "v(hv)", "v(hv_ok)", "v(timeout)", "v(xtop.cmp)", "v(xtop.clkp)")
 

@@ -7,18 +7,18 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from sizing.deck import SPICEINIT, end_name, preset_lines, preset_values, scaled
+from decks import cycle
+from decks.preset import end_name, preset_lines, preset_values, scaled
+from decks.run import KIT_CELLS, SPICEINIT, DeckError, cell_paths, run_deck, signoff_head
+from decks.waveform import MeasureError, Waveforms
 
-from . import cycle
-from .command import DeckError, run_deck, signoff_paths
-from .waveform import MeasureError, Waveforms
+from .command import signoff_paths
 
 # The cycle deck runs in the background while the short benches run one after
 # the other, so a corner takes two ngspice processes at most.
 
 ROOT = Path(__file__).resolve().parents[1]
 LIBRARY_CELLS = ("hv_clkgen", "hv_pump", "hv_divider", "hv_comp", "hv_discharge")
-KIT_CELLS = "build/kit/sc_hd_cells.spice"
 SEQUENCER = "rtl/hv_seq.sv"
 SEQUENCER_COMPILED = "build/rtl/hv_seq.vvp"
 MODEL_TOP = "tb/model_cycle.sv"
@@ -170,7 +170,7 @@ def run_ngspice(folder, name, deck):
 # DECKS
 
 def bench_deck(bench, header, netlist, root=ROOT):
-    return run_deck(bench, header, netlist, root, LIBRARY_CELLS)
+    return run_deck(bench, signoff_head(header, netlist), root, cell_paths(LIBRARY_CELLS))
 
 
 def point_deck(title, load, preset, header, netlist, root=ROOT):

@@ -8,10 +8,11 @@ from pathlib import Path
 
 import numpy as np
 
-from . import cycle
+from decks import cycle
+from decks.waveform import MeasureError, Waveforms
+
 from .model import ROOT, Conditions, ModelError, model_run
 from .provenance import ProvenanceError, provenance
-from .waveform import MeasureError, Waveforms
 
 # Records of the real-number model that take too long for CI. The supply
 # sweep runs the model bench of the sign-off configuration at tt with the
@@ -58,7 +59,7 @@ LOAD_COLUMNS = ("load_ua", "hv_mean_v", "ripple_mv", "wakeup_us", "hv_ok_us", "p
 TRAIN_COLUMNS = ("write", "wakeup_us", "hv_ok_us", "hv_mean_v", "ripple_mv", "power_uw", "discharge_us",
                  "regulating")
 FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$")
-RECORD_PATHS = ("cells", "tb", "model", "rtl", "measure/model.py", "measure/model_records.py", "measure/cycle.py",
+RECORD_PATHS = ("cells", "tb", "model", "rtl", "measure/model.py", "measure/model_records.py", "decks",
                 "layout")
 
 

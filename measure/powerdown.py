@@ -1,4 +1,4 @@
-from .waveform import MeasureError, average, crossings, value_at
+from decks.waveform import MeasureError, average, crossings, value_at
 
 COLUMNS = ("time", "v(en)", "v(clk)", "v(hv)", "v(hv_ok)", "i(vdd_macro)")
 

@@ -1,6 +1,6 @@
 import numpy as np
 
-from .waveform import MeasureError, crossings, first_crossing
+from decks.waveform import MeasureError, crossings, first_crossing
 
 
 def time_above(time, values, level):

@@ -3,9 +3,9 @@ import subprocess
 import sys
 from pathlib import Path
 
-from sizing.deck import SPICEINIT
+from decks.run import SPICEINIT, DeckError, cell_paths, run_deck, signoff_head
 
-from .command import DeckError, run_deck, signoff_paths
+from .command import signoff_paths
 
 # The pump_stage bench probes the drain currents of the four switches of
 # stage 3. An extracted netlist renumbers the devices, so the bench runs as a
@@ -70,7 +70,7 @@ def probe(instance, model):
 
 
 def deck_text(bench, header, netlist, root, found):
-    text = run_deck(bench, header, netlist, root, ("hv_pump",))
+    text = run_deck(bench, signoff_head(header, netlist), root, cell_paths(("hv_pump",)))
     for name, instances in found.items():
         model = SWITCHES[name][0]
         old = probe(name, model)

@@ -1,6 +1,7 @@
-from .cycle import DISCHARGED_V, clock_period
+from decks.cycle import DISCHARGED_V, clock_period
+from decks.waveform import MeasureError, first_crossing, value_at
+
 from .sequence import never_high, rises_between, time_above, wake_start
-from .waveform import MeasureError, first_crossing, value_at
 
 COLUMNS = ("time", "v(en)", "v(clk)", "v(hv)", "v(hv_ok)", "v(timeout)", "v(xtop.cmp)", "v(xtop.clkp)",
            "v(xtop.pump_allow)", "stress_mim", "stress_vds")

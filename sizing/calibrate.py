@@ -3,8 +3,12 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
+from decks import cycle
+from decks.run import KIT_CELLS, SPICEINIT, cell_paths, run_deck
+from decks.waveform import MeasureError, Waveforms
+
 from . import estimates
-from .deck import SPICEINIT, corner_header
+from .deck import corner_header
 
 # The wake-up estimate is calibrated at slow_cold and the ripple estimate at
 # fast_hot, where their limits bind.
@@ -43,20 +47,15 @@ def top_with_point(top_text, point):
 def cycle_deck(bench_text, point, corner, root, cells, kit_cells, pdk_root):
     # The cycle bench as signoff runs it: the corner's models, the kit cells
     # and the blocks in front, the project root for $ROOT, the point's period.
-    lines = bench_text.splitlines()
-    if not lines:
+    if not bench_text.splitlines():
         raise CalibrationError("the cycle bench is empty")
-    body = "\n".join(lines[1:])
-    body, count = CLOCK_PARAMETER.subn(f".param tclk={point.tclk_ns:g}n", body)
+    bench_text, count = CLOCK_PARAMETER.subn(f".param tclk={point.tclk_ns:g}n", bench_text)
     if count != 1:
         raise CalibrationError("the cycle bench sets no clock period")
-    kept = [line for line in body.splitlines()
-            if not (line.startswith(".include") and ("cells/" in line or "build/kit/" in line))]
-    body = "\n".join(kept).replace("$ROOT", str(root))
-    header = [lines[0], corner_header(corner, pdk_root),
-              *(f".param {name}={value:g}" for name, value in corner.params.items()),
-              f".include {kit_cells}", *(f".include {path}" for path in cells)]
-    return "\n".join(header) + "\n" + body + "\n"
+    head = [corner_header(corner, pdk_root),
+            *(f".param {name}={value:g}" for name, value in corner.params.items()),
+            f".include {kit_cells}", *(f".include {path}" for path in cells)]
+    return run_deck(bench_text, head, root, (KIT_CELLS, *cell_paths((*CELLS, "hv_top"))))
 
 
 def run_cycle(setup, point, corner_name, work, measure):
@@ -105,11 +104,8 @@ def factors(simulated, lines, point):
 
 def measure_cycle(folder, vdd):
     # The cycle bench's own post step, on the waveforms of the run folder.
-    from measure.cycle import COLUMNS, figures
-    from measure.waveform import MeasureError, Waveforms
-
     try:
-        return figures(Waveforms.read(Path(folder) / "cycle.dat", COLUMNS), vdd)
+        return cycle.figures(Waveforms.read(Path(folder) / "cycle.dat", cycle.COLUMNS), vdd)
     except MeasureError as error:
         raise CalibrationError(f"cycle run in {folder}: {error}") from None
 

@@ -1,7 +1,9 @@
 import math
 from dataclasses import dataclass
 
-from .estimates import STAGES
+# The preset helpers live in decks, which the model bench shares. ladder is
+# kept importable from here.
+from decks.preset import end_name, ladder, preset_lines, preset_values, scaled  # noqa: F401
 
 # SETTINGS OF A RUN
 CLOCK_EDGE_NS = 2.0
@@ -16,13 +18,6 @@ MISSING = -1e9
 MAX_STEP_NS = 1.0
 
 MEASURES = ("hv_before", "hv_last", "supply", "hv_trend1", "hv_trend2", "hv_trend3")
-
-SPICEINIT = """set num_threads=1
-set ng_nomodcheck
-set norefvalue
-set numdgt=10
-set ngbehavior=hsa
-"""
 
 
 @dataclass(frozen=True)
@@ -63,49 +58,6 @@ def corner_header(corner, pdk_root):
 
 def window_cycles(tclk_ns, span_us=WINDOW_US):
     return math.ceil(span_us * 1000 / tclk_ns - 1e-9)
-
-
-def ladder(vdd, hv):
-    # Stage outputs on a straight line from VDD to HV.
-    return [vdd + k * (hv - vdd) / STAGES for k in range(STAGES + 1)]
-
-
-def preset_values(vdd, hv, instance="xpump"):
-    # The clock driver holds PH2 and PH2B high while CLKP is low, so at the
-    # start a pumped node on them (a of even stages, b of odd ones) sits at
-    # its stage output and one on PH1 or PH1B at its stage input. A series
-    # MIM middle is held through a high-value resistor at s2 (stage 5) or s3
-    # (stage 6) and swings about a supply around it. Its time constant is
-    # tens of microseconds, so a poor preset there never settles in a run.
-    stage = ladder(vdd, hv)
-    values = {}
-    for k in range(1, STAGES):
-        values[f"{instance}.s{k}"] = stage[k]
-    values["hv"] = stage[STAGES]
-    for k in range(1, STAGES + 1):
-        for branch in "ab":
-            high = (branch == "a") == (k % 2 == 0)
-            values[f"{instance}.{branch}{k}"] = stage[k] if high else stage[k - 1]
-    for k, bias in ((5, 2), (6, 3)):
-        for branch in "ab":
-            high = (branch == "a") == (k % 2 == 0)
-            values[f"{instance}.{branch}{k}m"] = stage[bias] + (vdd / 2 if high else -vdd / 2)
-    return values
-
-
-def scaled(values, vdd, hv):
-    # Stretch a recorded state about VDD so that its output reads hv.
-    gain = (hv - vdd) / (values["hv"] - vdd)
-    return {node: vdd + (value - vdd) * gain for node, value in values.items()}
-
-
-def preset_lines(values):
-    pairs = [f"v({node})={value:.4f}" for node, value in values.items()]
-    return [".ic " + " ".join(pairs[i:i + 6]) for i in range(0, len(pairs), 6)]
-
-
-def end_name(node):
-    return "end_" + node.replace(".", "_") + "_v"
 
 
 def deck_text(title, point, corner, load_ua, preset_hv, cycles, cells, kit_cells, pdk_root, state=None):

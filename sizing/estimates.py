@@ -1,5 +1,7 @@
 import math
 
+from decks.preset import STAGES
+
 # LOAD POINTS
 # Currents are totals drawn from HV: the load plus the divider's 0.25 uA.
 DIVIDER_UA = 0.25
@@ -9,7 +11,6 @@ REGULATED_UA = 1.0 + DIVIDER_UA
 # REGULATION
 TARGET_V = 7.0
 WAKE_LEVEL_V = 6.65
-STAGES = 6
 LOAD_PF = 10.0
 DIVIDER_SERIES_PF = 1.5
 OUTPUT_PF = LOAD_PF + DIVIDER_SERIES_PF

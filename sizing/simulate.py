@@ -8,8 +8,11 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, replace
 from pathlib import Path
 
+from decks.preset import end_name, preset_values
+from decks.run import SPICEINIT
+
 from . import estimates
-from .deck import SPICEINIT, Point, deck_text, end_name, preset_values
+from .deck import Point, deck_text
 from .design import point_kind, to_physical
 from .table import EXTRA_FIGURES, FIGURES, Run, RunOutputError, read_figures
 

@@ -5,8 +5,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure import cycle, powerdown
-from measure.waveform import MeasureError, Waveforms, average, crossings
+from decks import cycle
+from decks.waveform import MeasureError, Waveforms, average, crossings
+from measure import powerdown
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "measure"

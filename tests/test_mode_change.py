@@ -5,9 +5,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from decks.waveform import MeasureError, Waveforms
 from measure import early_trip, enable_restart, timeout_fault
 from measure.sequence import time_above
-from measure.waveform import MeasureError, Waveforms
 
 ROOT = Path(__file__).resolve().parents[1]
 VDD = 1.98

@@ -5,10 +5,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from decks.preset import preset_values
+from decks.waveform import Waveforms
 from measure import model, model_records
 from measure.model import Conditions, ModelError, Point, figures, load_line, settled_hv, supply_line
-from measure.waveform import Waveforms
-from sizing.deck import preset_values
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "model"

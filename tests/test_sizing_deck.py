@@ -3,7 +3,7 @@ from pathlib import Path
 import pytest
 
 from sizing.corners import read_corners
-from sizing.deck import Point, deck_text, ladder, window_cycles
+from sizing.deck import Point, deck_text, window_cycles
 from sizing.simulate import extrapolated
 
 LIMITS = Path(__file__).parent.parent / "signoff" / "hvgen.limits.toml"
@@ -41,10 +41,6 @@ def test_instances_load_and_preset():
     assert "v(xpump.a6)=9.0000" in presets and "v(xpump.a6m)=6.1200" in presets
     assert "v(xpump.b5)=7.7700" in presets and "v(xpump.a5m)=3.2700" in presets
     assert "v(xpump.b5m)=4.8900" in presets and "v(xpump.b6m)=4.5000" in presets
-
-
-def test_ladder_runs_from_the_supply_to_the_output():
-    assert ladder(1.8, 9.0) == pytest.approx([1.8, 3.0, 4.2, 5.4, 6.6, 7.8, 9.0])
 
 
 def test_windows_are_whole_periods():
