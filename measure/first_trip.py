@@ -1,5 +1,5 @@
 from .sequence import never_high, wake_start
-from .waveform import first_crossing
+from decks.waveform import first_crossing
 
 COLUMNS = ("time", "v(en)", "v(hv)", "v(hv_ok)", "v(timeout)", "v(xtop.cmp)", "v(xtop.pump_allow)")
 

@@ -1,4 +1,4 @@
-from .waveform import window
+from decks.waveform import first_crossing, window
 
 STAGES = 6
 DRAINS = ("a6", "b6")
@@ -33,3 +33,19 @@ def figures(waves, pump, start, stop, supply="v(vdd)", output="v(hv)"):
 
     values["forward_max_v"] = max(values.values())
     return values
+
+
+# DISABLE IN THE CYCLE BENCH
+# The cycle deck writes these to a file of their own, so that the cycle
+# figures keep their columns.
+DISABLE_FILE = "cycle_junctions.dat"
+DISABLE_PUMP = "xtop.xpump"
+DISABLE_COLUMNS = ("time", "v(en)", "v(hv)", "v(vdd)") + columns(DISABLE_PUMP)
+
+
+def disable_figures(waves, vdd):
+    # From EN falling, where the discharge starts, to the end of the run.
+    time, half = waves.time, vdd / 2
+    t_enable = first_crossing(time, waves["v(en)"], half, True, what="EN")
+    t_disable = first_crossing(time, waves["v(en)"], half, False, after=t_enable, what="EN")
+    return figures(waves, DISABLE_PUMP, t_disable, time[-1])

@@ -3,9 +3,9 @@ import subprocess
 import sys
 from pathlib import Path
 
-from sizing.deck import SPICEINIT
+from decks.run import SPICEINIT, DeckError, cell_paths, run_deck, signoff_head
 
-from .command import DeckError, run_deck, signoff_paths
+from .command import signoff_paths
 
 # Magic extracts the metal4 over metal3 overlap of every cap_mim_m3_1 as a
 # capacitor between the device's two terminals. In silicon the MIM's top plate
@@ -125,7 +125,7 @@ def run(bench, folder, header, netlist, root):
             raise OverlapError(f"no file {path}")
     altered, mims, removed, total = remove_overlap(netlist.read_text())
     (folder / ALTERED).write_text(altered)
-    deck = run_deck(bench.read_text(), header, folder / ALTERED, root, ("hv_pump",))
+    deck = run_deck(bench.read_text(), signoff_head(header, folder / ALTERED), root, cell_paths(("hv_pump",)))
     (folder / ".spiceinit").write_text(SPICEINIT)
     (folder / "run.sp").write_text(deck)
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)

@@ -1,7 +1,8 @@
+from decks.cycle import DISCHARGED_V, clock_period
+from decks.waveform import MeasureError, first_crossing, value_at
+
 from . import forward_bias
-from .cycle import DISCHARGED_V, clock_period
 from .sequence import never_high, rises_between, time_above, wake_start
-from .waveform import MeasureError, first_crossing, value_at
 
 PUMP = "xtop.xpump"
 COLUMNS = ("time", "v(en)", "v(clk)", "v(hv)", "v(hv_ok)", "v(timeout)", "v(xtop.cmp)", "v(xtop.clkp)",

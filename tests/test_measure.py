@@ -5,8 +5,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure import cycle, powerdown
-from measure.waveform import MeasureError, Waveforms, average, crossings
+from decks import cycle
+from decks.waveform import MeasureError, Waveforms, average, crossings
+from measure import forward_bias, powerdown
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "measure"
@@ -186,7 +187,7 @@ def test_command_prints_figures(tmp_path):
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 1
     assert "regulating" not in result.stdout
-    write(tmp_path / cycle.JUNCTION_FILE, junction_waves())
+    write(tmp_path / forward_bias.DISABLE_FILE, junction_waves())
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 0
     assert "regulating = 1" in result.stdout
@@ -216,8 +217,8 @@ def junction_waves(well3_peak=0.4, drain_peak=0.2, before=1.5):
 
 
 def junctions(tmp_path, waves):
-    path = write(tmp_path / cycle.JUNCTION_FILE, waves)
-    return cycle.junction_figures(Waveforms.read(path, cycle.JUNCTION_COLUMNS), 1.8)
+    path = write(tmp_path / forward_bias.DISABLE_FILE, waves)
+    return forward_bias.disable_figures(Waveforms.read(path, forward_bias.DISABLE_COLUMNS), 1.8)
 
 
 def test_junctions_known_answers(tmp_path):
