@@ -8,7 +8,7 @@ from .corners import CORNER_NAMES
 from .design import face_centred
 from .readme import write_readme
 from .report import (choose, confirmation_rows, confirmed, fit_all, left_out_errors, read_calibration,
-                     write_calibration, write_choice, write_coefficients, write_confirmation, write_left_out,
+                     read_calibration_figures, write_calibration, write_choice, write_coefficients, write_confirmation, write_left_out,
                      write_residuals, write_screened)
 from .table import TableError, read_table, write_table
 
@@ -78,6 +78,33 @@ def refit(arguments):
     finish(out, command, None, runs, fits, choice)
 
 
+def confirm(arguments):
+    # Fits and chooses from the design runs of a recorded table, with the
+    # estimates calibrated again from its recorded cycle figures, then runs
+    # the confirmation of that choice. Earlier confirmation runs leave the
+    # table, since they share its point name.
+    started = time.monotonic()
+    out = Path(arguments.out)
+    out.mkdir(parents=True, exist_ok=True)
+    table = Path(arguments.table)
+    runs = [run for run in read_table(table) if run.kind != "confirmation"]
+    simulated = read_calibration_figures(table.parent / "calibration.csv")
+    _, _, centre = simulate.centre_of(face_centred())
+    centre_runs = [run for run in runs if run.kind == "centre"]
+    calibrations = calibrate.factors(simulated, calibrate.centre_lines(centre_runs), centre)
+    write_calibration(out / "calibration.csv", calibrations)
+    scale = {item.name: item.factor for item in calibrations}
+    command = f"python3 -m sizing confirm --table {arguments.table} --out {arguments.out}"
+    fits, choice = analyse(out, command, None, runs, scale)
+    setup = simulate.default_setup(".", arguments.work, arguments.cells, arguments.limits, arguments.jobs)
+    runner = simulate.Runner(setup, log=lambda line: print(line, flush=True))
+    runner.runs = list(runs)
+    predicted = {corner: {estimates.LOADS_UA[0]: figures["hv_low_v"], estimates.LOADS_UA[1]: figures["hv_high_v"]}
+                 for corner, figures in choice["predicted"].items()}
+    simulate.run_confirmation(runner, choice["coded"], predicted, setup.corners)
+    finish(out, command, time.monotonic() - started, runner.runs, fits, choice, runner.netlists)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m sizing")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -92,6 +119,14 @@ def main(argv=None):
     fitting.add_argument("--table", required=True)
     fitting.add_argument("--out", required=True)
     fitting.set_defaults(action=refit)
+    confirmation = commands.add_parser("confirm", help="fit and choose from a recorded table, then confirm")
+    confirmation.add_argument("--table", required=True)
+    confirmation.add_argument("--out", required=True)
+    confirmation.add_argument("--work", default="build/work_rsm/confirm")
+    confirmation.add_argument("--cells", default="cells")
+    confirmation.add_argument("--limits", default="signoff/hvgen.limits.toml")
+    confirmation.add_argument("--jobs", type=int, default=3)
+    confirmation.set_defaults(action=confirm)
     arguments = parser.parse_args(argv)
     try:
         arguments.action(arguments)

@@ -94,7 +94,7 @@ def factors(simulated, lines, point):
         if name == "wakeup":
             estimated = estimates.wakeup_us(voc, rout, point.cpump_pf)
         else:
-            estimated = estimates.ripple_mv(voc, rout, point.tclk_ns)
+            estimated = estimates.ripple_mv(voc, rout, point.tclk_ns, later_gate=False)
         value = simulated[name]
         if not (estimated > 0 and estimated < float("inf")) or not value > 0:
             raise CalibrationError(f"{name} at {corner}: simulated {value}, estimated {estimated}")

@@ -78,23 +78,25 @@ CORNERS = ("tt", "slow_cold", "fast_hot")
 
 
 class PumpModel:
-    """The fitted surfaces: at each corner Voc and the conductance 1 / Rout
-    from the load line of each design point, and I_SUNK at each load."""
+    """The fitted surfaces: at each corner Voc and the log of the conductance
+    1 / Rout from the load line of each design point, and I_SUNK at each
+    load."""
 
     def __init__(self, fits, loads=estimates.LOADS_UA, scale=None, trust=None):
         self.fits = fits
         self.loads = loads
         self.scale = dict(scale or UNCALIBRATED)
-        # Leave-one-out RMS error of Rout at each corner, in MOhm
+        # Leave-one-out RMS error of Rout at each corner, as a share of Rout
         self.trust = dict(trust or {})
 
     def response(self, name, corner, load, coded):
         return float(self.fits[(name, corner, load)](fit_factors(np.asarray(coded, dtype=float))))
 
+    def conductance(self, corner, coded):
+        return math.exp(self.response("log_conductance", corner, None, coded))
+
     def line(self, corner, coded):
-        voc = self.response("voc_v", corner, None, coded)
-        conductance = self.response("conductance_ua_per_v", corner, None, coded)
-        return voc, (1.0 / conductance if conductance > 0 else math.inf)
+        return self.response("voc_v", corner, None, coded), 1.0 / self.conductance(corner, coded)
 
     def figures(self, corner, coded, cpump_pf, tclk_ns):
         low, high = self.loads
@@ -130,21 +132,20 @@ def derived(voc, rout, isunk_low, isunk_high, cpump_pf, tclk_ns, scale=None):
 
 
 def pump_problem(model, to_physical, corners=CORNERS):
-    # Every margin is written on the conductance, where the surfaces are
-    # smooth, so that a solver step where the fit gives no load line still
-    # has a margin of the right sign.
+    # The margins are written on the conductance, which the fit keeps
+    # positive, so that every step of the solver has a load line.
     def physical(coded):
         wn, wp, cpump, tclk = to_physical(coded)
         return cpump, tclk
 
     def conductance(corner, coded):
-        return model.response("conductance_ua_per_v", corner, None, coded)
+        return model.conductance(corner, coded)
 
     def voc(corner, coded):
         return model.response("voc_v", corner, None, coded)
 
     def positive_rout(corner, coded):
-        return 1.0 / max(conductance(corner, coded), 1e-6)
+        return 1.0 / conductance(corner, coded)
 
     def objective(coded):
         low, high = model.loads
@@ -192,11 +193,13 @@ def pump_problem(model, to_physical, corners=CORNERS):
         return margin
 
     def trust(corner):
+        # The same at every point of a corner, so it either holds or makes
+        # the whole problem infeasible.
         def margin(coded):
             error = model.trust.get(corner)
             if error is None or not math.isfinite(error):
                 return -1.0
-            return 1.0 / (estimates.ROUT_TRUST_RATIO * error) - conductance(corner, coded)
+            return estimates.ROUT_TRUST_SHARE - error
         return margin
 
     constraints = [Constraint("slow_cold open-loop HV at 1.25 uA minus 7.94 V", open_loop)]
@@ -207,7 +210,6 @@ def pump_problem(model, to_physical, corners=CORNERS):
             Constraint(f"{corner} {estimates.RIPPLE_MAX_MV:g} mV minus the ripple, calibrated (mV)", ripple(corner)),
             Constraint(f"{corner} peak current at 7 V minus 1.25 uA (duty below 1)", duty(corner)),
             Constraint(f"{corner} conductance under the Rout floor's (uA/V)", floor(corner)),
-            Constraint(f"{corner} conductance under that of {estimates.ROUT_TRUST_RATIO:g} leave-one-out "
-                       "errors of Rout (uA/V)", trust(corner)),
+            Constraint(f"{corner} a third minus the leave-one-out error of Rout as a share of Rout", trust(corner)),
         ]
     return objective, constraints

@@ -22,13 +22,15 @@ COMPARATOR_DELAY_NS = 100.0
 OPEN_LOOP_MIN_V = 7.94
 WAKEUP_MAX_US = 20.0
 RIPPLE_MAX_MV = 150.0
-# An ideal two-branch ladder has Rout = N / (2 f C), and no pump of these
-# stages can beat it. The floor is half of it, below every settled run of the
-# design, and keeps the fit from choosing a point where it predicts none.
-ROUT_FLOOR_FACTOR = 0.5
-# The choice stays where the leave-one-out error of Rout is under a third of
-# its prediction.
-ROUT_TRUST_RATIO = 3.0
+# An ideal two-branch ladder has Rout = N / (2 f C). This pump's load line
+# between 0.75 and 2.25 uA is steeper than that with wide output switches,
+# down to 0.42 of it in the design runs (Wp 12 um at 100 ns), so the floor is
+# 0.3 of it. It keeps the fit from choosing a point where it predicts no
+# output resistance.
+ROUT_FLOOR_FACTOR = 0.3
+# The fit is trusted where the leave-one-out error of Rout is under a third
+# of its prediction.
+ROUT_TRUST_SHARE = 1 / 3
 
 
 def total_ua(load_ua):
@@ -80,14 +82,15 @@ def rout_floor_mohm(cpump_pf, tclk_ns):
     return ROUT_FLOOR_FACTOR * ideal_rout_mohm(cpump_pf, tclk_ns)
 
 
-def ripple_mv(voc, rout, tclk_ns):
-    # One half period of pumping, the run-on while the loop stops the clock
-    # (comparator plus up to a whole period in the gate, half a period more
-    # than today's gate needs, which leaves room for a safer gate), then the
-    # droop over the period it takes to restart. MOhm, uA, ns and pF give V
-    # and mV.
+def ripple_mv(voc, rout, tclk_ns, later_gate=True):
+    # One half period of pumping, the run-on while the loop stops the clock,
+    # then the droop over the period it takes to restart. The stop takes the
+    # comparator and up to half a period in today's clock gate, and the bound
+    # allows half a period more (later_gate), for a gate that waits for a
+    # clean clock edge. The calibration compares today's gate with today's
+    # latency. MOhm, uA, ns and pF give V and mV.
     peak = max_current_ua(voc, rout)
-    stop_ns = COMPARATOR_DELAY_NS + tclk_ns
+    stop_ns = COMPARATOR_DELAY_NS + tclk_ns / 2 + (tclk_ns / 2 if later_gate else 0.0)
     half_period = peak * tclk_ns / (2 * OUTPUT_PF)
     run_on = (peak - REGULATED_UA) * stop_ns / OUTPUT_PF
     droop = REGULATED_UA * tclk_ns / OUTPUT_PF

@@ -33,10 +33,11 @@ def write_readme(path, command, wall_s, runs, fits, choice, confirmation, failur
                  ("tries elsewhere", simulate.DESIGN_ATTEMPTS),
                  ("slow_cold open-loop HV at 1.25 uA", f"at least {estimates.OPEN_LOOP_MIN_V:g} V"),
                  ("wake-up estimate at every corner, calibrated", f"at most {estimates.WAKEUP_MAX_US:g} us"),
-                 ("ripple estimate at every corner, calibrated, with a stop latency of 100 ns and one period",
+                 ("ripple estimate at every corner, calibrated, with a stop latency of 100 ns and one period "
+                  "(half a period more than the calibration's)",
                   f"at most {estimates.RIPPLE_MAX_MV:g} mV"),
                  ("Rout floor at every corner", f"{estimates.ROUT_FLOOR_FACTOR:g} N / (2 f C)"),
-                 ("Rout at every corner", f"at least {estimates.ROUT_TRUST_RATIO:g} times its leave-one-out error"),
+                 ("leave-one-out error of Rout at every corner", f"under {estimates.ROUT_TRUST_SHARE:.3g} of Rout"),
              ]),
              "", "## Runs", ""]
     design = [run for run in runs if run.kind != "confirmation"]
@@ -75,8 +76,8 @@ def write_readme(path, command, wall_s, runs, fits, choice, confirmation, failur
     if screened:
         parts += [table(["point", "corner", "load (uA)", "reason"], screened), ""]
     parts += ["## Fit", "",
-              "At each corner the surfaces are Voc and the conductance 1 / Rout of each point's load "
-              "line, and I_SUNK at each load, full quadratics in Wn, Wp, Cpump and the clock frequency. "
+              "At each corner the surfaces are Voc and the log of the conductance 1 / Rout of each "
+              "point's load line, and I_SUNK at each load, full quadratics in Wn, Wp, Cpump and the clock frequency. "
               "Residuals are simulated minus fitted values, and a leave-one-out residual is a run "
               "against the fit of all the others.", "",
               table(["response", "corner", "load", "runs", "RMS residual", "worst residual",

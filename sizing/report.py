@@ -16,7 +16,7 @@ from .table import TableError, check_design, latest, responses
 ROUNDING = {"wn": 0.01, "wp": 0.01, "cpump": 0.01, "tclk": 1.0}
 # A margin of the solver's point this close to zero counts as binding.
 BINDING_TOLERANCE = 1e-4
-LINE_RESPONSES = ("voc_v", "conductance_ua_per_v")
+LINE_RESPONSES = ("voc_v", "log_conductance")
 
 
 # SCREENING
@@ -28,6 +28,11 @@ class Line:
     voc_v: float
     conductance_ua_per_v: float
     runs: tuple
+
+    @property
+    def log_conductance(self):
+        # ln of 1 / Rout in uA/V
+        return math.log(self.conductance_ua_per_v)
 
 
 def screen(runs, corners, loads=estimates.LOADS_UA):
@@ -78,13 +83,13 @@ def left_out_errors(fits, used, corners, scale=None):
     for corner in corners:
         lines = used[("voc_v", corner, None)]
         voc_out = fits[("voc_v", corner, None)].left_out
-        conductance_out = fits[("conductance_ua_per_v", corner, None)].left_out
+        log_out = fits[("log_conductance", corner, None)].left_out
         isunk = {}
         for load in (low, high):
             for run, residual in zip(used[("isunk_ua", corner, load)], fits[("isunk_ua", corner, load)].left_out):
                 isunk[(run.point, load)] = (run.isunk_ua, residual)
-        differences = {}
-        for line, voc_error, conductance_error in zip(lines, voc_out, conductance_out):
+        differences, shares = {}, []
+        for line, voc_error, log_error in zip(lines, voc_out, log_out):
             if (line.point, low) not in isunk or (line.point, high) not in isunk:
                 continue
             physical = to_physical(line.coded)
@@ -92,15 +97,17 @@ def left_out_errors(fits, used, corners, scale=None):
             own_high, error_high = isunk[(line.point, high)]
             own = derived(line.voc_v, 1.0 / line.conductance_ua_per_v, own_low, own_high,
                           physical[2], physical[3], scale)
-            conductance = line.conductance_ua_per_v - conductance_error
-            other = derived(line.voc_v - voc_error, 1.0 / conductance if conductance > 0 else math.inf,
+            conductance = math.exp(line.log_conductance - log_error)
+            other = derived(line.voc_v - voc_error, 1.0 / conductance,
                             own_low - error_low, own_high - error_high, physical[2], physical[3], scale)
             for key in own:
                 differences.setdefault(key, []).append(other[key] - own[key])
+            shares.append((other["rout_mohm"] - own["rout_mohm"]) / own["rout_mohm"])
         for key, values in differences.items():
             values = np.array(values, dtype=float)
             errors[(corner, key)] = float(np.sqrt(np.mean(values ** 2))) if np.all(np.isfinite(values)) else math.inf
             errors[(corner, key, "points")] = len(values)
+        errors[(corner, "rout_share")] = float(np.sqrt(np.mean(np.square(shares)))) if shares else math.inf
     return errors
 
 
@@ -110,7 +117,7 @@ def rounded(physical):
 
 
 def choose(fits, corners, scale=None, errors=None):
-    trust = {corner: (errors or {}).get((corner, "rout_mohm")) for corner in corners}
+    trust = {corner: (errors or {}).get((corner, "rout_share")) for corner in corners}
     model = PumpModel(fits, scale=scale, trust=trust)
     objective, constraints = pump_problem(model, to_physical, corners)
     chosen, candidates = solve(objective, constraints, starts())
@@ -192,6 +199,9 @@ def write_left_out(path, errors, corners):
         writer = csv.writer(handle)
         writer.writerow(["corner", "figure", "unit", "left_out_rms", "points"])
         for corner in corners:
+            if (corner, "rout_share") in errors:
+                writer.writerow([corner, "Rout, share of its own value", "", number(errors[(corner, "rout_share")], 4),
+                                 errors[(corner, "rout_mohm", "points")]])
             for key, (label, unit) in FIGURE_UNITS.items():
                 if (corner, key) in errors:
                     writer.writerow([corner, label, unit, number(errors[(corner, key)], 4),
@@ -281,6 +291,26 @@ def write_calibration(path, calibrations):
         for item in calibrations:
             writer.writerow([item.name, item.corner, number(item.simulated, 6), number(item.estimated, 6),
                              number(item.factor, 6)])
+
+
+def read_calibration_figures(path):
+    """The simulated figures of a recorded calibration, by estimate."""
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"no calibration table {path}")
+    with path.open(newline="") as handle:
+        rows = list(csv.reader(handle))
+    if not rows or rows[0] != CALIBRATION_HEADER:
+        raise TableError(f"{path}: the header is not {', '.join(CALIBRATION_HEADER)}")
+    figures = {}
+    for row in rows[1:]:
+        if len(row) != len(CALIBRATION_HEADER):
+            raise TableError(f"{path}: a row has {len(row)} cells")
+        try:
+            figures[row[0]] = float(row[2])
+        except ValueError:
+            raise TableError(f"{path}: simulated {row[2]} is not a number") from None
+    return figures
 
 
 def read_calibration(path):

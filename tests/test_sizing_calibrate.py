@@ -1,3 +1,4 @@
+import math
 from pathlib import Path
 
 import pytest
@@ -49,7 +50,8 @@ def test_cycle_deck_from_the_bench():
 def test_factors_have_known_values():
     lines = {"slow_cold": (9.0, 0.5), "fast_hot": (11.0, 0.4)}
     wake = estimates.wakeup_us(9.0, 0.5, POINT.cpump_pf)
-    ripple = estimates.ripple_mv(11.0, 0.4, POINT.tclk_ns)
+    # The calibration compares today's clock gate with today's latency.
+    ripple = estimates.ripple_mv(11.0, 0.4, POINT.tclk_ns, later_gate=False)
     results = factors({"wakeup": 2 * wake, "ripple": ripple / 2}, lines, POINT)
     by_name = {item.name: item for item in results}
     assert by_name["wakeup"].corner == "slow_cold" and by_name["wakeup"].factor == pytest.approx(2.0)
@@ -91,8 +93,8 @@ class FlatModel(PumpModel):
     def response(self, name, corner, load, coded):
         if name == "voc_v":
             return self.voc
-        if name == "conductance_ua_per_v":
-            return 1.0 / self.rout
+        if name == "log_conductance":
+            return math.log(1.0 / self.rout)
         return 10.0 + 7.0 * estimates.total_ua(load)
 
 
@@ -106,6 +108,7 @@ def test_ripple_factor_moves_the_margin():
                       and "ripple" in constraint.name)
         results.append(ripple.margin(coded))
     estimate = estimates.ripple_mv(11.0, 0.4, tclk)
+    assert estimate > estimates.ripple_mv(11.0, 0.4, tclk, later_gate=False)
     assert results == pytest.approx([estimates.RIPPLE_MAX_MV - estimate, estimates.RIPPLE_MAX_MV - 2 * estimate])
 
 

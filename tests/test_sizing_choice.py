@@ -1,4 +1,5 @@
 import itertools
+import math
 import sys
 from pathlib import Path
 
@@ -72,9 +73,11 @@ def voc(corner, x):
 
 
 def rout(corner, x):
+    # ln of the conductance is the quadratic
     z = fit_factors(x)
-    conductance = CONDUCTANCE_SCALE[corner] * (1.6 + 0.3 * z[3] + 0.4 * z[2] + 0.1 * z[2] * z[3] - 0.05 * z[0] ** 2)
-    return 1.0 / conductance
+    log_conductance = math.log(CONDUCTANCE_SCALE[corner]) + (0.47 + 0.19 * z[3] + 0.25 * z[2] + 0.06 * z[2] * z[3]
+                                                            - 0.03 * z[0] ** 2)
+    return math.exp(-log_conductance)
 
 
 def isunk(x, current):
@@ -113,6 +116,7 @@ def test_left_out_errors_vanish_on_exact_surfaces_and_grow_with_noise():
     fits, used, _ = fit_all(runs, VDD)
     errors = left_out_errors(fits, used, VDD)
     assert errors[("tt", "rout_mohm")] == pytest.approx(0.0, abs=1e-9)
+    assert errors[("tt", "rout_share")] == pytest.approx(0.0, abs=1e-9)
     noisy = known_runs()
     rng = np.random.default_rng(7)
     for run in noisy:
@@ -120,6 +124,7 @@ def test_left_out_errors_vanish_on_exact_surfaces_and_grow_with_noise():
     fits, used, _ = fit_all(noisy, VDD)
     errors = left_out_errors(fits, used, VDD)
     assert errors[("tt", "rout_mohm")] > 0.01
+    assert errors[("tt", "rout_share")] > 0.01
 
 
 def test_screening_drops_unbalanced_runs_and_rising_lines_and_names_them():
@@ -151,14 +156,14 @@ def test_choice_matches_a_grid_search_on_the_known_surfaces():
     assert chosen.feasible
     assert chosen.objective <= grid_best + 1e-6
     assert chosen.objective > grid_best - 0.5
-    result = choose(fits, VDD, errors={(corner, "rout_mohm"): 0.01 for corner in VDD})
+    result = choose(fits, VDD, errors={(corner, "rout_share"): 0.01 for corner in VDD})
     assert result["physical"][3] == round(result["physical"][3])
 
 
 def test_choice_without_trusted_fits_is_infeasible():
     fits, _, _ = fit_all(known_runs(), VDD)
-    # A leave-one-out error of Rout of 10 MOhm trusts no point of the cube.
-    result = choose(fits, VDD, errors={(corner, "rout_mohm"): 10.0 for corner in VDD})
+    # A leave-one-out error of Rout of ten times its value trusts no point.
+    result = choose(fits, VDD, errors={(corner, "rout_share"): 10.0 for corner in VDD})
     assert not result["feasible"]
 
 
@@ -168,7 +173,7 @@ def test_choice_without_a_feasible_point_says_so():
         if run.corner == "slow_cold":
             run.hv_v -= 3.0
     fits, _, _ = fit_all(runs, VDD)
-    assert not choose(fits, VDD, errors={(corner, "rout_mohm"): 0.01 for corner in VDD})["feasible"]
+    assert not choose(fits, VDD, errors={(corner, "rout_share"): 0.01 for corner in VDD})["feasible"]
 
 
 # RUNNER WITH A STAND-IN SIMULATOR

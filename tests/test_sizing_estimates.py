@@ -35,9 +35,11 @@ def test_wakeup_margin_agrees_with_the_estimate():
 
 def test_ripple_estimate():
     # Imax 3 uA at Voc 10 V, Rout 1 MOhm, T 200 ns, Cout 11.5 pF, a stop
-    # latency of 100 ns and one period
+    # latency of 100 ns and one period, or half a period in today's gate
     expected = (3 * 200 / 2 + (3 - 1.25) * (100 + 200) + 1.25 * 200) / 11.5
     assert estimates.ripple_mv(10.0, 1.0, 200.0) == pytest.approx(expected)
+    today = (3 * 200 / 2 + (3 - 1.25) * (100 + 100) + 1.25 * 200) / 11.5
+    assert estimates.ripple_mv(10.0, 1.0, 200.0, later_gate=False) == pytest.approx(today)
     assert estimates.ripple_mv(10.0, 1.0, 300.0) > estimates.ripple_mv(10.0, 1.0, 200.0)
 
 
@@ -49,7 +51,7 @@ def test_regulated_supply_current():
 
 
 def test_rout_floor():
-    # 6 stages, 250 ns, 1 pF: N / (2 f C) = 0.75 MOhm, half of it the floor
+    # 6 stages, 250 ns, 1 pF: N / (2 f C) = 0.75 MOhm, 0.3 of it the floor
     assert estimates.ideal_rout_mohm(1.0, 250.0) == pytest.approx(0.75)
-    assert estimates.rout_floor_mohm(1.0, 250.0) == pytest.approx(0.375)
-    assert estimates.rout_floor_mohm(2.0, 250.0) == pytest.approx(0.1875)
+    assert estimates.rout_floor_mohm(1.0, 250.0) == pytest.approx(0.225)
+    assert estimates.rout_floor_mohm(2.0, 250.0) == pytest.approx(0.1125)
