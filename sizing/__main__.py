@@ -30,11 +30,11 @@ def analyse(out, command, wall_s, runs, scale):
     return fits, choice
 
 
-def finish(out, command, wall_s, runs, fits, choice, netlists=None):
+def finish(out, command, wall_s, runs, fits, choice, netlists=None, origin=None):
     rows = confirmation_rows(runs, choice)
     write_table(out / "runs.csv", runs)
     write_confirmation(out / "confirmation.csv", rows)
-    write_readme(out / "README.md", command, wall_s, runs, fits, choice, rows, netlists=netlists)
+    write_readme(out / "README.md", command, wall_s, runs, fits, choice, rows, netlists=netlists, origin=origin)
     names = ("wn", "wp", "cpump", "tclk")
     print("chosen " + ", ".join(f"{name} = {value:g}" for name, value in zip(names, choice["physical"])))
     print("confirmed" if confirmed(rows) else "not confirmed")
@@ -102,7 +102,9 @@ def confirm(arguments):
     predicted = {corner: {estimates.LOADS_UA[0]: figures["hv_low_v"], estimates.LOADS_UA[1]: figures["hv_high_v"]}
                  for corner, figures in choice["predicted"].items()}
     simulate.run_confirmation(runner, choice["coded"], predicted, setup.corners)
-    finish(out, command, time.monotonic() - started, runner.runs, fits, choice, runner.netlists)
+    origin = (f"The design runs and the calibration's cycle figures come from the table, {arguments.origin}. "
+              "This command took only the confirmation runs." if arguments.origin else None)
+    finish(out, command, time.monotonic() - started, runner.runs, fits, choice, runner.netlists, origin)
 
 
 def main(argv=None):
@@ -126,6 +128,7 @@ def main(argv=None):
     confirmation.add_argument("--cells", default="cells")
     confirmation.add_argument("--limits", default="signoff/hvgen.limits.toml")
     confirmation.add_argument("--jobs", type=int, default=3)
+    confirmation.add_argument("--origin", help="where the recorded table came from, for the README")
     confirmation.set_defaults(action=confirm)
     arguments = parser.parse_args(argv)
     try:
