@@ -35,14 +35,15 @@ build/rtl/hv_seq.vvp: rtl/hv_seq.sv
 	iverilog -g2012 -o $@ $<
 
 # LAYOUT
-# The pump core, drawn by a Magic script from the kit's device generators.
-# Magic goes on after an error in a script, so the log is checked and the GDS,
-# written last, must exist.
+# The pump core, drawn by a Magic script from the kit's device generators, at
+# the sizes that the script reads from the schematic. Magic goes on after an
+# error in a script, so the log is checked and the GDS, written last, must
+# exist.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: build/layout/hv_pump.gds
 
-build/layout/hv_pump.gds: layout/hv_pump.tcl
+build/layout/hv_pump.gds: layout/hv_pump.tcl cells/hv_pump.spice
 	mkdir -p $(@D)
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(@D)/hv_pump.log 2>&1
