@@ -4,7 +4,7 @@
 module hv_seq #(
     parameter int CLOCK_NS       = 250,                                // pump clock period
     parameter int TIMEOUT_CYCLES = (100_000 + CLOCK_NS / 2) / CLOCK_NS,  // 100 us
-    parameter int MIN_CYCLES     = (11_500 + CLOCK_NS / 2) / CLOCK_NS    // 11.5 us
+    parameter int MIN_CYCLES     = (10_500 + CLOCK_NS / 2) / CLOCK_NS    // 10.5 us
 ) (
     input  logic clk,
     input  logic rst_n,
