@@ -40,6 +40,8 @@ Pump and clock driver
   - With these, the output switch's control inverter PMOS railed on the next stage's node of its branch in place of the stage output, so that the next node going high turns the output switch off even when the switch holds its node high: balanced at both wide points within 5 mV, and with either of the two changes left out, unequal again. We kept all three.
 
   The branch_balance bench now starts three copies of the pump core, one symmetric and two with the nodes a 1 V above or below the nodes b, and its row holds the branches within 50 mV at every corner. From 0.5 V apart the pump before the change returned to balance at the kept size, so the bench starts 1 V apart, where that pump stayed 0.52 and 0.60 V apart (one run of the bench at tt on the old pump). The input switch now turns off as its partner falls, before its own node rises, which also cut the charge returned by the middle stage at tt on the schematic from 10.4 to 4.4 % (one pump_stage run). The sizing's runs record the largest branch difference and are screened at the same 50 mV.
+- **No feasible point in the third sizing run.** The third run's 150 design cases all settled with balanced branches, and its first fit, a quadratic of the conductance 1 / Rout itself, gave no feasible point. The conductance spans 0.44 to 11.7 uA/V over the cube, and at slow_cold a left-out prediction near zero put the leave-one-out error of Rout at 6.45 MOhm RMS, so the trust bound held nowhere. The fit now takes the log of the conductance, which keeps Rout positive and turns the product 2 f C / N into a sum. The leave-one-out error of Rout came to 6, 29 and 7 % of its value at tt, slow_cold and fast_hot, and the trust bound is now that share, under a third. The same run also showed that the ideal ladder's N / (2 f C) is no floor for this pump, whose load line between the two loads reaches 0.42 of it with Wp = 12 um at 100 ns, so the floor is 0.3 of it.
+- **Calibration ate the longer gate latency.** The ripple factor was first taken against the estimate with the longer stop latency, so at the centre the calibrated estimate equalled the ripple of today's gate, and the extra half period counted nowhere. The calibration now compares today's gate with today's latency (100 ns and half a period), and the bound adds the half period after calibration.
 
 Comparator
 ----------
@@ -109,6 +111,16 @@ Pump layout
   dead_time_ns              0.76722      0.78254
   Wall time                 33.5 s       14.1 s
   ========================  ===========  =======
+- **Second-pair clocks too heavy.** With every plate of one clock on one side and an n-well on HV under stage 6's clock halves only, PH1B and PH2B carried 40.0 fF to VSS against 35.5 fF for PH1 and PH2, 12.8 % apart, since their track runs about 140 um from stage 4 to stage 6 against 79 um for PH1. An n-well strip on HV under that track brought the four within 4.7 %, and each of PH1B and PH2B now also carries about 17 fF to HV.
+- **Thick-oxide marker corners.** A shield strip 0.34 um from the tie resistors' marker failed hvi.2a at the resistor corners, and at the smallest size resistor 5's marker met stage 4's deep n-well ring marker at a corner. The resistor markers now keep 0.75 um from the ring markers, and the strip sits 0.75 um above them.
+- **Strip read as an untapped well.** At the largest size the 126 um strip had its taps at its far end only, and Magic's tap window reported nwell.4 and hvi.5. A tap bar now runs along the strip.
+- **Guard rings sharing a bar.** Abutted guard rings of the two tie resistors gave licon.2 and li.3 errors. The rings now stand 0.4 um apart.
+- **Overlap capacitance across the MIMs.** Magic extracts the metal4 over metal3 overlap of every MIM as a capacitor between its two terminals, which the top plate shields in silicon, 1058 fF on the earlier layout and 1345 fF with the ladder. It makes the extracted open-loop figure about 60 mV optimistic at slow_cold. The pump_core_no_overlap bench runs the same deck without those capacitors and has its own row, and the extraction stays a tool item in the pending list.
+
+Pump discharge
+--------------
+
+- **Forward-biased wells in a fast discharge.** After the timeout at fast_hot the discharge switch took HV from 10.98 V to under 1 V in 0.53 us on the pump before the ladder (timeout_fault run on commit e634375). The stage nodes followed only through the output switches, so each p-well stood up to 1.43 V above its deep n-well (stage 6) and the stage 6 drains up to 1.18 V above HV. The extraction carries the wells as fixed capacitances, so no well current shows. The timeout_fault and cycle benches now print these figures, and the datasheet states them as a known limit. The ladder capacitors pull each stage node down with HV, and the CI run gives the figures of the pump with them.
 
 Model
 -----
