@@ -23,8 +23,8 @@ The three sign-off corners pair slow transistors with cold weather and high-valu
 | divider | divider_ratio | at least -0.5, at most 0.5 | 0.15708 %, met on the schematic | 0.15407 %, met on the schematic |
 | divider | divider_ramp | at least -50, at most 50 | -21.417 mV, met on the schematic | 10.834 mV, met on the schematic |
 | discharge | discharge_sink | at least 50 | 97.07 uA, met on the schematic | 114.46 uA, met on the schematic |
-| pump_stage | reverse_charge | at most 5 | 14.096 %, missed | 14.949 %, missed |
-| open_loop | open_loop | at least 0.7 | 0.80492, met on the schematic | 0.82726, met on the schematic |
+| pump_stage | reverse_charge | at most 5 | 6.0038 %, missed | 6.4815 %, missed |
+| open_loop | open_loop | at least 0.7 | 0.80851, met on the schematic | 0.83322, met on the schematic |
 
 ## Comparator bias resistor
 
@@ -51,21 +51,21 @@ We run the comparator bench at both temperature ends with a view of the comparat
 
 ## Runs
 
-The runs were made on commit ebc429e, with no uncommitted change to the cells or benches.
+The runs were made on commit 54985d2, with no uncommitted change to the cells or benches.
 
 | configuration | corner | command | wall time | exit status |
 |---|---|---|---|---|
-| crossings | slow_cold_passives_low | `signoff sim runs/crossings/crossings.toml comparator divider discharge pump_stage open_loop --corner slow_cold_passives_low --samples 0 -j 2 --out build/crossings/crossings/slow_cold_passives_low` | 82 s | 1 |
-| crossings | fast_hot_low_supply | `signoff sim runs/crossings/crossings.toml comparator divider discharge pump_stage open_loop --corner fast_hot_low_supply --samples 0 -j 2 --out build/crossings/crossings/fast_hot_low_supply` | 82 s | 1 |
-| comparator_bias | slow_cold | `signoff sim runs/crossings/comparator_bias.toml comparator --corner slow_cold --samples 0 -j 2 --out build/crossings/comparator_bias/slow_cold` | 15 s | 0 |
-| comparator_bias | slow_cold_passives_low | `signoff sim runs/crossings/comparator_bias.toml comparator --corner slow_cold_passives_low --samples 0 -j 2 --out build/crossings/comparator_bias/slow_cold_passives_low` | 16 s | 0 |
-| comparator_bias | fast_hot | `signoff sim runs/crossings/comparator_bias.toml comparator --corner fast_hot --samples 0 -j 2 --out build/crossings/comparator_bias/fast_hot` | 16 s | 0 |
+| crossings | slow_cold_passives_low | `signoff sim runs/crossings/crossings.toml comparator divider discharge pump_stage open_loop --corner slow_cold_passives_low --samples 0 -j 2 --out build/crossings/crossings/slow_cold_passives_low` | 79 s | 1 |
+| crossings | fast_hot_low_supply | `signoff sim runs/crossings/crossings.toml comparator divider discharge pump_stage open_loop --corner fast_hot_low_supply --samples 0 -j 2 --out build/crossings/crossings/fast_hot_low_supply` | 80 s | 1 |
+| comparator_bias | slow_cold | `signoff sim runs/crossings/comparator_bias.toml comparator --corner slow_cold --samples 0 -j 2 --out build/crossings/comparator_bias/slow_cold` | 17 s | 0 |
+| comparator_bias | slow_cold_passives_low | `signoff sim runs/crossings/comparator_bias.toml comparator --corner slow_cold_passives_low --samples 0 -j 2 --out build/crossings/comparator_bias/slow_cold_passives_low` | 13 s | 0 |
+| comparator_bias | fast_hot | `signoff sim runs/crossings/comparator_bias.toml comparator --corner fast_hot --samples 0 -j 2 --out build/crossings/comparator_bias/fast_hot` | 13 s | 0 |
 | comparator_bias | fast_hot_low_supply | `signoff sim runs/crossings/comparator_bias.toml comparator --corner fast_hot_low_supply --samples 0 -j 2 --out build/crossings/comparator_bias/fast_hot_low_supply` | 14 s | 0 |
 
 Rows missed:
 
-- reverse_charge at slow_cold_passives_low (crossings): 14.096 %, limit at most 5.
-- reverse_charge at fast_hot_low_supply (crossings): 14.949 %, limit at most 5.
+- reverse_charge at slow_cold_passives_low (crossings): 6.0038 %, limit at most 5.
+- reverse_charge at fast_hot_low_supply (crossings): 6.4815 %, limit at most 5.
 
 Runs and rows that failed:
 
