@@ -18,7 +18,7 @@ The clock gate's enable is "pumping allowed and not CMP", taken straight from th
 | block | file | contents |
 |---|---|---|
 | hv_clkgen | cells/hv_clkgen.spice | non-overlapping two-phase driver, cross-coupled NAND pair with a dead time of about 1 ns, tapered chains |
-| hv_pump | cells/hv_pump.spice (typed out by cells/hv_pump.py), layout/hv_pump.tcl | six dual-branch stages, g5v0d10v5 switches each gated through a control inverter, every stage in an isolated p-well over deep n-well, series MIM pairs in stages 5 and 6, drawn in Magic |
+| hv_pump | cells/hv_pump.spice (typed out by cells/hv_pump.py), layout/hv_pump.tcl | six dual-branch stages, g5v0d10v5 switches each gated through a control inverter switched by its rails, a MIM ladder between the stage outputs, every stage in an isolated p-well over deep n-well, series MIM pairs in stages 5 and 6, drawn in Magic |
 | hv_divider | cells/hv_divider.spice (typed out by cells/hv_divider.py) | 35 res_xhigh_po units 0.69 um wide (29 over 6), MIM speed-up capacitors |
 | hv_comp | cells/hv_comp.spice | NMOS-input five-transistor OTA with lvt mirror load and output inverter, bias off with CMP_EN low |
 | hv_discharge | cells/hv_discharge.spice | one nfet_g5v0d10v5 from HV to VSS |
@@ -38,7 +38,7 @@ The clock gate's enable is "pumping allowed and not CMP", taken straight from th
 | VREF | input | 1.2 V | bandgap reference, gate load only |
 | HV | output | 0 to 7.3 V | regulated output |
 | HV_OK | output | VDD | raised at the first valid trip, cleared on disable |
-| TIMEOUT | output | VDD | raised when no valid trip came within 100 us of wake-up, or a trip came within the minimum count of 11.5 us |
+| TIMEOUT | output | VDD | raised when no valid trip came within 100 us of wake-up, or a trip came within the minimum count of 10.5 us |
 
 ## Results
 
@@ -113,15 +113,15 @@ The sequencer goes through the kit's stock OpenROAD flow on sky130hd with `pytho
 
 ## Pump layout
 
-layout/hv_pump.tcl draws the pump core in Magic from the kit's device generators, with wiring of its own (`make layout`, about a second). The core is 260 by 110 um, 28 942 um2. The six stages stand in a row, the two branches of each stage mirrored about its axis, every stage's NMOS in an isolated p-well on the stage input over a deep n-well on the stage output. The pump capacitors lie above and below the devices with their met3 plates on the clock tracks, and the four tie resistors of the series pairs lie under the capacitors of stages 5 and 6.
+layout/hv_pump.tcl draws the pump core in Magic from the kit's device generators, with wiring of its own (`make layout`, about a second). It reads Wn, Wp, Cpump and the ladder capacitance from the .subckt line of cells/hv_pump.spice, and draws a clean, matching pump anywhere in the sizing's cube. At the sizes in cells/ the core is 245.3 by 87.7 um, 21 522 um2. The six stages stand in a row, every stage's NMOS in an isolated p-well on the stage input over a deep n-well on the stage output, and each stage's ladder MIM lies over its own devices. The upper pump plates are all on PH1 or PH1B and the lower ones on PH2 or PH2B, so each clock stays on one side. The four tie resistors of the series pairs lie under the capacitors of stages 5 and 6. PH1, PH2 and VDD come in at the left end, PH1B, PH2B and HV at the right, on metal2, and VSS is the metal1 substrate ring.
 
 ![pump layout](doc/hv_pump_layout.png)
 
-The picture comes from `make layout_picture`. Magic's extraction carries the met3 plates, the wiring and both well junctions, the junctions as area capacitances only. The kit's diode models put about 30 fF a stage more on the p-well junction, which the simulations leave out. It also puts the metal4 over metal3 overlap across every MIM, 1058 fF in all, which the MIM's top plate shields in silicon. The pump's configuration therefore runs its open-loop deck a second time without those capacitors (pump_core_no_overlap bench, row open_loop_no_overlap). In `signoff sim` at slow_cold on commit 64f89ab the output fell from 8.263 V to 8.201 V, against 7.94 V, and signoff/pending keeps the overlap as a tool row.
+The picture comes from `make layout_picture`. The four clock tracks carry 35.5, 35.5, 37.1 and 37.1 fF to VSS (PH1, PH2, PH1B, PH2B), within 4.7 % of each other (row clock_load_spread), and an n-well on HV under the second pair's tracks adds about 17 fF to HV on each. Magic's extraction carries the met3 plates, the wiring and both well junctions, the junctions as area capacitances only. The kit's diode models put about 30 fF a stage more on the p-well junction, which the simulations leave out. It also puts the metal4 over metal3 overlap across every MIM, 1345 fF in all, which the MIM's top plate shields in silicon. The pump's configuration therefore runs its open-loop deck a second time without those capacitors (pump_core_no_overlap bench, row open_loop_no_overlap). In `signoff run signoff/hv_pump.toml` on commit 28039b6 the output at slow_cold fell from 9.112 V to 9.061 V, against 7.94 V, and signoff/pending keeps the overlap as a tool row. Three planted layout faults are caught there: missing_node_via and crossed_spines (one branch of stage 1 on the wrong spines, same device and net counts) by LVS, and near_drive_well (drive PMOS 3.55 um from their deep n-well) by DRC.
 
 ## Sizing
 
-The second response-surface run (`make rsm`, 41 minutes on three ngspice processes, results in runs/rsm, method in the document Response-surface sizing of the pump) chose Wn = 8 um, Wp = 12 um, Cpump = 1.23 pF and Tclk = 228 ns, on two faces of the cube, and missed its confirmation. In ten of its 75 design cases, and in the confirmation at tt, the open-loop pump settled with its two branches unequal and a lower output at the lighter load, which the fit took in. The pump in cells/ therefore keeps the start point (Wn = Wp = 4 um, Cpump = 1 pF, Tclk = 250 ns), which regulates at every corner and in the mismatch run above. The cause of the unequal state is open.
+The third and last recorded response-surface run (runs/rsm, method in the document Response-surface sizing of the pump) has its 150 design cases from `make rsm` on commit 22fdcf4 (28 minutes on three ngspice processes), all settled with balanced branches, and its fit, choice and confirmation from `python3 -m sizing confirm`. It fits Voc and the log of the conductance 1 / Rout at each corner and reports the leave-one-out error of every figure. It chose Wn = 2 um, Wp = 12 um, Cpump = 0.7 pF and Tclk = 122 ns, where the fast_hot ripple estimate binds at 150 mV. Its confirmation held 31 of 33 figures within their leave-one-out errors and missed two at tt, so the choice is not confirmed. The pump in cells/ keeps the start point (Wn = Wp = 4 um, Cpump = 1 pF, Tclk = 250 ns), which regulates at every corner and in the mismatch run above, and the item stays in signoff/pending with its figures.
 
 ## Commands
 

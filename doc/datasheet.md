@@ -2,7 +2,7 @@
 
 ## Design
 
-The macro makes the 7.0 V write voltage of a passive UHF RFID tag's EEPROM from the tag's rectified 1.62 to 1.98 V supply, on SKY130, at -20 to 85 C. A six-stage charge-transfer-switch pump with two branches a stage is clocked in bursts. Each stage's switches are gated through small control inverters, so that they block fully in the off phase. A res_xhigh_po divider with MIM speed-up capacitors and a five-transistor comparator stop the clock when HV is above 7.0 V and restart it below (skip mode). A SystemVerilog sequencer starts the pump on EN, raises HV_OK at the first valid trip, raises TIMEOUT when none comes in 100 us or one comes too early, and discharges HV when EN falls. At the typical corner the macro draws about 22 uW while it holds 7.0 V into 1 uA.
+The macro makes the 7.0 V write voltage of a passive UHF RFID tag's EEPROM from the tag's rectified 1.62 to 1.98 V supply, on SKY130, at -20 to 85 C. A six-stage charge-transfer-switch pump with two branches a stage is clocked in bursts. Each stage's switches are gated through small control inverters, so that they block fully in the off phase. The input switch's inverter switches by its rails, which fall as the partner node falls, so the switch is off before its own node rises, and a MIM ladder between the stage outputs keeps the two branches of every stage balanced from any start. A res_xhigh_po divider with MIM speed-up capacitors and a five-transistor comparator stop the clock when HV is above 7.0 V and restart it below (skip mode). A SystemVerilog sequencer starts the pump on EN, raises HV_OK at the first valid trip, raises TIMEOUT when none comes in 100 us or one comes too early, and discharges HV when EN falls. At the typical corner the macro draws about 22 uW while it holds 7.0 V into 1 uA.
 
 ```
  CLK ──> dlclkp ──> and3 ──CLKP──> hv_clkgen ──PH1,PH1B,PH2,PH2B──> hv_pump ──HV──┬──> HV (1 uA, 10 pF)
@@ -24,7 +24,7 @@ The macro makes the 7.0 V write voltage of a passive UHF RFID tag's EEPROM from 
 | VREF | input | 1.2 V | bandgap reference, gate load only |
 | HV | output | 0 to 7.3 V | regulated write voltage |
 | HV_OK | output | VDD | raised at the first valid trip, cleared on disable |
-| TIMEOUT | output | VDD | raised when no valid trip came within 100 us of wake-up, or a trip came within the minimum count of 11.5 us |
+| TIMEOUT | output | VDD | raised when no valid trip came within 100 us of wake-up, or a trip came within the minimum count of 10.5 us |
 
 ## Operating conditions
 
@@ -38,7 +38,7 @@ The macro makes the 7.0 V write voltage of a passive UHF RFID tag's EEPROM from 
 
 ## Operation
 
-After EN rises, two synchroniser flops and the state register start the pump 0.75 us later (three clock periods). The comparator is ignored until it has reported CMP low once. The first rise of CMP after the minimum count of 46 clock periods (11.5 us) raises HV_OK, and from then on CMP gates the clock directly through the kit's clock gate, so the pump stops within half a period of a trip. EN or RST_N low clears every register of the sequencer at once, stops the pump clock through the and3 even with CLK held high, and turns the discharge switch on.
+After EN rises, two synchroniser flops and the state register start the pump 0.75 us later (three clock periods). The comparator is ignored until it has reported CMP low once. The first rise of CMP after the minimum count of 42 clock periods (10.5 us) raises HV_OK, and from then on CMP gates the clock directly through the kit's clock gate, so the pump stops within half a period of a trip. EN or RST_N low clears every register of the sequencer at once, stops the pump clock through the and3 even with CLK held high, and turns the discharge switch on.
 
 A trip within the minimum count raises TIMEOUT and discharges HV. This catches a missing reference, with which the comparator trips once the tap passes the threshold of its input device (HV between 2.1 and 2.9 V). With no trip at all, TIMEOUT follows 100 us after wake-up and the pump stops and discharges.
 
