@@ -101,3 +101,12 @@ datasheet: all
 
 model_records: all
 	$(PYTHON) -m measure.model_records --out runs/model
+
+# MINIMUM LOAD
+# The transistor cycle deck at fast_hot with 8 pF and no load current, the
+# datasheet's least load. Rewrites runs/model/minimum_load.md. Not part of the
+# tests.
+.PHONY: minimum_load
+
+minimum_load: all
+	$(PYTHON) -m measure.minimum_load --out runs/model

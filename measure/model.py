@@ -10,7 +10,7 @@ from pathlib import Path
 from decks import cycle
 from decks.preset import end_name, preset_lines, preset_values, scaled
 from decks.run import KIT_CELLS, SPICEINIT, DeckError, cell_paths, run_deck, signoff_head
-from decks.waveform import MeasureError, Waveforms
+from decks.waveform import MeasureError, Waveforms, average, crossings, first_crossing
 
 from .command import signoff_paths
 
@@ -44,7 +44,10 @@ ATTEMPTS = 3
 # HELD POINTS
 # The load line bends below about 8 V. The heavy-load line runs through the
 # pump's output current with HV held at these shares of the regulated target.
+# One of them is the operating point itself, so the regulated mean cannot show
+# a wrong line. A third point, on neither line, checks the pump model.
 HELD_SHARES = (0.5, 1.0)
+CHECK_HV_V = 5.0
 # With HV held only the stages settle. A point counts as settled when its
 # output current moves less than this share between the two windows.
 HELD_SETTLED_SHARE = 0.01
@@ -62,10 +65,18 @@ DISCHARGE_HV_V = 1.0
 DIVIDER_AC_HZ = 100e3
 
 # STORED CHARGE
-# The share of the pump's capacitors that HV carries with it while the pump
-# runs, 2 N Cpump / 3 for six stages of two 1 pF branches. A design value,
-# not measured at the corner.
-STORED_CAPACITANCE_F = 4.0e-12
+# HV held at the target steps down and back up, from the settled state of the
+# held point there. The charge that the pump gives or takes beyond its new
+# settled current, over each part, is the capacitance that it adds to HV: all
+# of its stages with the clock running, and the part that stays on HV with the
+# clock stopped low, as in skip mode. Each part lasts whole clock periods.
+STEP_V = 0.3
+STEP_EDGE_NS = 2.0
+STEP_LEAD_CYCLES = 16
+STEP_CYCLES = 80
+# The current still moving between the last two windows of a part, over the
+# whole part, stays under this share of the part's charge.
+STEP_SETTLED_SHARE = 0.02
 
 FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$")
 SPICE_ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|^\s*error:|simulation\(s\) aborted|Timestep too small|"
@@ -113,6 +124,24 @@ def supply_line(iout1, supply1, iout2, supply2):
 def settled_hv(voc, rout, sink, divider_resistance):
     """HV where the line meets a sink current plus the divider."""
     return (voc - rout * sink) / (1 + rout / divider_resistance)
+
+
+def pump_current(values, hv):
+    """The model pump's output and supply current at hv, from the lower of
+    its lines and that line's supply."""
+    light = (values["OPEN_VOLTAGE"] - hv) / values["OUTPUT_RESISTANCE"]
+    heavy = (values["HEAVY_OPEN_VOLTAGE"] - hv) / values["HEAVY_OUTPUT_RESISTANCE"]
+    if light < heavy:
+        current = max(0.0, light)
+        return current, values["QUIESCENT_CURRENT"] + values["CURRENT_GAIN"] * current
+    current = max(0.0, heavy)
+    return current, values["HEAVY_QUIESCENT_CURRENT"] + values["HEAVY_CURRENT_GAIN"] * current
+
+
+def relative_error_pct(model, transistor, what):
+    if not transistor > 0:
+        raise ModelError(f"the transistors' {what} is {transistor:.4g}, so no relative error can be taken")
+    return 100 * (model - transistor) / transistor
 
 
 # NGSPICE
@@ -256,6 +285,81 @@ def held_deck(hv, preset, header, netlist, root=ROOT):
                       [f"vhold HV 0 {hv:.6g}"], preset, header, netlist, root)
 
 
+def step_deck(hv, preset, header, netlist, running=True, root=ROOT):
+    """Clock driver and pump from a settled state at hv, the clock always on
+    or held low, HV stepped down by STEP_V and back. Prints the mean output
+    current before the first step, over each part after a step, and over the
+    last two windows of each part."""
+    low = hv - STEP_V
+    down = STEP_LEAD_CYCLES * CLOCK_NS
+    up = down + STEP_CYCLES * CLOCK_NS
+    stop = up + STEP_CYCLES * CLOCK_NS
+    window = WINDOW_CYCLES * CLOCK_NS
+    windows = {
+        "out_start": (down - window, down),
+        "out_low_before": (up - 2 * window, up - window),
+        "out_low": (up - window, up),
+        "out_high_before": (stop - 2 * window, stop - window),
+        "out_high": (stop - window, stop),
+        "out_down": (down, up),
+        "out_up": (up, stop),
+    }
+    measures = tuple(windows)
+    lines = [
+        f"model step: clock driver and pump, HV held at {hv:.4g} V, stepped to {low:.4g} V and back, "
+        + ("clock always on" if running else "clock held low"),
+        f".include {header}",
+        f".include {netlist}",
+        f".include {root / KIT_CELLS}",
+        "",
+        "* SUPPLIES",
+        "vdd_macro VDD 0 {vdd}",
+        "vdd_bench VDDB 0 {vdd}",
+        "",
+        "* CLOCK",
+        (f"vclk clock_source 0 pulse(0 {{vdd}} 0 {CLOCK_EDGE_NS:g}n {CLOCK_EDGE_NS:g}n "
+         f"{CLOCK_NS / 2 - CLOCK_EDGE_NS:g}n {CLOCK_NS:g}n)" if running else "vclk clock_source 0 0"),
+        "xbuffer clock_source 0 0 VDDB VDDB CLKP sky130_fd_sc_hd__buf_2",
+        "cwire CLKP 0 10f",
+        "",
+        "* DEVICE UNDER TEST",
+        "* The sense source carries the pump's output current.",
+        "xclkgen CLKP PH1 PH1B PH2 PH2B VDD 0 hv_clkgen",
+        "xpump PH1 PH1B PH2 PH2B PUMP_OUT VDD 0 hv_pump",
+        "vsense PUMP_OUT HV 0",
+        "",
+        "* HELD OUTPUT",
+        f"vhold HV 0 pwl(0 {hv:.6g} {down:g}n {hv:.6g} {down + STEP_EDGE_NS:g}n {low:.6g} "
+        f"{up:g}n {low:.6g} {up + STEP_EDGE_NS:g}n {hv:.6g})",
+        "",
+        "* PRESET",
+        *preset_lines(preset),
+        "",
+        ".options method=gear",
+        ".control",
+        "set num_threads=1",
+        "save v(hv) i(vsense)",
+        f"tran {CLOCK_NS / 50:g}n {stop:.10g}n 0 {MAX_STEP_NS:g}n",
+        "",
+        "* A failed measure keeps its old value, so each starts from a mark.",
+        *(f"let {name} = {MISSING:g}" for name in measures),
+        "* Means, not integ, which gave 0.2 % less charge than the mean times the",
+        "* span on this pulsed current.",
+        *(f"meas tran {name} avg i(vsense) from={start:.10g}n to={end:.10g}n"
+          for name, (start, end) in windows.items()),
+        "if " + " or ".join(f"{name} < {MISSING / 10:g}" for name in measures),
+        "  echo \"model step: a measure failed\"",
+        "  quit 1",
+        "end",
+        *(f"echo \"{name}_a = $&{name}\"" for name in windows),
+        "quit 0",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
 def passives_deck(header, netlist):
     return "\n".join([
         "model passives: divider at 7.0 V and discharge switch at 1.0 V, operating point",
@@ -368,11 +472,10 @@ def held_levels(conditions, ratio):
     return [share * target for share in HELD_SHARES]
 
 
-def run_held_points(work, conditions, header, netlist, ratio, log):
-    """The heavy-load points, rerun from their end states until the output
+def run_held_points(work, conditions, header, netlist, levels, log):
+    """Points with HV held, rerun from their end states until the output
     current settles."""
     points = {}
-    levels = held_levels(conditions, ratio)
     states = {hv: preset_values(conditions.vdd, hv) for hv in levels}
     for attempt in range(1, ATTEMPTS + 1):
         for hv in levels:
@@ -388,6 +491,83 @@ def run_held_points(work, conditions, header, netlist, ratio, log):
     unsettled = [point.name for point in points.values() if not point.settled]
     raise ModelError(f"after {ATTEMPTS} tries the output current of {', '.join(unsettled)} still moves more than "
                      f"{HELD_SETTLED_SHARE:.0%} between windows")
+
+
+@dataclass
+class Step:
+    running: bool
+    start: float
+    low: float
+    low_before: float
+    high: float
+    high_before: float
+    mean_down: float
+    mean_up: float
+
+    @property
+    def down_capacitance(self):
+        # Beyond its settled current at the lower level, the pump delivers the
+        # charge that its stages give up.
+        return (self.mean_down - self.low) * STEP_CYCLES * CLOCK_NS * 1e-9 / STEP_V
+
+    @property
+    def up_capacitance(self):
+        return (self.high - self.mean_up) * STEP_CYCLES * CLOCK_NS * 1e-9 / STEP_V
+
+    def check(self, reference=None):
+        """The step as read, or an error. A stopped pump gives little charge,
+        so its settling may be judged against the running pump's capacitance
+        as the reference."""
+        clock = "running" if self.running else "stopped"
+        if self.running and not (self.low > self.start and self.high < self.low):
+            raise ModelError(f"with the clock running the output current does not rise when HV steps down and "
+                             f"fall when it steps back ({self.start * 1e6:.4g}, {self.low * 1e6:.4g}, "
+                             f"{self.high * 1e6:.4g} uA)")
+        for name, value in (("down", self.down_capacitance), ("up", self.up_capacitance)):
+            if not value > 0:
+                raise ModelError(f"the step {name} with the clock {clock} gives {value * 1e12:.4g} pF")
+        span = STEP_CYCLES * CLOCK_NS * 1e-9
+        for name, last, before, capacitance in (("lower", self.low, self.low_before, self.down_capacitance),
+                                                ("upper", self.high, self.high_before, self.up_capacitance)):
+            capacitance = max(capacitance, reference or 0.0)
+            drift = abs(last - before) * span
+            if drift > STEP_SETTLED_SHARE * capacitance * STEP_V:
+                raise ModelError(f"with the clock {clock}, after the step to the {name} level the output current "
+                                 f"still moves {(last - before) * 1e9:+.3f} nA between windows, "
+                                 f"{drift * 1e15:.1f} fC over the part against {STEP_SETTLED_SHARE:.0%} of its "
+                                 f"{capacitance * STEP_V * 1e15:.0f} fC")
+        return self
+
+
+def read_step(text, running, reference=None):
+    found = figures(text, ("out_start_a", "out_low_a", "out_low_before_a", "out_high_a", "out_high_before_a",
+                           "out_down_a", "out_up_a"))
+    return Step(running=running, start=found["out_start_a"], low=found["out_low_a"],
+                low_before=found["out_low_before_a"],
+                high=found["out_high_a"], high_before=found["out_high_before_a"],
+                mean_down=found["out_down_a"], mean_up=found["out_up_a"]).check(reference)
+
+
+def run_steps(work, header, netlist, target):
+    """The pump's capacitance at HV with the clock running, then stopped, from
+    the settled state of the held point at the target."""
+    text = run_ngspice(work / "step_running", "step_running",
+                       step_deck(target.hv, target.state, header, netlist, running=True))
+    running = read_step(text, True)
+    text = run_ngspice(work / "step_stopped", "step_stopped",
+                       step_deck(target.hv, target.state, header, netlist, running=False))
+    return running, read_step(text, False, reference=running.up_capacitance)
+
+
+def step_capacitances(running, stopped):
+    """Stored and idle capacitance. HV rises while the pump runs, in wake-up
+    and in each burst, and falls while the clock is stopped in skip mode, so
+    each takes the step in its own direction."""
+    stored, idle = running.up_capacitance, stopped.down_capacitance
+    if not idle < stored:
+        raise ModelError(f"the pump shows {idle * 1e12:.4g} pF with the clock stopped, not less than the "
+                         f"{stored * 1e12:.4g} pF with it running")
+    return stored, idle
 
 
 def run_passives(work, header, netlist):
@@ -411,16 +591,18 @@ def run_comparator(work, header, netlist):
     deck = bench_deck((ROOT / COMPARATOR_DECK).read_text(), header, netlist)
     text = run_ngspice(work / "comparator", "comparator", deck)
     found = figures(text, ("threshold_mv", "delay_ns", "delay_fall_ns", "on_current_ua"))
-    if found["delay_ns"] <= 0 or found["on_current_ua"] <= 0:
+    if found["delay_ns"] <= 0 or found["delay_fall_ns"] <= 0 or found["on_current_ua"] <= 0:
         raise ModelError("the comparator bench gives no delay or no supply current")
     return found
 
 
-def parameters(load_points, held_points, passives, comparator):
+def parameters(load_points, held_points, steps, passives, comparator):
     low, high = load_points
     voc, rout = load_line(low.hv, low.out, high.hv, high.out)
     heavy_voc, heavy_rout = load_line(*(value for point in held_points for value in (point.hv, point.out)))
     quiescent, gain = supply_line(low.out, low.supply, high.out, high.supply)
+    heavy_quiescent, heavy_gain = supply_line(*(value for point in held_points for value in (point.out, point.supply)))
+    stored, idle = step_capacitances(*steps)
     return {
         "OPEN_VOLTAGE": voc,
         "OUTPUT_RESISTANCE": rout,
@@ -428,9 +610,13 @@ def parameters(load_points, held_points, passives, comparator):
         "HEAVY_OUTPUT_RESISTANCE": heavy_rout,
         "QUIESCENT_CURRENT": quiescent,
         "CURRENT_GAIN": gain,
-        "STORED_CAPACITANCE": STORED_CAPACITANCE_F,
+        "HEAVY_QUIESCENT_CURRENT": heavy_quiescent,
+        "HEAVY_CURRENT_GAIN": heavy_gain,
+        "STORED_CAPACITANCE": stored,
+        "IDLE_CAPACITANCE": idle,
         "OFFSET": comparator["threshold_mv"] * 1e-3,
         "DELAY_NS": comparator["delay_ns"],
+        "DELAY_FALL_NS": comparator["delay_fall_ns"],
         "COMPARATOR_CURRENT": comparator["on_current_ua"] * 1e-6,
         "RATIO": passives["ratio"],
         "DIVIDER_RESISTANCE": passives["divider_resistance"],
@@ -466,9 +652,31 @@ def model_run(folder, values, conditions, top="model_cycle", extra=None, root=RO
     return output
 
 
+def burst_power(waves, vdd, window_s=cycle.WINDOW_S):
+    """Mean supply power over the whole skip cycles of the cycle measure's
+    regulation window, from the first burst that starts in it after another
+    to the last. A fixed window holds one burst more or less depending on
+    where its ends fall, which moves its mean by up to a tenth."""
+    time, half = waves.time, vdd / 2
+    t_enable = first_crossing(time, waves["v(en)"], half, True, what="EN")
+    t_ok = first_crossing(time, waves["v(hv_ok)"], half, True, after=t_enable, what="HV_OK")
+    t_disable = first_crossing(time, waves["v(en)"], half, False, after=t_enable, what="EN")
+    t_end = min(t_ok + window_s, t_disable)
+    period = cycle.clock_period(time, waves["v(clk)"], half)
+    rises = crossings(time, waves["v(xtop.clkp)"], half, rising=True)
+    rises = rises[(rises > t_ok) & (rises < t_end)]
+    starts = [rise for previous, rise in zip(rises, rises[1:]) if rise - previous > 1.5 * period]
+    if len(starts) < 3:
+        raise MeasureError(f"{len(starts)} bursts start in the regulation window, fewer than three")
+    # Both ends a quarter period ahead of a burst, where the supply is quiet.
+    lead = period / 4
+    return -average(time, waves["i(vdd_macro)"], starts[0] - lead, starts[-1] - lead) * vdd
+
+
 def measured(path, vdd):
     try:
-        return cycle.figures(Waveforms.read(path, cycle.COLUMNS), vdd)
+        waves = Waveforms.read(path, cycle.COLUMNS)
+        return cycle.figures(waves, vdd) | {"burst_power_uw": burst_power(waves, vdd) * 1e6}
     except MeasureError as error:
         raise ModelError(f"{path.name}: {error}") from None
 
@@ -495,11 +703,17 @@ def check_inputs(header, netlist, root=ROOT):
 
 
 @dataclass
-class Results:
+class Extraction:
     values: dict
     load_points: list
     held_points: list
-    comparator: dict
+    check_point: Point
+    steps: tuple
+
+
+@dataclass
+class Results:
+    extraction: Extraction
     transistor: dict
     model: dict
 
@@ -510,8 +724,15 @@ def extract(work, header, netlist, conditions, log):
     passives = run_passives(work, header, netlist)
     comparator = run_comparator(work, header, netlist)
     load_points = run_load_points(work, conditions, header, netlist, passives["divider_resistance"], log)
-    held_points = run_held_points(work, conditions, header, netlist, passives["ratio"], log)
-    return parameters(load_points, held_points, passives, comparator), load_points, held_points, comparator
+    levels = held_levels(conditions, passives["ratio"])
+    *held_points, check_point = run_held_points(work, conditions, header, netlist, [*levels, CHECK_HV_V], log)
+    target = max(held_points, key=lambda point: point.hv)
+    steps = run_steps(work, header, netlist, target)
+    for step in steps:
+        log(f"step with the clock {'running' if step.running else 'stopped'}: "
+            f"{step.down_capacitance * 1e12:.4f} pF down, {step.up_capacitance * 1e12:.4f} pF up")
+    values = parameters(load_points, held_points, steps, passives, comparator)
+    return Extraction(values, load_points, held_points, check_point, steps)
 
 
 def simulate(work, header, netlist, conditions, log):
@@ -522,21 +743,21 @@ def simulate(work, header, netlist, conditions, log):
     cycle_process = start_ngspice(cycle_folder, "cycle",
                                   bench_deck((ROOT / CYCLE_DECK).read_text(), header, netlist))
     try:
-        values, load_points, held_points, comparator = extract(work, header, netlist, conditions, log)
+        extraction = extract(work, header, netlist, conditions, log)
     except BaseException:
         cycle_process.kill()
         cycle_process.wait()
         raise
-    model = measured(model_run(work / "model", values, conditions), conditions.vdd)
+    model = measured(model_run(work / "model", extraction.values, conditions), conditions.vdd)
     log("model run")
     text = finish_ngspice(cycle_process, cycle_folder, "cycle")
     figures(text, ("hv_reset_v",))
     transistor = measured(cycle_folder / "cycle.dat", conditions.vdd)
     log("cycle run")
-    return Results(values, load_points, held_points, comparator, transistor, model)
+    return Results(extraction, transistor, model)
 
 
-def parameter_figures(values, comparator=None):
+def parameter_figures(values):
     lines = {
         "open_voltage_v": values["OPEN_VOLTAGE"],
         "output_resistance_mohm": values["OUTPUT_RESISTANCE"] * 1e-6,
@@ -544,38 +765,58 @@ def parameter_figures(values, comparator=None):
         "heavy_output_resistance_mohm": values["HEAVY_OUTPUT_RESISTANCE"] * 1e-6,
         "quiescent_ua": values["QUIESCENT_CURRENT"] * 1e6,
         "current_gain": values["CURRENT_GAIN"],
+        "heavy_quiescent_ua": values["HEAVY_QUIESCENT_CURRENT"] * 1e6,
+        "heavy_current_gain": values["HEAVY_CURRENT_GAIN"],
         "stored_capacitance_pf": values["STORED_CAPACITANCE"] * 1e12,
+        "idle_capacitance_pf": values["IDLE_CAPACITANCE"] * 1e12,
         "offset_mv": values["OFFSET"] * 1e3,
         "delay_ns": values["DELAY_NS"],
+        "delay_fall_ns": values["DELAY_FALL_NS"],
         "comparator_ua": values["COMPARATOR_CURRENT"] * 1e6,
         "ratio": values["RATIO"],
         "divider_mohm": values["DIVIDER_RESISTANCE"] * 1e-6,
         "divider_capacitance_pf": values["DIVIDER_CAPACITANCE"] * 1e12,
         "discharge_kohm": values["ON_RESISTANCE"] * 1e-3,
     }
-    if comparator is not None:
-        lines["delay_fall_ns"] = comparator["delay_fall_ns"]
     return lines
 
 
 def report(results):
-    model, transistor = results.model, results.transistor
+    model, transistor, extraction = results.model, results.transistor, results.extraction
+    check = extraction.check_point
+    check_model, check_supply = pump_current(extraction.values, check.hv)
     lines = {
         "hv_mean_error_v": abs(model["hv_mean_v"] - transistor["hv_mean_v"]),
+        "wakeup_error_pct": relative_error_pct(model["wakeup_us"], transistor["wakeup_us"], "wake-up"),
+        "ripple_error_pct": relative_error_pct(model["ripple_mv"], transistor["ripple_mv"], "ripple"),
+        "power_error_pct": relative_error_pct(model["burst_power_uw"], transistor["burst_power_uw"], "power"),
+        "window_power_error_pct": relative_error_pct(model["power_uw"], transistor["power_uw"], "power"),
+        "check_error_pct": relative_error_pct(check_model, check.out, "output current at the check point"),
+        "check_supply_error_pct": relative_error_pct(check_supply, check.supply, "supply current at the check point"),
         "model_hv_mean_v": model["hv_mean_v"],
         "model_ripple_mv": model["ripple_mv"],
         "model_wakeup_us": model["wakeup_us"],
         "model_hv_ok_us": model["hv_ok_us"],
         "model_power_uw": model["power_uw"],
+        "model_burst_power_uw": model["burst_power_uw"],
         "model_regulating": model["regulating"],
         "transistor_hv_mean_v": transistor["hv_mean_v"],
         "transistor_ripple_mv": transistor["ripple_mv"],
         "transistor_wakeup_us": transistor["wakeup_us"],
         "transistor_hv_ok_us": transistor["hv_ok_us"],
         "transistor_power_uw": transistor["power_uw"],
-        **parameter_figures(results.values, results.comparator),
+        "transistor_burst_power_uw": transistor["burst_power_uw"],
+        **parameter_figures(extraction.values),
+        **{f"step_{'running' if step.running else 'stopped'}_{direction}_pf": value * 1e12
+           for step in extraction.steps
+           for direction, value in (("down", step.down_capacitance), ("up", step.up_capacitance))},
+        "check_hv_v": check.hv,
+        "check_output_ua": check.out * 1e6,
+        "check_model_ua": check_model * 1e6,
+        "check_supply_ua": check.supply * 1e6,
+        "check_model_supply_ua": check_supply * 1e6,
     }
-    for kind, points in (("load", results.load_points), ("held", results.held_points)):
+    for kind, points in (("load", extraction.load_points), ("held", extraction.held_points)):
         for index, point in enumerate(points, start=1):
             lines[f"{kind}{index}_hv_v"] = point.hv
             lines[f"{kind}{index}_output_ua"] = point.out * 1e6

@@ -11,10 +11,14 @@ module hv_model #(
     parameter real CURRENT_GAIN      = 5.53702,
     parameter real HEAVY_OPEN_VOLTAGE      = 20.3979,     // line below the knee
     parameter real HEAVY_OUTPUT_RESISTANCE = 2.03748e6,
-    parameter real STORED_CAPACITANCE = 4.0e-12,  // F, about 2 N Cpump / 3 held in the stages
+    parameter real HEAVY_QUIESCENT_CURRENT = 14.8059e-6,
+    parameter real HEAVY_CURRENT_GAIN      = 5.9721,
+    parameter real STORED_CAPACITANCE = 3.342e-12,    // F, the pump's at HV with the clock running
+    parameter real IDLE_CAPACITANCE   = 0.246729e-12, // F, the share left on HV with the clock stopped
     // COMPARATOR
-    parameter real OFFSET            = -1.481e-3,
+    parameter real OFFSET            = -1.6475e-3,
     parameter real DELAY_NS          = 46.674,
+    parameter real DELAY_FALL_NS     = 109.892,
     parameter real COMPARATOR_CURRENT = 1.46056e-6,
     parameter real INPUT_ON          = 0.43,
     // DIVIDER AND DISCHARGE
@@ -40,7 +44,7 @@ module hv_model #(
     output logic clkp
 );
 
-  logic pump_allow, cmp_enable, discharge;
+  logic pump_allow, cmp_enable, discharge, pumping;
   real  pump_current, pump_supply, divider_current, discharge_current, comparator_supply, tap;
 
   // SEQUENCER
@@ -59,17 +63,19 @@ module hv_model #(
   hv_pump_model #(
       .OPEN_VOLTAGE(OPEN_VOLTAGE), .OUTPUT_RESISTANCE(OUTPUT_RESISTANCE),
       .HEAVY_OPEN_VOLTAGE(HEAVY_OPEN_VOLTAGE), .HEAVY_OUTPUT_RESISTANCE(HEAVY_OUTPUT_RESISTANCE),
-      .QUIESCENT_CURRENT(QUIESCENT_CURRENT), .CURRENT_GAIN(CURRENT_GAIN), .CLOCK_NS(CLOCK_NS)
+      .QUIESCENT_CURRENT(QUIESCENT_CURRENT), .CURRENT_GAIN(CURRENT_GAIN),
+      .HEAVY_QUIESCENT_CURRENT(HEAVY_QUIESCENT_CURRENT), .HEAVY_CURRENT_GAIN(HEAVY_CURRENT_GAIN),
+      .CLOCK_NS(CLOCK_NS)
   ) pump (
-      .clkp(clkp), .hv(hv), .current(pump_current), .supply(pump_supply)
+      .clkp(clkp), .hv(hv), .current(pump_current), .supply(pump_supply), .pumping(pumping)
   );
 
   hv_divider_model #(.RATIO(RATIO), .RESISTANCE(DIVIDER_RESISTANCE)) divider (
       .hv(hv), .tap(tap), .current(divider_current)
   );
 
-  hv_comp_model #(.OFFSET(OFFSET), .DELAY_NS(DELAY_NS), .CURRENT(COMPARATOR_CURRENT),
-                  .INPUT_ON(INPUT_ON)) comparator (
+  hv_comp_model #(.OFFSET(OFFSET), .DELAY_NS(DELAY_NS), .DELAY_FALL_NS(DELAY_FALL_NS),
+                  .CURRENT(COMPARATOR_CURRENT), .INPUT_ON(INPUT_ON)) comparator (
       .enable(cmp_enable), .tap(tap), .vref(vref), .cmp(cmp), .supply(comparator_supply)
   );
 
@@ -80,14 +86,31 @@ module hv_model #(
   assign supply_current = pump_supply + comparator_supply;
 
   // OUTPUT NODE
-  // (Cload + Cstored + Cdivider) dHV/dt = Ipump - Iload - Idivider - Idischarge,
-  // by forward Euler in fixed steps.
-  initial hv = 0.0;
+  // (Cload + C + Cdivider) dHV/dt = Ipump - Iload - Idivider - Idischarge, by
+  // forward Euler in fixed steps. While the pump runs, or the discharge
+  // switch is on, C is all the pump's capacitance at HV. While the clock is
+  // stopped in skip mode the stages keep their charge, HV carries only the
+  // idle share, and the first edge of the next burst shares the rest again.
+  real stages, joined_capacitance, idle_capacitance;
+  bit  joined;  // an unknown DISCH before the first clock edge reads 0
+
+  assign joined_capacitance = load_capacitance + STORED_CAPACITANCE + DIVIDER_CAPACITANCE;
+  assign idle_capacitance   = load_capacitance + IDLE_CAPACITANCE + DIVIDER_CAPACITANCE;
+
+  initial begin
+    hv     = 0.0;
+    stages = 0.0;
+    joined = 1'b1;
+  end
 
   always #(STEP_NS) begin
+    if ((pumping || discharge) && !joined)
+      hv = (hv * idle_capacitance + stages * (STORED_CAPACITANCE - IDLE_CAPACITANCE)) / joined_capacitance;
+    joined = pumping || discharge;
     hv = hv + (pump_current - load_current - divider_current - discharge_current)
-              * STEP_NS * 1.0e-9 / (load_capacitance + STORED_CAPACITANCE + DIVIDER_CAPACITANCE);
+              * STEP_NS * 1.0e-9 / (joined ? joined_capacitance : idle_capacitance);
     if (hv < 0.0) hv = 0.0;
+    if (joined) stages = hv;
   end
 
 endmodule

@@ -12,12 +12,17 @@ module hv_pump_model #(
     parameter real HEAVY_OUTPUT_RESISTANCE = OUTPUT_RESISTANCE,  // Ohm
     parameter real QUIESCENT_CURRENT = 2.0e-6,  // A, supply current at zero output current
     parameter real CURRENT_GAIN      = 7.0,     // supply current per output current, N + 1 when ideal
+    // Each line has a supply line of its own, the heavy one through the same
+    // held points.
+    parameter real HEAVY_QUIESCENT_CURRENT = QUIESCENT_CURRENT,  // A
+    parameter real HEAVY_CURRENT_GAIN      = CURRENT_GAIN,
     parameter real CLOCK_NS          = 250.0
 ) (
     input  logic clkp,     // gated pump clock
     input  real  hv,       // output node
     output real  current,  // into the output node
-    output real  supply    // from VDD
+    output real  supply,   // from VDD
+    output logic pumping   // from an edge to half a period after the last
 );
 
   // Each edge of the gated clock moves one half period of charge, because the
@@ -30,15 +35,21 @@ module hv_pump_model #(
   initial begin
     current = 0.0;
     supply  = 0.0;
+    pumping = 1'b0;
   end
 
   always @(posedge clkp or negedge clkp) begin
     edge_count += 1;
+    pumping = 1'b1;
     light   = (OPEN_VOLTAGE - hv) / OUTPUT_RESISTANCE;
     heavy   = (HEAVY_OPEN_VOLTAGE - hv) / HEAVY_OUTPUT_RESISTANCE;
-    current = light < heavy ? light : heavy;
-    if (current < 0.0) current = 0.0;
-    supply = QUIESCENT_CURRENT + CURRENT_GAIN * current;
+    if (light < heavy) begin
+      current = light > 0.0 ? light : 0.0;
+      supply  = QUIESCENT_CURRENT + CURRENT_GAIN * current;
+    end else begin
+      current = heavy > 0.0 ? heavy : 0.0;
+      supply  = HEAVY_QUIESCENT_CURRENT + HEAVY_CURRENT_GAIN * current;
+    end
     expired <= #(half_period_ns) edge_count;
   end
 
@@ -47,6 +58,7 @@ module hv_pump_model #(
     if (expired == edge_count) begin
       current = 0.0;
       supply  = 0.0;
+      pumping = 1'b0;
     end
   end
 

@@ -49,7 +49,7 @@ ctimeout TIMEOUT 0 5f
 
 .control
 set num_threads=1
-save v(en) v(clk) v(hv) v(hv_ok) v(xtop.cmp) v(xtop.clkp) i(vdd_macro)
+save v(en) v(clk) v(hv) v(hv_ok) v(xtop.cmp) v(xtop.clkp) i(vdd_macro) v(timeout) v(xtop.pump_allow)
 save v(xtop.ph1) v(xtop.ph1b) v(xtop.ph2) v(xtop.ph2b) v(vdd)
 set pump_path = xtop.xpump
 .include $ROOT/tb/pump_save.inc
@@ -59,7 +59,7 @@ run
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata cycle.dat v(en) v(clk) v(hv) v(hv_ok) v(xtop.cmp) v(xtop.clkp) i(vdd_macro)
+wrdata cycle.dat v(en) v(clk) v(hv) v(hv_ok) v(xtop.cmp) v(xtop.clkp) i(vdd_macro) v(timeout) v(xtop.pump_allow)
 
 * RESET
 let hv_reset = -1e3

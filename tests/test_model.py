@@ -1,24 +1,31 @@
 import math
 import shutil
+import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 from decks.preset import preset_values
-from decks.waveform import Waveforms
+from decks.waveform import MeasureError, Waveforms
 from measure import model, model_records
-from measure.model import Conditions, ModelError, Point, figures, load_line, settled_hv, supply_line
+from measure.model import (Conditions, Extraction, ModelError, Point, Results, Step, figures, load_line,
+                           pump_current, relative_error_pct, settled_hv, supply_line)
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "model"
 NODES = list(preset_values(1.8, 10.0))
 
+# Figures of the step log in the cases, a run at tt
+STEP_LOG = {"out_start_a": 6.59062e-6, "out_low_a": 6.81522e-6, "out_high_a": 6.59125e-6}
+
 # Parameters near the typical corner's, rounded.
 KNOWN = {
     "OPEN_VOLTAGE": 11.0, "OUTPUT_RESISTANCE": 0.53e6, "HEAVY_OPEN_VOLTAGE": 20.4,
     "HEAVY_OUTPUT_RESISTANCE": 2.04e6, "QUIESCENT_CURRENT": 15.7e-6, "CURRENT_GAIN": 5.5,
-    "STORED_CAPACITANCE": 4.0e-12, "OFFSET": 0.0, "DELAY_NS": 47.0, "COMPARATOR_CURRENT": 1.5e-6,
+    "HEAVY_QUIESCENT_CURRENT": 14.8e-6, "HEAVY_CURRENT_GAIN": 6.0,
+    "STORED_CAPACITANCE": 3.2e-12, "IDLE_CAPACITANCE": 0.25e-12, "OFFSET": 0.0, "DELAY_NS": 47.0, "DELAY_FALL_NS": 110.0,
+    "COMPARATOR_CURRENT": 1.5e-6,
     "RATIO": 0.1717, "DIVIDER_RESISTANCE": 27.9e6, "DIVIDER_CAPACITANCE": 3.7e-12, "ON_RESISTANCE": 7.0e3,
 }
 TYPICAL = Conditions(vdd=1.8, vref=1.2, iload=1e-6, cload=10e-12)
@@ -55,6 +62,29 @@ def test_settled_output_meets_the_line():
     assert settled_hv(11.25, 0.75e6, 1e-6, 15e6) == pytest.approx(10.0)
 
 
+def test_pump_current_takes_the_lower_line_and_its_supply():
+    # Light line 11 V behind 0.5 MOhm, heavy line 20 V behind 2 MOhm: they
+    # cross at 8 V, where both give 6 uA. The light supply is 10 uA + 5 Iout,
+    # the heavy one 20 uA + 4 Iout.
+    values = {"OPEN_VOLTAGE": 11.0, "OUTPUT_RESISTANCE": 0.5e6, "HEAVY_OPEN_VOLTAGE": 20.0,
+              "HEAVY_OUTPUT_RESISTANCE": 2.0e6, "QUIESCENT_CURRENT": 10e-6, "CURRENT_GAIN": 5.0,
+              "HEAVY_QUIESCENT_CURRENT": 20e-6, "HEAVY_CURRENT_GAIN": 4.0}
+    assert pump_current(values, 5.0) == pytest.approx((7.5e-6, 50e-6))
+    assert pump_current(values, 10.0) == pytest.approx((2.0e-6, 20e-6))
+    swapped = dict(values, OPEN_VOLTAGE=20.0, OUTPUT_RESISTANCE=2.0e6, HEAVY_OPEN_VOLTAGE=11.0,
+                   HEAVY_OUTPUT_RESISTANCE=0.5e6)
+    assert pump_current(swapped, 5.0) == pytest.approx((7.5e-6, 47.5e-6))
+    assert pump_current(swapped, 10.0) == pytest.approx((2.0e-6, 28e-6))
+    assert pump_current(values, 12.0) == pytest.approx((0.0, 10e-6))
+
+
+def test_relative_error_keeps_its_sign():
+    assert relative_error_pct(90.0, 120.0, "ripple") == pytest.approx(-25.0)
+    assert relative_error_pct(120.0, 90.0, "ripple") == pytest.approx(100 / 3)
+    with pytest.raises(ModelError, match="ripple"):
+        relative_error_pct(90.0, 0.0, "ripple")
+
+
 def test_parameter_figures_in_their_units():
     values = dict(KNOWN, OUTPUT_RESISTANCE=0.75e6, QUIESCENT_CURRENT=10e-6, OFFSET=-1.5e-3)
     printed = model.parameter_figures(values)
@@ -65,10 +95,112 @@ def test_parameter_figures_in_their_units():
     assert printed["comparator_ua"] == pytest.approx(1.5)
     assert printed["divider_capacitance_pf"] == pytest.approx(3.7)
     assert printed["discharge_kohm"] == pytest.approx(7.0)
+    assert printed["stored_capacitance_pf"] == pytest.approx(3.2)
+    assert printed["delay_ns"] == pytest.approx(47.0) and printed["delay_fall_ns"] == pytest.approx(110.0)
 
 
 def point(hv, out, supply):
     return Point(name="p", held=False, hv=hv, out=out, supply=supply, slope_mv_per_us=0.0, out_change=0.0, state={})
+
+
+# STORED CAPACITANCE
+# Twenty microseconds a part, 0.3 V steps: 60 nA of extra mean current over
+# a part is 4 pF.
+
+def step(**changes):
+    settings = dict(running=True, start=6.6e-6, low=6.8e-6, low_before=6.8002e-6, high=6.6e-6,
+                    high_before=6.6001e-6, mean_down=6.86e-6, mean_up=6.57e-6)
+    return Step(**(settings | changes))
+
+
+def stopped(**changes):
+    # 0.3 pF down and 0.15 pF up, the current back near zero
+    settings = dict(running=False, start=0.0, low=1e-11, low_before=1e-11, high=0.0, high_before=0.0,
+                    mean_down=4.51e-9, mean_up=-2.25e-9)
+    return Step(**(settings | changes))
+
+
+def test_step_capacitance_known_answer():
+    found = step().check()
+    assert model.STEP_CYCLES * model.CLOCK_NS == pytest.approx(20000.0) and model.STEP_V == pytest.approx(0.3)
+    assert found.down_capacitance == pytest.approx(4.0e-12)
+    assert found.up_capacitance == pytest.approx(2.0e-12)
+    idle = stopped().check(reference=2.0e-12)
+    assert idle.down_capacitance == pytest.approx(0.3e-12) and idle.up_capacitance == pytest.approx(0.15e-12)
+
+
+def test_each_capacitance_takes_its_direction():
+    # Stored from the running pump's step up, idle from the stopped pump's
+    # step down, in both orders of size.
+    assert model.step_capacitances(step(), stopped()) == pytest.approx((2.0e-12, 0.3e-12))
+    assert model.step_capacitances(step(mean_down=6.83e-6, mean_up=6.54e-6), stopped()) == pytest.approx(
+        (4.0e-12, 0.3e-12))
+    with pytest.raises(ModelError, match="not less"):
+        model.step_capacitances(step(), stopped(mean_down=40e-9))
+
+
+@pytest.mark.parametrize("changes, message", [
+    # The current falls where it should rise: swapped steps or a swapped sign.
+    ({"low": 6.4e-6, "low_before": 6.4e-6, "mean_down": 6.46e-6}, "does not rise"),
+    ({"high": 6.9e-6, "high_before": 6.9e-6}, "does not rise"),
+    # 2 nA and 1 nA between the last windows are 40 and 20 fC over the part,
+    # against 2 % of the 1.2 pC (down) and 0.6 pC (up) of the steps.
+    ({"low_before": 6.802e-6}, "lower level .* still moves"),
+    ({"high_before": 6.599e-6}, "upper level .* still moves"),
+    # Less charge than the settled current would carry
+    ({"mean_down": 6.75e-6}, "step down"),
+    ({"mean_up": 6.62e-6}, "step up"),
+])
+def test_step_refuses_unsettled_or_reversed_runs(changes, message):
+    with pytest.raises(ModelError, match=message):
+        step(**changes).check()
+
+
+def test_stopped_step_settles_against_the_running_capacitance():
+    # 0.2 nA of drift is 4 fC over the part: too much for the stopped step's
+    # own 90 fC, well inside 2 % of 2 pF at 0.3 V.
+    drifting = stopped(low_before=2.1e-10)
+    with pytest.raises(ModelError, match="clock stopped, after the step to the lower level"):
+        drifting.check()
+    assert drifting.check(reference=2.0e-12) is drifting
+    # A stopped pump need not draw more current at the lower level.
+    assert stopped(low=-1e-11, low_before=-1e-11, mean_down=4.58e-9).check(reference=2.0e-12)
+
+
+def test_step_read_from_the_log():
+    found = model.read_step((CASES / "step.log").read_text(), True)
+    assert found.start == pytest.approx(STEP_LOG["out_start_a"])
+    assert found.low == pytest.approx(STEP_LOG["out_low_a"]) and found.high == pytest.approx(STEP_LOG["out_high_a"])
+    # 45.2 nA more over 20 us, for 0.3 V, and 50.1 nA less
+    assert found.down_capacitance == pytest.approx(3.015e-12, rel=1e-3)
+    assert found.up_capacitance == pytest.approx(3.342e-12, rel=1e-3)
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text.replace("out_down_a = ", "out_down_a = x"), "not a number"),
+    (lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("out_up_a")), "out_up_a"),
+])
+def test_bad_step_log_fails(edit, message):
+    with pytest.raises(ModelError, match=message):
+        model.read_step(edit((CASES / "step.log").read_text()), True)
+
+
+def test_step_deck_steps_down_and_back_on_whole_periods():
+    preset = preset_values(1.8, 7.0)
+    text = model.step_deck(7.0, preset, "/h", "/n", root=Path("/p"))
+    assert "vhold HV 0 pwl(0 7 4000n 7 4002n 6.7 24000n 6.7 24002n 7)" in text
+    assert "tran 5n 44000n 0 1n" in text
+    assert "meas tran out_start avg i(vsense) from=2000n to=4000n" in text
+    assert "meas tran out_low avg i(vsense) from=22000n to=24000n" in text
+    assert "meas tran out_low_before avg i(vsense) from=20000n to=22000n" in text
+    assert "meas tran out_high avg i(vsense) from=42000n to=44000n" in text
+    assert "meas tran out_down avg i(vsense) from=4000n to=24000n" in text
+    assert "meas tran out_up avg i(vsense) from=24000n to=44000n" in text
+    assert " integ " not in text
+    assert ".ic v(xpump.s1)=" in text
+    assert "vclk clock_source 0 pulse(0 {vdd} 0 2n 2n 123n 250n)" in text
+    held = model.step_deck(7.0, preset, "/h", "/n", running=False, root=Path("/p"))
+    assert "vclk clock_source 0 0\n" in held and "clock held low" in held.splitlines()[0]
 
 
 def test_parameters_take_each_line_from_its_points():
@@ -76,13 +208,48 @@ def test_parameters_take_each_line_from_its_points():
     heavy = [point(3.5, 8e-6, 64e-6), point(7.0, 6e-6, 54e-6)]
     passives = {"ratio": 0.17, "divider_resistance": 28e6, "divider_capacitance": 3.7e-12, "on_resistance": 7e3}
     comparator = {"threshold_mv": -1.5, "delay_ns": 47.0, "delay_fall_ns": 110.0, "on_current_ua": 1.5}
-    values = model.parameters(light, heavy, passives, comparator)
+    values = model.parameters(light, heavy, (step(), stopped()), passives, comparator)
     assert values["OPEN_VOLTAGE"] == pytest.approx(11.25)
     assert values["OUTPUT_RESISTANCE"] == pytest.approx(0.75e6)
     assert values["HEAVY_OUTPUT_RESISTANCE"] == pytest.approx(1.75e6)
     assert values["HEAVY_OPEN_VOLTAGE"] == pytest.approx(17.5)
     assert values["OFFSET"] == pytest.approx(-1.5e-3)
     assert values["COMPARATOR_CURRENT"] == pytest.approx(1.5e-6)
+    assert values["STORED_CAPACITANCE"] == pytest.approx(2.0e-12)
+    assert values["IDLE_CAPACITANCE"] == pytest.approx(0.3e-12)
+    # 10 uA less supply for 2 uA more output on the heavy line
+    assert values["HEAVY_CURRENT_GAIN"] == pytest.approx(5.0)
+    assert values["HEAVY_QUIESCENT_CURRENT"] == pytest.approx(24e-6)
+    assert values["CURRENT_GAIN"] == pytest.approx(6.0) and values["QUIESCENT_CURRENT"] == pytest.approx(10e-6)
+    assert values["DELAY_NS"] == pytest.approx(47.0) and values["DELAY_FALL_NS"] == pytest.approx(110.0)
+
+
+def test_report_compares_model_and_transistors():
+    values = dict(KNOWN, OPEN_VOLTAGE=11.0, OUTPUT_RESISTANCE=0.5e6, HEAVY_OPEN_VOLTAGE=20.0,
+                  HEAVY_OUTPUT_RESISTANCE=2.0e6, HEAVY_QUIESCENT_CURRENT=20e-6, HEAVY_CURRENT_GAIN=4.0)
+    # At 5 V the heavy line gives 7.5 uA against 8 uA held, and 50 uA of
+    # supply against 60 uA.
+    check = Point(name="check", held=True, hv=5.0, out=8.0e-6, supply=60e-6, slope_mv_per_us=0.0, out_change=0.0,
+                  state={})
+    extraction = Extraction(values, [point(10.5, 1e-6, 16e-6), point(9.0, 3e-6, 28e-6)],
+                            [point(3.5, 8e-6, 64e-6), point(7.0, 6e-6, 54e-6)], check, (step(), stopped()))
+    model_figures = {"hv_mean_v": 7.00, "ripple_mv": 90.0, "wakeup_us": 19.8, "hv_ok_us": 20.0, "power_uw": 19.0,
+                     "burst_power_uw": 19.5, "regulating": 1}
+    transistor = {"hv_mean_v": 7.04, "ripple_mv": 120.0, "wakeup_us": 18.0, "hv_ok_us": 19.5, "power_uw": 20.0,
+                  "burst_power_uw": 20.0, "regulating": 1}
+    lines = model.report(Results(extraction, transistor, model_figures))
+    assert lines["hv_mean_error_v"] == pytest.approx(0.04)
+    assert lines["ripple_error_pct"] == pytest.approx(-25.0)
+    assert lines["wakeup_error_pct"] == pytest.approx(10.0)
+    assert lines["power_error_pct"] == pytest.approx(-2.5)
+    assert lines["window_power_error_pct"] == pytest.approx(-5.0)
+    assert lines["check_model_ua"] == pytest.approx(7.5)
+    assert lines["check_error_pct"] == pytest.approx(-6.25)
+    assert lines["check_supply_error_pct"] == pytest.approx(-100 / 6)
+    assert lines["step_running_down_pf"] == pytest.approx(4.0) and lines["step_running_up_pf"] == pytest.approx(2.0)
+    assert lines["step_stopped_down_pf"] == pytest.approx(0.3)
+    assert lines["stored_capacitance_pf"] == pytest.approx(3.2) and lines["idle_capacitance_pf"] == pytest.approx(0.25)
+    assert lines["held2_hv_v"] == pytest.approx(7.0) and "held3_hv_v" not in lines
 
 
 # SIMULATOR OUTPUT
@@ -139,6 +306,41 @@ def test_failed_ngspice_run_fails(tmp_path):
         model.run_ngspice(tmp_path, "failing", deck)
 
 
+def skip_waves(period_us=1.3, baseline=2e-6, pulse=50e-6):
+    # Regulation from HV_OK at 20 us: a one-pulse burst every period_us, the
+    # supply at pulse for the 250 ns of each pulse and at baseline between.
+    step, clock = 5e-9, 250e-9
+    time = np.arange(0, 60e-6, step)
+    phase = np.mod(time - 20e-6, period_us * 1e-6)
+    in_burst = (time > 20e-6) & (phase < clock / 2)
+    supply = np.where((time > 20e-6) & (phase < clock), pulse, baseline)
+    return Waveforms({
+        "time": time, "v(en)": np.where((time > 0.5e-6) & (time < 50e-6), 1.8, 0.0),
+        "v(clk)": np.where(np.mod(time, clock) < clock / 2, 1.8, 0.0),
+        "v(hv_ok)": np.where((time > 19.9e-6) & (time < 50e-6), 1.8, 0.0),
+        "v(xtop.clkp)": np.where(in_burst, 1.8, 0.0), "i(vdd_macro)": -supply,
+    })
+
+
+@pytest.mark.parametrize("period_us", [1.3, 1.45, 2.1])
+def test_burst_power_over_whole_skip_cycles(period_us):
+    # 2 uA plus 48 uA for 250 ns of every period, at 1.8 V, whatever the
+    # count of bursts in the 20 us window.
+    expected = 1.8 * (2e-6 + 48e-6 * 0.25 / period_us)
+    assert model.burst_power(skip_waves(period_us), 1.8) == pytest.approx(expected, rel=5e-3)
+    doubled = model.burst_power(skip_waves(period_us, pulse=98e-6), 1.8)
+    assert doubled == pytest.approx(1.8 * (2e-6 + 96e-6 * 0.25 / period_us), rel=5e-3)
+
+
+def test_burst_power_needs_bursts():
+    with pytest.raises(MeasureError, match="fewer than three"):
+        model.burst_power(skip_waves(9.0), 1.8)
+    waves = skip_waves()
+    del waves.columns["v(xtop.clkp)"]
+    with pytest.raises(MeasureError, match="clkp"):
+        model.burst_power(waves, 1.8)
+
+
 def test_missing_or_garbled_model_waveforms_fail(tmp_path):
     with pytest.raises(ModelError, match="no waveform file"):
         model.measured(tmp_path / "model_cycle.dat", 1.8)
@@ -172,6 +374,20 @@ def test_load_and_held_decks():
     assert "from=4000n to=6000n" in load and "tran 5n 6000n 0 1n" in load
     held = model.held_deck(7.0, preset, "/h", "/n", Path("/p"))
     assert "vhold HV 0 7" in held and "iload" not in held
+
+
+def test_comparator_model_delays_each_edge(tmp_path):
+    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+        pytest.fail("Icarus Verilog is not installed")
+    compiled = tmp_path / "delays.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(compiled), str(CASES / "comparator_delays.sv"),
+                    str(ROOT / "model" / "hv_comp_model.sv")], check=True, capture_output=True)
+    done = subprocess.run(["vvp", "-n", str(compiled)], check=True, capture_output=True, text=True)
+    edges = [(int(words[1]), float(words[3])) for words in (line.split() for line in done.stdout.splitlines())
+             if words[:1] == ["cmp"]]
+    # Rises 40 ns and falls 100 ns after the tap crosses. The dip at 4000 ns
+    # is dropped, and the pulse at 6000 ns comes out 80 ns long.
+    assert edges == [(0, 0.0), (1, 1040.0), (0, 2100.0), (1, 3040.0), (0, 5100.0), (1, 6040.0), (0, 6120.0)]
 
 
 def test_command_without_its_settings_fails(tmp_path, monkeypatch, capsys):
@@ -222,10 +438,13 @@ def test_model_wakes_up_on_the_heavy_line(tmp_path):
     final = (KNOWN["HEAVY_OPEN_VOLTAGE"] / KNOWN["HEAVY_OUTPUT_RESISTANCE"] - TYPICAL.iload) / conductance
     expected = 0.5 + capacitance / conductance * 1e6 * math.log(final / (final - model.cycle.WAKE_LEVEL_V))
     assert found["wakeup_us"] == pytest.approx(expected, rel=0.05)
-    # The supply current while pumping is Iq + G Iout.
-    time, supply = waves.time, -waves["i(vdd_macro)"]
-    early = (time > 3e-6) & (time < 3.1e-6) & (supply > KNOWN["QUIESCENT_CURRENT"])
-    assert np.all(supply[early] > KNOWN["QUIESCENT_CURRENT"] + KNOWN["CURRENT_GAIN"] * 7e-6)
+    # Below the knee the supply current while pumping is the heavy line's
+    # Iq + G Iout, with Iout set at the last pump edge, plus the comparator's.
+    time, supply, hv = waves.time, -waves["i(vdd_macro)"], waves["v(hv)"]
+    early = (time > 3e-6) & (time < 3.1e-6)
+    output = (KNOWN["HEAVY_OPEN_VOLTAGE"] - hv[early]) / KNOWN["HEAVY_OUTPUT_RESISTANCE"]
+    expected = KNOWN["HEAVY_QUIESCENT_CURRENT"] + KNOWN["HEAVY_CURRENT_GAIN"] * output + KNOWN["COMPARATOR_CURRENT"]
+    assert supply[early] == pytest.approx(expected, rel=0.01)
 
 
 # RECORDS
