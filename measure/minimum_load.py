@@ -1,4 +1,5 @@
 import argparse
+import re
 import subprocess
 import sys
 import time
@@ -58,9 +59,18 @@ def run_folder(out):
     return folders[0]
 
 
+def check_deck(path):
+    """The run deck sets the load of the record, and nothing else."""
+    text = Path(path).read_text() if Path(path).is_file() else ""
+    for name, wanted in (("cload", LOAD_F), ("iload", LOAD_A)):
+        values = [float(value) for value in re.findall(rf"^\.param {name}=(\S+)\s*$", text, re.M)]
+        if not values or any(abs(value - wanted) > 1e-3 * abs(wanted) + 1e-18 for value in values):
+            raise RecordError(f"{path} sets {name} to {values or 'nothing'}, not {wanted:g}")
+
+
 def simulate(out, signoff):
-    command = [signoff, "sim", CONFIG, BENCH, "--corner", CORNER, "--samples", "0",
-               "--at", f"cload={LOAD_F:g},iload={LOAD_A:g}", "-j", "1", "--out", str(out.relative_to(ROOT))]
+    command = [signoff, "sim", CONFIG, BENCH, "--corner", CORNER, "--samples", "0", "--at", f"cload={LOAD_F:g}",
+               "--at", f"iload={LOAD_A:g}", "-j", "1", "--out", str(out.relative_to(ROOT))]
     log = out.parent / f"{out.name}.log"
     out.parent.mkdir(parents=True, exist_ok=True)
     start = time.monotonic()
@@ -135,6 +145,7 @@ def main(argv=None):
         source = provenance(RECORD_PATHS, "the design or the benches")
         run = simulate(work, args.signoff)
         folder = run_folder(work)
+        check_deck(folder / "run.sp")
         found = figures(Waveforms.read(folder / "cycle.dat", COLUMNS), corner_vdd())
     except (RecordError, ProvenanceError, MeasureError, OSError) as error:
         print(f"minimum load record failed: {error}", file=sys.stderr)

@@ -58,7 +58,9 @@ PRINTED = {
 SUPPLY_COLUMNS = ("vdd_v", *(printed for printed, _ in PRINTED.values()),
                   "model_hv_mean_v", "transistor_hv_mean_v", "hv_mean_error_v", "model_ripple_mv",
                   "transistor_ripple_mv", "model_wakeup_us", "transistor_wakeup_us", "model_hv_ok_us",
-                  "transistor_hv_ok_us", "model_power_uw", "transistor_power_uw", "model_regulating")
+                  "transistor_hv_ok_us", "model_power_uw", "transistor_power_uw", "model_burst_power_uw",
+                  "transistor_burst_power_uw", "wakeup_error_pct", "ripple_error_pct", "power_error_pct",
+                  "check_error_pct", "model_regulating")
 LOAD_COLUMNS = ("load_ua", "hv_mean_v", "ripple_mv", "wakeup_us", "hv_ok_us", "power_uw", "duty", "regulating")
 TRAIN_COLUMNS = ("write", "wakeup_us", "hv_ok_us", "hv_mean_v", "ripple_mv", "power_uw", "discharge_us",
                  "regulating")
@@ -164,12 +166,17 @@ def markdown(header, rows):
 
 
 def comparison(supply):
-    below = [(row["transistor_hv_mean_v"] - row["model_hv_mean_v"]) * 1e3 for row in supply]
-    ripple = [100 * (1 - row["model_ripple_mv"] / row["transistor_ripple_mv"]) for row in supply]
-    wakeup = [100 * (row["model_wakeup_us"] / row["transistor_wakeup_us"] - 1) for row in supply]
-    return (f"Across the supply the model's mean lies {min(below):.0f} to {max(below):.0f} mV below the "
-            f"transistors', against the 150 mV of the model_agreement row, its ripple is {min(ripple):.0f} to "
-            f"{max(ripple):.0f} % lower and its wake-up differs by {min(wakeup):+.0f} to {max(wakeup):+.0f} %.")
+    def spread(name, scale=1.0):
+        values = [row[name] * scale for row in supply]
+        return f"{min(values):+.0f} to {max(values):+.0f}"
+
+    mean = [(row["model_hv_mean_v"] - row["transistor_hv_mean_v"]) * 1e3 for row in supply]
+    return (f"Across the supply the model's mean differs from the transistors' by {min(mean):+.0f} to "
+            f"{max(mean):+.0f} mV, against the 150 mV of the model_agreement row. Its wake-up differs by "
+            f"{spread('wakeup_error_pct')} %, its ripple by {spread('ripple_error_pct')} % and its power over whole "
+            f"skip cycles by {spread('power_error_pct')} %, against the 10, 25 and 10 % of the model_wakeup, "
+            f"model_ripple and model_power rows. At HV held at 5 V its output current differs by "
+            f"{spread('check_error_pct')} %.")
 
 
 def quiet_loads(loads):
@@ -208,18 +215,20 @@ def readme(supply, loads, writes, run, source):
         "",
         comparison(supply),
         "",
-        markdown(["VDD", "Voc, Rout", "heavy Voc, Rout", "Iq, gain", "offset, delay", "model mean",
+        markdown(["VDD", "Voc, Rout", "heavy Voc, Rout", "Iq, gain", "stored, idle", "offset, delays", "model mean",
                   "transistor mean", "error", "ripple model, transistor", "wake-up model, transistor",
                   "power model, transistor"],
                  [[f"{row['vdd_v']:g} V", f"{row['open_voltage_v']:.2f} V, {row['output_resistance_mohm']:.3f} MOhm",
                    f"{row['heavy_open_voltage_v']:.1f} V, {row['heavy_output_resistance_mohm']:.2f} MOhm",
                    f"{row['quiescent_ua']:.1f} uA, {row['current_gain']:.2f}",
-                   f"{row['offset_mv']:.2f} mV, {row['delay_ns']:.1f} ns",
+                   f"{row['stored_capacitance_pf']:.2f}, {row['idle_capacitance_pf']:.2f} pF",
+                   f"{row['offset_mv']:.2f} mV, {row['delay_ns']:.1f}, {row['delay_fall_ns']:.0f} ns",
                    f"{row['model_hv_mean_v']:.3f} V", f"{row['transistor_hv_mean_v']:.3f} V",
                    f"{row['hv_mean_error_v'] * 1e3:.0f} mV",
                    f"{row['model_ripple_mv']:.0f}, {row['transistor_ripple_mv']:.0f} mV",
                    f"{row['model_wakeup_us']:.1f}, {row['transistor_wakeup_us']:.1f} us",
-                   f"{row['model_power_uw']:.1f}, {row['transistor_power_uw']:.1f} uW"] for row in supply]),
+                   f"{row['model_burst_power_uw']:.1f}, {row['transistor_burst_power_uw']:.1f} uW"]
+                  for row in supply]),
         "",
         f"## Regulation over the load, model at {NOMINAL_SUPPLY:g} V",
         "",

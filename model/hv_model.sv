@@ -2,7 +2,7 @@
 `timescale 1ns / 1ps
 
 module hv_model #(
-    // The defaults are the model bench's extraction at tt on commit 44e7ad5,
+    // The defaults are the model bench's extraction at tt on commit d4e7b24,
     // with the extracted pump. The model bench sets every parameter itself.
     // PUMP
     parameter real OPEN_VOLTAGE      = 10.9648,

@@ -73,3 +73,17 @@ def test_corner_supply_read_from_the_limits(tmp_path):
     limits.write_text('[[corner]]\nname = "tt"\nvdd = 1.8\n')
     with pytest.raises(minimum_load.RecordError, match="fast_hot"):
         minimum_load.corner_vdd(limits)
+
+
+def test_deck_must_set_the_load(tmp_path):
+    deck = tmp_path / "run.sp"
+    deck.write_text("title\n.param iload=0\n.param cload=8e-12\n.param vref=1.2\n.param iload=0\n")
+    minimum_load.check_deck(deck)
+    deck.write_text("title\n.param iload=1e-06\n.param cload=8e-12\n")
+    with pytest.raises(minimum_load.RecordError, match="iload"):
+        minimum_load.check_deck(deck)
+    deck.write_text("title\n.param iload=0\n.param cload=1e-11\n")
+    with pytest.raises(minimum_load.RecordError, match="cload"):
+        minimum_load.check_deck(deck)
+    with pytest.raises(minimum_load.RecordError, match="nothing"):
+        minimum_load.check_deck(tmp_path / "absent.sp")

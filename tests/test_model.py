@@ -474,15 +474,16 @@ def test_records_cut_a_train_into_its_windows():
 
 def test_records_readme_names_the_run_and_the_quiet_load():
     supply = [dict({name: 1.0 for name in model_records.SUPPLY_COLUMNS}, vdd_v=vdd,
-                   model_hv_mean_v=7.00, transistor_hv_mean_v=mean)
-              for vdd, mean in ((1.62, 7.02), (1.98, 7.05))]
+                   model_hv_mean_v=7.00, transistor_hv_mean_v=mean, ripple_error_pct=ripple)
+              for vdd, mean, ripple in ((1.62, 7.02, -12.0), (1.98, 6.95, 4.0))]
     loads = [dict({name: 1.0 for name in model_records.LOAD_COLUMNS}, load_ua=load, regulating=int(load > 0))
              for load in (0.0, 1.0)]
     writes = [dict({name: 1.0 for name in model_records.TRAIN_COLUMNS}, write=write, regulating=1)
               for write in (1, 2)]
     run = {"command": "signoff sim x", "seconds": 600.0, "status": 0, "folder": "build/model_records/supply"}
     text = model_records.readme(supply, loads, writes, run, "The runs were made on commit abc.")
-    assert "mean lies 20 to 50 mV below" in text
+    assert "mean differs from the transistors' by -20 to +50 mV" in text
+    assert "its ripple by -12 to +4 %" in text
     assert "At 0 uA the divider" in text
     assert "`signoff sim x`, which took 10 minutes and exited with status 0" in text
     assert "The runs were made on commit abc." in text

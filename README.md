@@ -144,5 +144,6 @@ Other targets, none of them part of the tests:
 | `make rsm` | the response-surface sizing, about 41 minutes on three ngspice processes, rewrites runs/rsm |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges, rewrites runs/crossings |
 | `make model_records` | the model bench at tt over the supply, then the model over the load and through a train of writes, about 12 minutes, rewrites runs/model |
+| `make minimum_load` | the transistor cycle deck at fast_hot with 8 pF and no load current, rewrites runs/model/minimum_load.md |
 | `make datasheet` | the regulation, open-loop and comparator benches at the three corners, rewrites runs/datasheet and the datasheet's curves in doc/ (needs matplotlib) |
 | `python3 -m flow` | the sequencer through the OpenROAD flow into build/flow, about 100 s on two threads |
