@@ -517,18 +517,22 @@ class Step:
     def check(self, reference=None):
         """The step as read, or an error. A stopped pump gives little charge,
         so its settling may be judged against the running pump's capacitance
-        as the reference."""
+        as the reference. Only its step down is judged, since that is the
+        one used: on the way back up its current drifts with the leakage of
+        the stopped stages, by a few nanoamperes at 1.89 V."""
         clock = "running" if self.running else "stopped"
         if self.running and not (self.low > self.start and self.high < self.low):
             raise ModelError(f"with the clock running the output current does not rise when HV steps down and "
                              f"fall when it steps back ({self.start * 1e6:.4g}, {self.low * 1e6:.4g}, "
                              f"{self.high * 1e6:.4g} uA)")
-        for name, value in (("down", self.down_capacitance), ("up", self.up_capacitance)):
+        parts = [("down", "lower", self.low, self.low_before, self.down_capacitance)]
+        if self.running:
+            parts.append(("up", "upper", self.high, self.high_before, self.up_capacitance))
+        for name, _, _, _, value in parts:
             if not value > 0:
                 raise ModelError(f"the step {name} with the clock {clock} gives {value * 1e12:.4g} pF")
         span = STEP_CYCLES * CLOCK_NS * 1e-9
-        for name, last, before, capacitance in (("lower", self.low, self.low_before, self.down_capacitance),
-                                                ("upper", self.high, self.high_before, self.up_capacitance)):
+        for _, name, last, before, capacitance in parts:
             capacitance = max(capacitance, reference or 0.0)
             drift = abs(last - before) * span
             if drift > STEP_SETTLED_SHARE * capacitance * STEP_V:

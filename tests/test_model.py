@@ -165,6 +165,12 @@ def test_stopped_step_settles_against_the_running_capacitance():
     assert drifting.check(reference=2.0e-12) is drifting
     # A stopped pump need not draw more current at the lower level.
     assert stopped(low=-1e-11, low_before=-1e-11, mean_down=4.58e-9).check(reference=2.0e-12)
+    # Its step back up is printed, not judged: the stopped stages' leakage
+    # may leave it below zero, as at 1.89 V at tt.
+    leaking = stopped(high=-4.6e-9, high_before=-3.6e-9, mean_up=-2.2e-9).check(reference=3.4e-12)
+    assert leaking.up_capacitance == pytest.approx(-0.16e-12)
+    with pytest.raises(ModelError, match="step down with the clock stopped"):
+        stopped(mean_down=-1e-9).check(reference=3.4e-12)
 
 
 def test_step_read_from_the_log():
