@@ -69,8 +69,11 @@ DIVIDER_AC_HZ = 100e3
 # held point there. The charge that the pump gives or takes beyond its new
 # settled current, over each part, is the capacitance that it adds to HV: all
 # of its stages with the clock running, and the part that stays on HV with the
-# clock stopped low, as in skip mode. Each part lasts whole clock periods.
-STEP_V = 0.3
+# clock stopped low, as in skip mode. Each part lasts whole clock periods. At
+# fast_hot the stopped stages' leakage moves the output current by about
+# 1.7 nA between windows whatever the step, so the step is 0.6 V, which holds
+# that drift under 2 % of the part's charge (0.3 V gave 2.8 %).
+STEP_V = 0.6
 STEP_EDGE_NS = 2.0
 STEP_LEAD_CYCLES = 16
 STEP_CYCLES = 80

@@ -104,25 +104,25 @@ def point(hv, out, supply):
 
 
 # STORED CAPACITANCE
-# Twenty microseconds a part, 0.3 V steps: 60 nA of extra mean current over
+# Twenty microseconds a part, 0.6 V steps: 120 nA of extra mean current over
 # a part is 4 pF.
 
 def step(**changes):
     settings = dict(running=True, start=6.6e-6, low=6.8e-6, low_before=6.8002e-6, high=6.6e-6,
-                    high_before=6.6001e-6, mean_down=6.86e-6, mean_up=6.57e-6)
+                    high_before=6.6001e-6, mean_down=6.92e-6, mean_up=6.54e-6)
     return Step(**(settings | changes))
 
 
 def stopped(**changes):
     # 0.3 pF down and 0.15 pF up, the current back near zero
     settings = dict(running=False, start=0.0, low=1e-11, low_before=1e-11, high=0.0, high_before=0.0,
-                    mean_down=4.51e-9, mean_up=-2.25e-9)
+                    mean_down=9.01e-9, mean_up=-4.5e-9)
     return Step(**(settings | changes))
 
 
 def test_step_capacitance_known_answer():
     found = step().check()
-    assert model.STEP_CYCLES * model.CLOCK_NS == pytest.approx(20000.0) and model.STEP_V == pytest.approx(0.3)
+    assert model.STEP_CYCLES * model.CLOCK_NS == pytest.approx(20000.0) and model.STEP_V == pytest.approx(0.6)
     assert found.down_capacitance == pytest.approx(4.0e-12)
     assert found.up_capacitance == pytest.approx(2.0e-12)
     idle = stopped().check(reference=2.0e-12)
@@ -133,20 +133,20 @@ def test_each_capacitance_takes_its_direction():
     # Stored from the running pump's step up, idle from the stopped pump's
     # step down, in both orders of size.
     assert model.step_capacitances(step(), stopped()) == pytest.approx((2.0e-12, 0.3e-12))
-    assert model.step_capacitances(step(mean_down=6.83e-6, mean_up=6.54e-6), stopped()) == pytest.approx(
+    assert model.step_capacitances(step(mean_down=6.86e-6, mean_up=6.48e-6), stopped()) == pytest.approx(
         (4.0e-12, 0.3e-12))
     with pytest.raises(ModelError, match="not less"):
-        model.step_capacitances(step(), stopped(mean_down=40e-9))
+        model.step_capacitances(step(), stopped(mean_down=80e-9))
 
 
 @pytest.mark.parametrize("changes, message", [
     # The current falls where it should rise: swapped steps or a swapped sign.
     ({"low": 6.4e-6, "low_before": 6.4e-6, "mean_down": 6.46e-6}, "does not rise"),
     ({"high": 6.9e-6, "high_before": 6.9e-6}, "does not rise"),
-    # 2 nA and 1 nA between the last windows are 40 and 20 fC over the part,
-    # against 2 % of the 1.2 pC (down) and 0.6 pC (up) of the steps.
-    ({"low_before": 6.802e-6}, "lower level .* still moves"),
-    ({"high_before": 6.599e-6}, "upper level .* still moves"),
+    # 3 nA and 2 nA between the last windows are 60 and 40 fC over the part,
+    # against 2 % of the 2.4 pC (down) and 1.2 pC (up) of the steps.
+    ({"low_before": 6.803e-6}, "lower level .* still moves"),
+    ({"high_before": 6.598e-6}, "upper level .* still moves"),
     # Less charge than the settled current would carry
     ({"mean_down": 6.75e-6}, "step down"),
     ({"mean_up": 6.62e-6}, "step up"),
@@ -158,7 +158,7 @@ def test_step_refuses_unsettled_or_reversed_runs(changes, message):
 
 def test_stopped_step_settles_against_the_running_capacitance():
     # 0.2 nA of drift is 4 fC over the part: too much for the stopped step's
-    # own 90 fC, well inside 2 % of 2 pF at 0.3 V.
+    # own 180 fC, well inside 2 % of 2 pF at 0.6 V.
     drifting = stopped(low_before=2.1e-10)
     with pytest.raises(ModelError, match="clock stopped, after the step to the lower level"):
         drifting.check()
@@ -168,7 +168,7 @@ def test_stopped_step_settles_against_the_running_capacitance():
     # Its step back up is printed, not judged: the stopped stages' leakage
     # may leave it below zero, as at 1.89 V at tt.
     leaking = stopped(high=-4.6e-9, high_before=-3.6e-9, mean_up=-2.2e-9).check(reference=3.4e-12)
-    assert leaking.up_capacitance == pytest.approx(-0.16e-12)
+    assert leaking.up_capacitance == pytest.approx(-0.08e-12)
     with pytest.raises(ModelError, match="step down with the clock stopped"):
         stopped(mean_down=-1e-9).check(reference=3.4e-12)
 
@@ -177,9 +177,9 @@ def test_step_read_from_the_log():
     found = model.read_step((CASES / "step.log").read_text(), True)
     assert found.start == pytest.approx(STEP_LOG["out_start_a"])
     assert found.low == pytest.approx(STEP_LOG["out_low_a"]) and found.high == pytest.approx(STEP_LOG["out_high_a"])
-    # 45.2 nA more over 20 us, for 0.3 V, and 50.1 nA less
-    assert found.down_capacitance == pytest.approx(3.015e-12, rel=1e-3)
-    assert found.up_capacitance == pytest.approx(3.342e-12, rel=1e-3)
+    # 45.2 nA more over 20 us, for 0.6 V, and 50.1 nA less
+    assert found.down_capacitance == pytest.approx(1.5075e-12, rel=1e-3)
+    assert found.up_capacitance == pytest.approx(1.671e-12, rel=1e-3)
 
 
 @pytest.mark.parametrize("edit, message", [
@@ -194,7 +194,7 @@ def test_bad_step_log_fails(edit, message):
 def test_step_deck_steps_down_and_back_on_whole_periods():
     preset = preset_values(1.8, 7.0)
     text = model.step_deck(7.0, preset, "/h", "/n", root=Path("/p"))
-    assert "vhold HV 0 pwl(0 7 4000n 7 4002n 6.7 24000n 6.7 24002n 7)" in text
+    assert "vhold HV 0 pwl(0 7 4000n 7 4002n 6.4 24000n 6.4 24002n 7)" in text
     assert "tran 5n 44000n 0 1n" in text
     assert "meas tran out_start avg i(vsense) from=2000n to=4000n" in text
     assert "meas tran out_low avg i(vsense) from=22000n to=24000n" in text
