@@ -99,9 +99,9 @@ In the same CI run the open_loop bench gives an efficiency of 49.5 % at slow_col
 
 ## Model
 
-The real-number model in model/ describes pump, comparator, divider, discharge switch and clock gate in SystemVerilog around the sequencer's RTL and runs in Icarus. The pump is the lower of two load lines, each an open-circuit voltage behind an output resistance, charged in clock half periods. The model bench of the sign-off run (`python3 -m measure.model`) takes the parameters at its corner from short transistor runs with the extracted pump, runs the transistor cycle deck, runs the model with the same timing, and compares the regulated means. The datasheet describes the model and lists its parameters.
+The real-number model in model/ describes pump, comparator, divider, discharge switch and clock gate in SystemVerilog around the sequencer's RTL and runs in Icarus. The pump is the lower of two load lines, each an open-circuit voltage behind an output resistance, charged in clock half periods, and its capacitance at HV is measured by steps of the held HV. The model bench of the sign-off run (`python3 -m measure.model`) takes the parameters at its corner from short transistor runs with the extracted pump, runs the transistor cycle deck, runs the model with the same timing, and compares the regulated means (model_agreement) and, in rows of our own, the wake-up, ripple and power. The datasheet describes the model and lists its parameters.
 
-In the CI run the model's regulated mean lies 0.033 V (tt), 0.051 V (slow_cold) and 0.005 V (fast_hot) under the transistors', against 0.15 V. Its ripple is 91, 66 and 108 mV against 122, 90 and 141 mV, its wake-up 17.3, 22.8 and 14.6 us against 18.0, 24.4 and 14.4 us, and its power at tt 20.2 uW against 21.7 uW.
+In the CI run the model's regulated mean lies 0.033 V (tt), 0.051 V (slow_cold) and 0.005 V (fast_hot) under the transistors', against 0.15 V. Its ripple is 91, 66 and 108 mV against 122, 90 and 141 mV, its wake-up 17.3, 22.8 and 14.6 us against 18.0, 24.4 and 14.4 us, and its power at tt 20.2 uW against 21.7 uW. The model was refitted after that run. In single runs of the model bench on commit d4e7b24 its mean lies 0.028, 0.054 and 0.006 V under the transistors', its ripple 5.5, 11.9 and 7.0 % under, its wake-up 7.4, 6.8 and 0.6 % early and its power 5.1, 2.6 and 8.5 % under, every model row met (datasheet, Model).
 
 `make model_records` runs the model bench at tt over the supply and the model alone over the load and through a train of 20 writes (runs/model).
 

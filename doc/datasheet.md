@@ -124,41 +124,49 @@ The curves come from `make datasheet`, which runs the benches at the three corne
 
 ## Model
 
-The real-number model (model/, SystemVerilog, run in Icarus with the sequencer's RTL and the clock gate's logic) describes the pump as the lower of two load lines, each an open-circuit voltage behind an output resistance. At each edge of the gated clock it delivers that line's current for half a period, and it draws Iq + G Iout from the supply while it pumps. HV follows (Cload + Cstored + Cdivider) dHV/dt = Ipump - Iload - HV/Rdivider - Idischarge in 1 ns steps. The comparator trips at (VREF + offset)/ratio after one delay, and the discharge switch is a resistance.
+The real-number model (model/, SystemVerilog, run in Icarus with the sequencer's RTL and the clock gate's logic) describes the pump as the lower of two load lines, each an open-circuit voltage behind an output resistance, with a supply line of its own. At each edge of the gated clock it delivers that line's current for half a period, and it draws Iq + G Iout from the supply while it pumps. HV follows (Cload + Cpump + Cdivider) dHV/dt = Ipump - Iload - HV/Rdivider - Idischarge in 1 ns steps. Cpump is all of the pump's capacitance at HV while the pump runs or the discharge switch is on. While the clock is stopped in skip mode the stages keep their charge and HV carries only the pump's idle share, and the first edge of the next burst shares the stages' charge with HV again. The comparator trips at (VREF + offset)/ratio, after its rising delay when the tap rises through the threshold and its falling delay when it falls. The discharge switch is a resistance.
 
 The model bench of the sign-off run takes every parameter at its corner from short transistor runs with the extracted pump:
 
-- the light-load line from the 0.5 and 2 uA points (plus the divider current) with the clock always on,
-- the heavy-load line from HV held at half the target and at the target, since the pump delivers less than the light-load line below a knee near 8 V,
-- offset, delay and supply current from the comparator bench,
+- the light-load line from the 0.5 and 2 uA points (plus the divider current) with the clock always on, as the specification asks, and the supply line through the same points,
+- the heavy-load line and its supply line from HV held at half the target and at the target,
+- the pump's capacitance at HV from a 0.3 V step of the held HV at the target, down for 20 us and back up for 20 us, from the settled state there. The charge that the pump gives or takes beyond its settled current at the new level is its capacitance. With the clock running, the step up gives Cpump, since HV rises while the pump runs. With the clock held low, the step down gives the idle share, since HV falls while the clock is stopped,
+- offset, rising and falling delay and supply current from the comparator bench,
 - the divider's ratio, resistance and 100 kHz capacitance, and the switch's resistance at 1.0 V, from an operating point.
 
-The stored charge of the stages (Cstored = 2 N Cpump / 3, 4 pF) is a design value. The same bench then runs the transistor cycle deck and the model with the same timing and compares the regulated means.
+The second line stays because below a knee near 8 V the pump delivers less than the light-load line promises. At tt with HV held at 5 V it delivers 7.68 uA, where the light-load line gives 11.3 uA, and a model on that line alone woke up in 8.3 us against 18.0 us (Design failures, Model). In regulation the pump works on the heavy-load line, which runs through the operating point itself, so the agreement of the regulated mean cannot show a wrong line. The bench therefore also holds HV at 5 V, a point on neither line, and prints the model's output and supply current there against the transistors'.
 
-The parameters and results of the model bench in the same CI run:
+The same bench then runs the transistor cycle deck and the model with the same timing. It compares the regulated means (model_agreement, the specification's row) and, in rows of our own at every corner, the wake-up (model_wakeup, within 10 %), the ripple (model_ripple, within 25 %) and the supply power (model_power, within 10 %). The power of this comparison is the mean over the whole skip cycles in the cycle measure's 20 us window, from the first burst that starts in it after another to the last. The fixed window holds one burst more or less depending on where its ends fall, which moves its mean by up to a tenth, so the bench prints the error over the fixed window as well.
+
+The parameters and results below come from one run of `signoff sim signoff/hvgen.toml model --corner CORNER --samples 0` at each corner on commit d4e7b24, 255 to 262 s each. Every row was met.
 
 | | tt | slow_cold | fast_hot |
 |---|---|---|---|
 | light-load line, Voc and Rout | 10.96 V, 0.529 MOhm | 9.97 V, 0.458 MOhm | 11.85 V, 0.595 MOhm |
+| its supply, Iq and gain | 15.75 uA, 5.54 | 14.54 uA, 5.43 | 17.39 uA, 5.47 |
 | heavy-load line, Voc and Rout | 20.40 V, 2.04 MOhm | 15.97 V, 1.86 MOhm | 21.17 V, 1.86 MOhm |
-| supply, Iq and gain | 15.75 uA, 5.54 | 14.54 uA, 5.43 | 17.39 uA, 5.47 |
-| comparator offset, delay, current | -1.65 mV, 46.7 ns, 1.46 uA | -1.54 mV, 60.4 ns, 1.04 uA | -3.33 mV, 33.9 ns, 2.04 uA |
+| its supply, Iq and gain | 14.81 uA, 5.97 | 12.21 uA, 6.11 | 10.91 uA, 6.61 |
+| pump capacitance at HV, running and idle | 3.34, 0.25 pF | 3.97, 0.09 pF | 3.63, 0.67 pF |
+| comparator offset, rising and falling delay, current | -1.65 mV, 46.7, 109.9 ns, 1.46 uA | -1.54 mV, 60.4, 107.8 ns, 1.04 uA | -3.33 mV, 33.9, 127.0 ns, 2.04 uA |
 | divider ratio, resistance, capacitance | 0.171698, 27.9 MOhm, 3.73 pF | 0.171698, 32.1 MOhm, 4.15 pF | 0.171698, 23.8 MOhm, 3.31 pF |
-| discharge switch | 7.04 kOhm | 10.3 kOhm | 5.62 kOhm |
-| regulated mean, model and transistors | 7.005, 7.038 V | 6.992, 7.043 V | 7.005, 7.010 V |
-| model_agreement | 0.033 V | 0.051 V | 0.005 V |
-| ripple, model and transistors | 91, 122 mV | 66, 90 mV | 108, 141 mV |
-| wake-up, model and transistors | 17.3, 18.0 us | 22.8, 24.4 us | 14.6, 14.4 us |
-| power, model and transistors | 20.2, 21.7 uW | 19.0, 18.9 uW | 24.5, 27.3 uW |
+| discharge switch | 7.04 kOhm | 10.30 kOhm | 5.62 kOhm |
+| output current at 5 V, model and transistors | 7.56, 7.68 uA (-1.7 %) | 5.89, 5.88 uA (+0.1 %) | 8.69, 9.02 uA (-3.6 %) |
+| supply current at 5 V, model and transistors | 59.9, 60.4 uA (-0.7 %) | 48.2, 48.2 uA (-0.0 %) | 68.3, 70.3 uA (-2.7 %) |
+| regulated mean, model and transistors | 7.009, 7.038 V | 6.989, 7.043 V | 7.004, 7.010 V |
+| model_agreement | 0.028 V | 0.054 V | 0.006 V |
+| wake-up, model and transistors (model_wakeup) | 16.7, 18.0 us (-7.4 %) | 22.7, 24.4 us (-6.8 %) | 14.3, 14.4 us (-0.6 %) |
+| ripple, model and transistors (model_ripple) | 116, 122 mV (-5.5 %) | 80, 90 mV (-11.9 %) | 131, 141 mV (-7.0 %) |
+| power over whole skip cycles (model_power) | 21.0, 22.1 uW (-5.1 %) | 18.8, 19.3 uW (-2.6 %) | 24.9, 27.2 uW (-8.5 %) |
+| power over the 20 us window | 20.9, 21.7 uW (-3.9 %) | 19.4, 18.9 uW (+2.5 %) | 25.3, 27.3 uW (-7.4 %) |
 
-The model's mean runs 5 to 51 mV under the transistors', and its ripple 23 to 27 % under theirs. A likely cause is that the model keeps the stages' charge on HV while the clock is stopped. A copy of the model that shared it at the next burst came closer (Design failures, Model), and we did not keep it.
+The model wakes up 0.6 to 7.4 % early. Its heavy-load line, fitted at 3.5 and 7 V, gives 9.5 uA at 1 V at tt, above the 8.8 uA that the pump delivered there in the runs of Design failures, Model, and the pump's capacitance is taken at the target only. The model's power runs 2.6 to 8.5 % low, most at fast_hot. In the cycle waveforms of the fast_hot run above, the transistor macro draws about 2.3 uA between bursts, where the model draws the comparator's 2.04 uA, and 16.4 pC in the 300 ns after each burst's clock edge, where the model draws 15.9 pC, the comparator's share included in both. The clock driver and pump alone, with HV held at the target and the clock gated to one pulse every 1.5 us, drew 15.4 pC a pulse at fast_hot in a run outside any make target, about what the model's pump draws. We take the rest to be the kit's clock gate and buffers and the comparator near its threshold, which the model does not carry, and did not test it further.
 
-The model's records (make model_records, runs/model) regulate over the supply from 1.62 to 1.98 V at tt within 36 mV of the transistors, over the load from 0 to 2 uA (7.022 to 6.989 V), and through a train of 20 writes, each of which regulates with HV_OK.
+The model's records (make model_records, runs/model, commit e0c545b) regulate over the supply from 1.62 to 1.98 V at tt within 33 mV of the transistors, with every model row met at every supply, over the load from 0 to 2 uA (7.031 to 6.979 V), and through a train of 20 writes, each of which regulates with HV_OK.
 
 ## Known limits
 
 - **Exposure before the timeout.** With no valid trip (a dead comparator, or VREF above the tap's range) the pump runs open loop until the 100 us timeout. In the CI run's timeout_fault bench at fast_hot, HV peaked at 10.98 V and stayed above 10.5 V for 62.9 us, and a pump MIM capacitor reached 6.53 V and stayed above its 5.0 V rating for 81.7 us, before the timeout stopped the pump. No device saw more than 10.5 V from drain to source. A user that can detect a missing trip sooner should drop EN.
-- **Minimum count.** The first valid trip must come later than 11.5 us after wake-up, and a missing reference trips up to 9.25 us in (early_trip bench at slow_cold). The load capacitance sets how early a valid trip can come. We ran the model with the fast_hot parameters of the model bench in the CI run, once for each load, outside any make target. With 10 pF the first trip came 14.7 us after wake-up at 1 uA and 13.1 us with no load current, and with 8 pF 13.0 and 11.6 us. With 7 pF and no load current it came at 10.8 us, and with 5 pF and 1 uA at 10.5 us, and the sequencer raised TIMEOUT in both. HV therefore needs 8 pF or more of load capacitance.
+- **Minimum count.** The first valid trip must come later than 11.5 us after wake-up, and a missing reference trips up to 9.25 us in (early_trip bench at slow_cold). The load capacitance sets how early a valid trip can come. We ran the model with the fast_hot parameters of the model bench in the CI run, once for each load, outside any make target. With 10 pF the first trip came 14.7 us after wake-up at 1 uA and 13.1 us with no load current, and with 8 pF 13.0 and 11.6 us. With 7 pF and no load current it came at 10.8 us, and with 5 pF and 1 uA at 10.5 us, and the sequencer raised TIMEOUT in both. HV therefore needs 8 pF or more of load capacitance. The transistor cycle deck at fast_hot with 8 pF and no load current (`make minimum_load`, runs/model/minimum_load.md, commit 15994ac) put the first trip 11.79 us after wake-up, 0.29 us past the count, and the sequencer raised HV_OK and no TIMEOUT. The margin at 8 pF is thus about one clock period.
 - **Resistor temperature coefficient.** The kit models the body of res_xhigh_po as a resistor whose value depends on its voltage, and ngspice drops the temperature coefficient of such a resistor. The divider ratio does not depend on it, since both legs are the same material, but the comparator's bias resistor keeps its 25 C value at -20 and 85 C. The crossings run (runs/crossings) lengthened that resistor by the kit's coefficients (by 12 % at slow_cold and by -13 % at fast_hot) and every comparator row held, with the delay at 64.5 ns at slow_cold.
 - **Noise.** ngspice has no periodic noise analysis. Its devices are silent in a transient, so the noise of the clocked loop is an estimate from .noise (noise bench, run by `make datasheet` on commit 5ce1158). We first checked that the divider's resistors make noise there. A single divider unit gives 1.5 % of the noise of a plain resistor of its value at every corner, because the kit models its body as a resistor with a voltage-dependent value, which ngspice treats as a noiseless source. The bench therefore feeds the comparator through a plain 4 MOhm resistor, the two legs of the divider in parallel, and leaves the speed-up capacitors out, which overstates the divider's share. With the OTA held at its balance point, its output noise divided by its gain gives 185 uV rms at the tap at tt (187 uV at slow_cold, 202 uV at fast_hot), or 1.08 to 1.18 mV rms referred to HV. That is under 1 % of the 122 to 141 mV ripple, so the regulated mean and ripple rows do not depend on it.
 - **Regulation error.** The regulated level is taken untrimmed. It is set by the divider ratio (35 units, 6 in the lower leg, 0.157 % of systematic error from the substrate voltage coefficient), the comparator offset and the ripple's asymmetry. Over the ten mismatch samples at tt the mean lay between 7.014 and 7.060 V, with a comparator offset of at most -7.93 mV at the tap and a ratio error of at most 0.337 %.

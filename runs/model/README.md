@@ -6,31 +6,29 @@ The model bench of the sign-off configuration extracts the parameters of the rea
 
 ## Regulation over the supply
 
-Across the supply the model's mean lies 21 to 36 mV below the transistors', against the 150 mV of the model_agreement row, its ripple is 14 to 28 % lower and its wake-up differs by -5 to -2 %.
+Across the supply the model's mean differs from the transistors' by -33 to -24 mV, against the 150 mV of the model_agreement row. Its wake-up differs by -8 to -5 %, its ripple by -11 to +2 % and its power over whole skip cycles by -6 to -2 %, against the 10, 25 and 10 % of the model_wakeup, model_ripple and model_power rows. At HV held at 5 V its output current differs by -2 to -1 %.
 
-| VDD | Voc, Rout | heavy Voc, Rout | Iq, gain | offset, delay | model mean | transistor mean | error | ripple model, transistor | wake-up model, transistor | power model, transistor |
-|---|---|---|---|---|---|---|---|---|---|---|
-| 1.62 V | 9.90 V, 0.534 MOhm | 16.2 V, 1.87 MOhm | 13.9 uA, 5.60 | -1.55 mV, 51.0 ns | 6.995 V | 7.016 V | 21 mV | 69, 80 mV | 21.9, 22.6 us | 19.7, 20.6 uW |
-| 1.71 V | 10.43 V, 0.531 MOhm | 18.1 V, 1.94 MOhm | 14.8 uA, 5.56 | -1.50 mV, 48.6 ns | 6.999 V | 7.027 V | 28 mV | 79, 105 mV | 19.3, 19.9 us | 19.3, 20.8 uW |
-| 1.8 V | 10.96 V, 0.529 MOhm | 20.4 V, 2.04 MOhm | 15.7 uA, 5.54 | -1.48 mV, 46.7 ns | 7.005 V | 7.038 V | 33 mV | 91, 122 mV | 17.3, 18.0 us | 20.2, 21.7 uW |
-| 1.89 V | 11.49 V, 0.518 MOhm | 23.2 V, 2.18 MOhm | 16.7 uA, 5.41 | -1.48 mV, 45.0 ns | 7.012 V | 7.048 V | 36 mV | 103, 143 mV | 15.7, 16.0 us | 21.8, 23.8 uW |
-| 1.98 V | 12.03 V, 0.526 MOhm | 26.1 V, 2.32 MOhm | 17.6 uA, 5.49 | -1.48 mV, 43.6 ns | 7.019 V | 7.052 V | 34 mV | 114, 146 mV | 14.4, 15.1 us | 22.0, 25.3 uW |
+| VDD | Voc, Rout | heavy Voc, Rout | Iq, gain | stored, idle | offset, delays | model mean | transistor mean | error | ripple model, transistor | wake-up model, transistor | power model, transistor |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| 1.62 V | 9.90 V, 0.534 MOhm | 16.2 V, 1.87 MOhm | 13.9 uA, 5.60 | 3.60, 0.52 pF | -1.70 mV, 51.0, 107 ns | 6.992 V | 7.016 V | 24 mV | 82, 80 mV | 21.4, 22.6 us | 19.5, 19.9 uW |
+| 1.71 V | 10.43 V, 0.531 MOhm | 18.1 V, 1.94 MOhm | 14.8 uA, 5.56 | 3.47, 0.41 pF | -1.66 mV, 48.6, 108 ns | 6.999 V | 7.027 V | 28 mV | 97, 105 mV | 18.7, 19.9 us | 20.3, 20.9 uW |
+| 1.8 V | 10.96 V, 0.529 MOhm | 20.4 V, 2.04 MOhm | 15.7 uA, 5.54 | 3.34, 0.25 pF | -1.65 mV, 46.7, 110 ns | 7.009 V | 7.038 V | 28 mV | 116, 122 mV | 16.7, 18.0 us | 21.0, 22.1 uW |
+| 1.89 V | 11.49 V, 0.518 MOhm | 23.2 V, 2.18 MOhm | 16.7 uA, 5.41 | 3.25, 0.12 pF | -1.65 mV, 45.0, 111 ns | 7.015 V | 7.048 V | 33 mV | 127, 143 mV | 15.1, 16.0 us | 21.8, 23.3 uW |
+| 1.98 V | 12.03 V, 0.526 MOhm | 26.1 V, 2.32 MOhm | 17.6 uA, 5.49 | 3.27, 0.08 pF | -1.65 mV, 43.6, 113 ns | 7.020 V | 7.052 V | 32 mV | 146, 146 mV | 13.9, 15.1 us | 23.2, 24.4 uW |
 
 ## Regulation over the load, model at 1.8 V
 
 | load | mean | ripple | wake-up | HV_OK | power | duty | regulating |
 |---|---|---|---|---|---|---|---|
-| 0 uA | 7.022 V | 90 mV | 15.2 us | 16.8 us | 6.1 uW | 0.05 | 0 |
-| 0.25 uA | 7.018 V | 92 mV | 15.7 us | 17.3 us | 9.7 uW | 0.05 | 1 |
-| 0.5 uA | 7.014 V | 91 mV | 16.2 us | 17.8 us | 13.2 uW | 0.15 | 1 |
-| 0.75 uA | 7.010 V | 92 mV | 16.7 us | 18.2 us | 16.7 uW | 0.15 | 1 |
-| 1 uA | 7.005 V | 91 mV | 17.3 us | 19.0 us | 20.2 uW | 0.15 | 1 |
-| 1.25 uA | 7.002 V | 92 mV | 17.9 us | 19.5 us | 23.8 uW | 0.20 | 1 |
-| 1.5 uA | 6.998 V | 92 mV | 18.6 us | 20.2 us | 27.3 uW | 0.25 | 1 |
-| 1.75 uA | 6.993 V | 91 mV | 19.3 us | 21.0 us | 30.8 uW | 0.30 | 1 |
-| 2 uA | 6.989 V | 91 mV | 20.1 us | 22.0 us | 35.5 uW | 0.35 | 1 |
-
-The cycle measure counts regulation only with the pump clock running in 2 to 90 % of the periods of each of the last two quarters of its 20 us window. At 0 uA the divider draws most of the current, the bursts come further apart than a quarter window, and the row reads 0 though the mean holds its level.
+| 0 uA | 7.031 V | 116 mV | 14.7 us | 16.0 us | 6.3 uW | 0.05 | 1 |
+| 0.25 uA | 7.026 V | 112 mV | 15.1 us | 16.5 us | 9.9 uW | 0.10 | 1 |
+| 0.5 uA | 7.019 V | 115 mV | 15.6 us | 17.0 us | 13.6 uW | 0.10 | 1 |
+| 0.75 uA | 7.013 V | 114 mV | 16.1 us | 17.8 us | 17.2 uW | 0.15 | 1 |
+| 1 uA | 7.009 V | 116 mV | 16.7 us | 18.2 us | 20.9 uW | 0.20 | 1 |
+| 1.25 uA | 7.001 V | 115 mV | 17.3 us | 19.0 us | 25.8 uW | 0.25 | 1 |
+| 1.5 uA | 6.994 V | 112 mV | 17.9 us | 19.5 us | 28.2 uW | 0.25 | 1 |
+| 1.75 uA | 6.991 V | 114 mV | 18.6 us | 20.2 us | 31.9 uW | 0.30 | 1 |
+| 2 uA | 6.979 V | 110 mV | 19.3 us | 21.2 us | 36.8 uW | 0.35 | 1 |
 
 ## Train of 20 writes, model at 1.8 V
 
@@ -38,13 +36,13 @@ EN is high from 0.5 to 50 us of every 56 us, with 1 uA following it, and each wi
 
 | figure | least | greatest |
 |---|---|---|
-| wake-up | 17.29 us | 17.29 us |
-| HV_OK | 19.00 us | 19.00 us |
-| mean | 7.0049 V | 7.0049 V |
-| ripple | 91 mV | 91 mV |
+| wake-up | 16.67 us | 16.67 us |
+| HV_OK | 18.25 us | 18.25 us |
+| mean | 7.0094 V | 7.0094 V |
+| ripple | 116 mV | 116 mV |
 
 ## Run
 
-The runs were made on commit 44e7ad5, with no uncommitted change to the design, model or benches.
+The runs were made on commit e0c545b, with no uncommitted change to the design, model or benches.
 
-The supply sweep is `signoff sim signoff/hvgen.toml model --corner tt --samples 0 --at vdd=1.62,1.71,1.8,1.89,1.98 -j 1 --out build/model_records/supply`, which took 12 minutes and exited with status 0 (signoff sim also exits with 1 when a row is missed). Its run folders are under build/model_records/supply.
+The supply sweep is `signoff sim signoff/hvgen.toml model --corner tt --samples 0 --at vdd=1.62,1.71,1.8,1.89,1.98 -j 1 --out build/model_records/supply`, which took 23 minutes and exited with status 0 (signoff sim also exits with 1 when a row is missed). Its run folders are under build/model_records/supply.
