@@ -18,12 +18,12 @@ The last column gives the bench or run that covers each row and its status in th
      - NMOS transfer switches gated straight from the next stage see about one stage gain of gate drive in the blocking phase and return charge. The PMOS gets too little gate drive, so the pump cannot reach 7 V.
      - serious
      - NMOS switches gated from the next stage through a control inverter, the stage 6 NMOS pair cross-coupled. The PMOS pair, first cross-coupled, now has control inverters too (row 17).
-     - open_loop and pump_stage benches, row function_tt. Open loop at slow_cold gives 0.831 of 7 VDD and function_tt is met. The pump_stage row is missed (12.5 to 24.4 % returned) and pending.
+     - open_loop and pump_stage benches, row function_tt. Open loop at slow_cold gives 0.837 of 7 VDD and function_tt is met. The pump_stage row is missed (4.5 to 11.6 % returned) and out of reach after three recorded attempts (row 17).
    * - 2
      - Stage 5 and 6 pump capacitors and the divider's upper capacitor would hold 5.3 to 6.1 V, past the 5.0 V range of the MIM model.
      - serious
      - Two series MIM capacitors of twice the value where a capacitor would see more than 5.0 V, middle node held by a high-value resistor. The divider's upper capacitor is split at the unit-15 node.
-     - cycle bench, mim_max_v against the project row mim_stress. Met at every corner, largest 4.51 V at fast_hot.
+     - cycle bench, mim_max_v against the project row mim_stress. Met at every corner, largest 4.50 V at fast_hot.
    * - 3
      - The poly capacitance of the 28 MOhm divider lags the tap by about 3 us on a ramp, adding ripple and moving the mean.
      - serious
@@ -38,47 +38,47 @@ The last column gives the bench or run that covers each row and its status in th
      - The wake-up budget left out the load line and the charge stored in the stages, so the least-current point takes 42 to 56 us at slow_cold.
      - serious
      - The sizing fits open-circuit voltage and output resistance at three corners from two load points and bounds the slow_cold wake-up estimate to 30 us and the fast_hot ripple estimate to 200 mV.
-     - make rsm with its confirmation runs, wakeup row. Run recorded. The chosen points of both runs missed their confirmation, so the pump keeps the start point (row 18). The wakeup row is met at every corner (worst 24.4 us at slow_cold).
+     - make rsm with its confirmation runs, wakeup row. Run recorded. The chosen points of all three runs missed their confirmation, so the pump keeps the start point (rows 18 and 28). The wakeup row is met at every corner (worst 27.4 us at slow_cold).
    * - 6
      - A falling-edge flop ahead of the clock gate lets the pump run up to a period after the trip, so ripple reaches about 360 mV at fast_hot.
      - serious
      - CMP drives the enable of the kit clock gate directly. The flops serve arming, HV_OK and the fault checks only.
-     - cycle bench, gate_latency_ns, ripple row. Ripple met at every corner (worst 141 mV at fast_hot). The gate stops the pump within half a clock period at tt.
+     - cycle bench, gate_latency_ns, ripple row. Ripple met at every corner (worst 143 mV at fast_hot). The gate stops the pump within half a clock period at tt.
    * - 7
      - With no valid trip the pump runs open loop and passes 10.5 V at fast_hot before the 100 us timeout.
      - serious
      - FAULT stops the pump and discharges HV. The exposure window before the timeout is a known limit for the datasheet.
-     - timeout_fault bench at fast_hot, rows timeout_time, timeout_stop and timeout_discharge. Met, TIMEOUT at 100.0 us and HV under 1.0 V 0.53 us later. The exposure is in row 22.
+     - timeout_fault bench at fast_hot, rows timeout_time, timeout_stop and timeout_discharge. Met, TIMEOUT at 100.0 us and HV under 1.0 V 0.55 us later. The exposure is in row 22.
    * - 8
      - With VREF at 0 V the sequencer arms and trips near 1 V, then reports HV_OK.
      - minor
-     - A trip before the minimum count of cycles is a fault and raises TIMEOUT. The count is 11.5 us (46 periods), since at tt and slow_cold the trip came after the first count of 5 us. It lies between the latest trip with VREF at 0 V and the earliest valid first trip (row 26).
-     - early_trip bench at every corner, rows early_trip_count and early_trip_hv_ok, and early_trip_fault at fast_hot. Met in the CI run, TIMEOUT 6.00 us (tt), 9.25 us (slow_cold) and 4.25 us (fast_hot) into wake-up with HV_OK low. Sequencer bench case VREF at 0 V, met.
+     - A trip before the minimum count of cycles is a fault and raises TIMEOUT. The count was 11.5 us (46 periods), since at tt and slow_cold the trip came after the first count of 5 us, and is 10.5 us (42 periods) with the balanced pump. It lies between the latest trip with VREF at 0 V and the earliest valid first trip (rows 26 and 34).
+     - early_trip bench at every corner, rows early_trip_count and early_trip_hv_ok, and early_trip_fault at fast_hot. Met in the CI run, TIMEOUT 6.25 us (tt), 10.0 us (slow_cold) and 4.25 us (fast_hot) into wake-up with HV_OK low. Sequencer bench case VREF at 0 V, met.
    * - 9
      - The clock gate loads its enable only while CLK is low, so a clock stopped high leaves CLKP high in OFF.
      - minor
      - A kit and3 with EN and RST_N after the clock gate.
-     - powerdown bench with the clock held high and held low. Met in the logic. The powerdown figure is 58.5 nA at fast_hot, met.
+     - powerdown bench with the clock held high and held low. Met in the logic. The powerdown figure is 63.4 nA at fast_hot, met.
    * - 10
      - The clock driver's power was under-budgeted by a factor of about three.
      - minor
      - Budget written as C V f times the duty, about 35 uW in all.
-     - power row. Met at tt, 21.7 uW for the whole macro.
+     - power row. Met at tt, 21.4 uW for the whole macro.
    * - 11
      - Sixteen cycle runs of 120 s plus faults exceed the 30-minute aim of CI.
      - serious
      - One cycle run at most 70 s on one thread. Faults aim at short benches.
-     - CI wall time printed by the CI script, 905 s. A cycle run on the extracted pump took 90 to 153 s on one thread in that run (from the file times of its run folders, the longer ones beside the model benches), over the 70 s aim, and is pending after three attempts.
+     - CI wall time printed by the CI script, 966 s. A cycle run on the extracted pump took 108 to 193 s on one thread in that run (from the file times of its run folders, the longer ones beside the model benches), over the 70 s aim, and is pending after three attempts.
    * - 12
      - A mismatch row runs at the typical corner only, so one row could not hold the mean at the other corners.
      - serious
      - Two rows, the mean at every corner and the mean over ten mismatch samples at tt.
-     - rows hv_mean and hv_mean_mismatch. Both rows met, the mismatch row at 7.014 to 7.060 V.
+     - rows hv_mean and hv_mean_mismatch. Both rows met, the mismatch row at 7.006 to 7.075 V.
    * - 13
      - The g5v0d10v5 models hold the body bias to 5.5 V reverse, so an NMOS on the substrate in stages 5 and 6 is outside the model.
      - serious
      - Isolated p-wells over deep n-well from stage 2, each tied to its stage input, and from stage 1 too since row 23.
-     - cycle bench, vbs_reverse_max_v against the project row body_stress. Met at every corner, largest 1.88 V.
+     - cycle bench, vbs_reverse_max_v against the project row body_stress. Met at every corner, largest 1.75 V.
    * - 14
      - EN falling while the clock stops in the same instant leaves the sequencer in REGULATE, with HV_OK high and the comparator on. An EN low pulse between two clock edges is never seen.
      - serious
@@ -93,7 +93,7 @@ The last column gives the bench or run that covers each row and its status in th
      - The plan asks for every phase low with CLKP low. With both plates of a stage low the PMOS pair conducts backwards, so holding that state through a skip would drain HV. A two-phase driver built from inverter chains also cannot tell a held-low clock from its normal low half.
      - minor
      - We keep PH2 and PH2B high while CLKP is low, in skip mode and in power-down. No static current flows from a plate held high.
-     - powerdown bench, clock held low. Met at fast_hot, 58.5 nA for the worse of the two held states.
+     - powerdown bench, clock held low. Met at fast_hot, 63.4 nA for the worse of the two held states.
 
 Mode-change benches
 -------------------
@@ -157,12 +157,12 @@ The first landing was read as at a design review, from its netlists, benches and
      - Charge recirculates in every stage. The pump_stage bench returned 44 to 79 % of the forward charge. While both plates of a stage are low in the dead time, the output PMOS pair conducts backwards with its gates on the low partner node, and the input NMOS of the charged node feeds the node that has just fallen.
      - serious
      - A control inverter on each output switch gate (own node in, rails on the stage output and the partner node), the input switch's control inverter with its low rail on the partner, and a dead time of 0.6 to 1.1 ns in place of 3 ns, since the output switches no longer need it. With both plates high the input switches' control inverters fight and return more charge, which was the cause of the earlier stage 1 collapse. Seven attempts are in the design failures.
-     - pump_stage bench (reverse_charge, clock_dead_time), open_loop bench (efficiency_pct). At tt on the schematic the returned charge fell from 60 to 10.4 %, and the efficiency at 7 V rose from 31.8 to 49.7 % (one open_loop run each). reverse_charge is still missed on the extracted pump in the CI run (15.8 % at tt, 12.5 % at slow_cold, 24.4 % at fast_hot) and pending.
+     - pump_stage bench (reverse_charge, clock_dead_time), open_loop bench (efficiency_pct). At tt on the schematic the returned charge fell from 60 to 10.4 %, and the efficiency at 7 V rose from 31.8 to 49.7 % (one open_loop run each). reverse_charge stayed missed on the extracted pump (15.8, 12.5 and 24.4 % at tt, slow_cold and fast_hot in the CI run of 5ce1158). With the input switches turned off by their partner (row 29) it is 6.4, 4.5 and 11.6 % in the CI run, out of reach after three recorded attempts (runs/reverse_charge).
    * - 18
      - The sizing's choice was not the pump in cells/, and most of its runs had not settled.
      - serious
      - A second run with Wp 4 to 12 um and Tclk 100 to 250 ns, runs that continue from their own end state and start from the centre's settled state, 1 pF on HV in the open-loop runs, and the wake-up and ripple estimates calibrated against one cycle run each at the centre (factors 1.66 and 0.45). The method is in the document Response-surface sizing of the pump.
-     - make rsm (runs/rsm). 144 of 150 design cases settled. The choice (Wn 8, Wp 12 um, 1.23 pF, 228 ns) missed its confirmation again, since ten design cases and the confirmation at tt ran with the pump's two branches unequal (row 25). The pump keeps Wn = Wp = 4 um, 1 pF and 250 ns, which the CI run regulates at every corner. Pending as rsm_second_run.
+     - make rsm (runs/rsm). 144 of 150 design cases settled. The choice (Wn 8, Wp 12 um, 1.23 pF, 228 ns) missed its confirmation again, since ten design cases and the confirmation at tt ran with the pump's two branches unequal (row 25). The pump keeps Wn = Wp = 4 um, 1 pF and 250 ns, which the CI run regulates at every corner. The third run is row 28.
    * - 19
      - The pump carried 12 % of each MIM capacitance as its met3 bottom plate, about ten times the kit's figure.
      - moderate
@@ -172,7 +172,7 @@ The first landing was read as at a design review, from its netlists, benches and
      - HV started at -0.58 V, since the 1 uA load was on before the macro and DISCH was 0 at the operating point.
      - moderate
      - The load follows EN. The buffered sequencer outputs start from their reset values, because the d_cosim outputs read 0 at the operating point.
-     - cycle bench, row hv_reset (within 0.1 V of 0). Met at every corner in the CI run, within 0.4 uV of 0.
+     - cycle bench, row hv_reset (within 0.1 V of 0). Met at every corner in the CI run, within 0.5 uV of 0.
    * - 21
      - ngspice drops the temperature coefficient of res_xhigh_po, so the comparator's bias current does not move with temperature.
      - moderate
@@ -187,17 +187,17 @@ The first landing was read as at a design review, from its netlists, benches and
      - Stage 1's NMOS sat on the substrate with their sources at VDD. At slow_cold the body effect left the stage in two states, one with half the gain, and the sizing runs there never settled.
      - serious
      - Stage 1 sits in an isolated p-well on VDD like the other stages.
-     - One open-loop run at the sizing's centre at slow_cold and 2.25 uA settled at 8.39 V. The body_stress row is met, at most 1.88 V in the CI run.
+     - One open-loop run at the sizing's centre at slow_cold and 2.25 uA settled at 8.39 V. The body_stress row is met, at most 1.75 V in the CI run.
    * - 24
      - The divider's worst of ten mismatch samples gave a ratio error of +0.54 %.
      - moderate
      - Units 0.69 um wide. The larger poly capacitance needs Cup = 4.0 pF, so HV carries 3.8 pF of divider.
      - divider_ratio_mismatch row, ten samples at tt. Met in the CI run, worst +0.34 % (sample 3). Wake-up at tt is 18.0 us, inside the 20 us stretch row.
    * - 25
-     - In open-loop runs from some presets the pump's two branches settle unequal, with HV lower at light load than at heavy load. It showed in ten of 75 design cases of the sizing, mostly with Wp = 12 um or Wn = 8 um, and at the chosen point at tt, also with 10 pF on HV.
+     - In open-loop runs from some presets the pump's two branches settle unequal, with HV lower at light load than at heavy load. It showed in ten design runs of the second sizing run (of its 150 design cases), mostly with Wp = 12 um or Wn = 8 um, and at the chosen point at tt, also with 10 pF on HV.
      - serious
-     - Not found yet. The control inverters' partner rails are not the cause (the same state with both rails on the stage input). The cycle bench, which starts from 0 V, regulates at every corner at the sizes kept.
-     - Open. Listed with rsm_second_run.
+     - Found and removed, row 29.
+     - branch_balance row, met at every corner in the CI run.
 
 Found while the model and the sequencer's benches were built
 ------------------------------------------------------------
@@ -220,4 +220,59 @@ Found while the model and the sequencer's benches were built
      - The pump's load line bends near 8 V. With HV held, the pump delivers 8.8 uA at 1 V and 6.6 uA at 7 V at tt, while the line through the 0.5 and 2 uA points promises up to twice that at low HV. A model built on that line alone woke up in 8.3 us against 18.0 us on transistors. The same line fed the sizing's wake-up estimate, which is why its calibration factor came out at 1.66.
      - moderate
      - The model takes a second line from HV held at half the target and at the target, and pumps the lower of the two.
-     - model bench, row model_agreement. Met at every corner in the CI run (worst 0.051 V at slow_cold).
+     - model bench, row model_agreement. Met at every corner in the CI run (worst 0.051 V at slow_cold). The model is refitted in row 34.
+
+Review of the drawn pump, the model and the datasheet
+-----------------------------------------------------
+
+The landed tree was read again as at a design review, with a clean-clone CI run, the waveforms of its cycle runs, its sizing tables and its extracted netlists. Each finding has a fix or an explanation and the run that covers it. "CI run" means the whole run named in the README's results table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Finding
+     - Severity
+     - Fix
+     - Covered by, status
+   * - 28
+     - The surface chose a degenerate point. The second run's fits of HV at two loads predicted Rout 0.0001 MOhm and a current limit of 15 mA at tt, and only slow_cold's wake-up and fast_hot's ripple were bounded. The leave-one-out error of HV at tt was larger than the difference between the two loads, so even the sign of Rout was not set by the fit.
+     - serious
+     - Runs screened for settling and branch balance. Voc and the log of the conductance fitted at each corner in Wn, Wp, Cpump and the clock frequency, with the leave-one-out error of every figure. Rout at least 0.3 of the ideal ladder's N / (2 f C) and its leave-one-out error under a third of it. Wake-up at most 20 us and ripple at most 150 mV at every corner, the ripple with half a period more of stop latency (Design failures, No feasible point in the third sizing run).
+     - runs/rsm. All 150 design cases settled balanced. The leave-one-out error of Rout is 6, 29 and 7 % of its value at tt, slow_cold and fast_hot. The choice (Wn 2, Wp 12 um, 0.7 pF, 122 ns, fast_hot ripple binding) held 31 of 33 figures within their leave-one-out errors and missed two at tt, so it is not confirmed and the pump keeps the start point. Pending as rsm_third_run.
+   * - 29
+     - Ten design runs settled with the pump's branches unequal, the cause unknown, and the settle test watched only HV.
+     - serious
+     - The mechanism is in the design failures (Unequal branches in the sizing runs): a wide input switch held its own node and so its own gate, and the branches, which share only the stage outputs, stayed a stage apart. The input switch's control inverter now takes its input from the stage output and switches by its rails, the output switch's inverter PMOS is railed on the next stage's node, and a 0.5 pF MIM ladder joins the stage outputs. The sizing's runs record the branch difference.
+     - branch_balance bench, three copies of the pump core from a symmetric start and 1 V apart either way, project row branch_balance (50 mV) at every corner. Met in the CI run at every corner, at most 0.57 mV (fast_hot). The pump before the change stayed 0.52 and 0.60 V apart from those starts at tt.
+   * - 30
+     - The extraction counts each MIM twice where metal4 covers metal3, about 44 fF beside each 1 pF MIM, so every extracted figure of the pump is slightly optimistic.
+     - moderate
+     - A tool row in signoff/pending with the measured effect. The pump_core_no_overlap bench runs the open-loop deck on the extracted netlist with those capacitors removed, with its own row beside open_loop.
+     - hv_pump configuration, rows open_loop and open_loop_no_overlap. On the redrawn pump 22 capacitors of 1345 fF in all, and 9.112 V against 9.061 V at slow_cold (hv_pump configuration in the CI run).
+   * - 31
+     - The layout fault opened every branch at once, so any net count caught it, and no fault guarded the high-voltage spacings.
+     - moderate
+     - Two more planted faults: crossed_spines moves one branch of stage 1 onto the wrong spines with the same device and net counts, and near_drive_well puts the drive PMOS 3.55 um from their deep n-well.
+     - hv_pump configuration, faults. crossed_spines and missing_node_via caught by LVS, near_drive_well by DRC (Magic's nwell.7), in the CI run.
+   * - 32
+     - About 30 % of the 28 942 um2 floorplan held almost nothing, the four clock tracks carried 46.9 to 77.7 fF to VSS, and the layout script repeated the sizes of the schematic.
+     - moderate
+     - The pump drawn again. The script reads Wn, Wp, Cpump and the ladder capacitance from the .subckt line, each clock stays on one side of the row, and an n-well on HV under the second pair's tracks evens their loads.
+     - 21 522 um2 with the ladder. The four tracks carry 35.5 to 37.1 fF to VSS, project row clock_load_spread (10 %), 4.7 % (hv_pump configuration in the CI run). Drawn clean and matching at six sizes across the sizing's cube, outside any make target.
+   * - 33
+     - When the discharge switch pulls HV down, the stage nodes hold their charge, so a p-well can stand above its deep n-well and the stage 6 drains above HV, which the extraction cannot show as current.
+     - moderate
+     - The timeout_fault and cycle benches print the largest forward bias of every well and of the stage 6 drains while HV falls. The ladder pulls each stage node down with HV. What remains is a known limit in the datasheet.
+     - timeout_fault bench at fast_hot and cycle bench at every corner, figures forward_max_v. Not mended. In the CI run up to 1.42 V (stage 6 well, timeout at fast_hot) and 1.75 V (stage 6 well, disable at slow_cold), a known limit in the datasheet with every figure.
+   * - 34
+     - The model assumed the stages' stored charge (2 N Cpump / 3) and used one comparator delay for both edges, its regulated mean could not tell a wrong load line, and its ripple and power were 23 to 27 % and 7 to 10 % under the transistors' with no limit.
+     - moderate
+     - The model bench measures the stored capacitance from a step of the held HV with the pump stopped, uses the measured falling delay, checks the pump against HV held at 5 V, and prints the model's wake-up, ripple and power against the transistors'. The 8 pF minimum load is confirmed on transistors at fast_hot with no load current.
+     - model bench, project rows model_wakeup and model_power (10 %) and model_ripple (25 %) at every corner, met in the CI run (worst -5.4 % wake-up at tt, -9.1 % power at fast_hot, -15.0 % ripple at slow_cold). first_trip bench at fast_hot with 8 pF and no load, rows first_trip_count and first_trip_valid, and runs/model.
+   * - 35
+     - Stale texts: the reverse_charge reason quoted schematic figures only, the datasheet's model table named a CI run it did not come from, the sizing document and the README gave old counts, and a row judged at one corner read as a worst.
+     - minor
+     - Each figure corrected and named by its run. Rows judged at one corner say so in the results tables.
+     - README, datasheet, runs/ and signoff/pending as of the CI run.

@@ -26,7 +26,7 @@ Pump and clock driver
   The rest flows through the input switch of the node that is about to rise, in the dead time and in the first part of its rising edge, before its control inverter turns it off. The reverse_charge row stays open. The same changes raised the open-loop output at tt from 9.46 to 10.5 V at 1 uA and cut the supply current there from 41.3 to 19.1 uA.
 - **Stage 1 in two states at slow_cold.** The first sizing runs at slow_cold and 2.25 uA never settled at the centre point. HV fell for 10 us with stage 1 at a gain of 0.5 VDD, then rose by 0.9 V in 3 us as stage 1 reached 0.8 VDD. Stage 1's NMOS sat on the substrate with their sources at VDD or above, so the body effect at -20 C left the control inverters' NMOS with about 0.3 V of overdrive. In a run of that deck with stage 1's NMOS in a p-well on VDD, HV settled at 8.39 V with a slope of 0.5 mV/us. Stage 1 now sits in an isolated p-well like the others. Gating stage 1's output switches from the partner node also settled, at 7.97 V.
 - **Slow settling of the sizing runs.** The first sizing run settled 130 of 323 tries. With 10 pF on HV the slowest points settle with a time constant near 12 us, and a rerun stretched to the value that the trend extrapolated to overshot in both directions. The open-loop runs now carry 1 pF on HV, since the load line is a DC figure, start from the centre's settled state, and continue from their own end state when they have not settled. The second run settled 144 of its 150 design cases.
-- **Unequal branches in the sizing runs.** The second sizing run chose Wn 8 um, Wp 12 um, 1.23 pF and 228 ns, and its confirmation at tt gave 8.49 V at 0.75 uA but 9.53 V at 2.25 uA. In the light-load run the two branches of every stage settled unequal (stage 1's node a fell to 1.06 V, node b to 1.71 V), while the heavy-load run was symmetric. Ten of the 75 design cases had the same rising load line, and the fit took them in, so it predicted an output resistance near zero at the choice. The same run from the same state with 10 pF on HV, and with both control inverters' low rails on the stage input, stayed unequal. We found the cause in open-loop runs of the schematic pump with its clock driver at tt and 0.75 uA, from the sizing's preset with every node a 0.5 V above its level and every node b 0.5 V below, outside any make target.
+- **Unequal branches in the sizing runs.** The second sizing run chose Wn 8 um, Wp 12 um, 1.23 pF and 228 ns, and its confirmation at tt gave 8.49 V at 0.75 uA but 9.53 V at 2.25 uA. In the light-load run the two branches of every stage settled unequal (stage 1's node a fell to 1.06 V, node b to 1.71 V), while the heavy-load run was symmetric. Ten of its 150 design cases had the same rising load line, and the fit took them in, so it predicted an output resistance near zero at the choice. The same run from the same state with 10 pF on HV, and with both control inverters' low rails on the stage input, stayed unequal. We found the cause in open-loop runs of the schematic pump with its clock driver at tt and 0.75 uA, from the sizing's preset with every node a 0.5 V above its level and every node b 0.5 V below, outside any make target.
 
   - At the second run's choice the input switch of stage 1's node a stayed on through the whole cycle: its gate never fell below 3.75 V while its source sat at VDD. When the node's clock rose, the wide switch held the node near VDD (it peaked at 2.70 V), so the node never rose to the next stage's node a (3.65 V at its low), and the control inverter's PMOS, gated by the node and railed on that next node, stayed on and held the gate high. A switch that holds its own node holds its own gate: a latch. The output switches latch the same way when their node falls, and wide switches make both likely.
   - The stage outputs hold no charge of their own. In one phase s(k) carries node a(k) into a(k+1) and in the other b(k) into b(k+1), so the two branches are two ladders that share only wires. At the kept size from the same start, stage 4's node b sat 0.6 V above node a's low level where it should have stood a stage gain above it. The control inverters, railed on the partner, then never switched, and the branches stayed up to 1.4 V apart for the whole 36 us run (HV 10.47 V against 10.92 V balanced).

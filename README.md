@@ -42,66 +42,72 @@ The clock gate's enable is "pumping allowed and not CMP", taken straight from th
 
 ## Results
 
-The figures below come from the whole run of `signoff run signoff/hvgen.toml` that the CI script made on a clean clone of commit 5ce1158, at the corners tt (1.8 V, 25 C), slow_cold (ss, 1.62 V, -20 C) and fast_hot (ff, 1.98 V, 85 C). The source column says what gave each figure. Every bench marked extracted simulated the pump's extracted layout (Magic, capacitance only), in the mismatch run too, as the netlists in the run folders show, with the other blocks as schematic netlists with estimated wire loads. signoff's own table (values.csv) labels the deck benches' figures as schematic all the same. Model is the real-number model in Icarus, RTL the sequencer alone, and flow the sequencer after the OpenROAD flow. Worst is the worst corner, and a mismatch row is the worst of ten fixed-seed samples at tt.
+The figures below come from the whole run of `signoff run signoff/hvgen.toml` that the CI script made on a clean clone of commit 6784a16 (966 s in all), at the corners tt (1.8 V, 25 C), slow_cold (ss, 1.62 V, -20 C) and fast_hot (ff, 1.98 V, 85 C). The source column says what gave each figure. Every bench marked extracted simulated the pump's extracted layout (Magic, capacitance only), in the mismatch run too, as the netlists in the run folders show, with the other blocks as schematic netlists with estimated wire loads. signoff's own table (values.csv) labels the deck benches' figures as schematic all the same. Model is the real-number model in Icarus, RTL the sequencer alone, and flow the sequencer after the OpenROAD flow. Worst is the worst corner, and a row judged at one corner only says so in the where column. A mismatch row is the worst of ten fixed-seed samples at tt.
 
 | row | limit | worst | where | source | status |
 |---|---|---|---|---|---|
-| function_tt | at least 1 | 1 | tt | extracted | met |
+| function_tt | at least 1 | 1 | tt only | extracted | met |
 | function | at least 1 | 1 | tt | extracted | met |
-| hv_mean | 6.7 to 7.3 V | 7.043 V | slow_cold | extracted | met |
-| hv_mean_mismatch | 6.7 to 7.3 V | 7.06 V | tt sample 9 | extracted | met |
-| wakeup | at most 40 us | 24.39 us | slow_cold | extracted | met |
-| ripple | at most 300 mV | 140.9 mV | fast_hot | extracted | met |
-| power | at most 55 uW | 21.74 uW | tt | extracted | met |
-| pd_current | at most 200 nA | 58.5 nA | fast_hot | extracted | met |
-| discharge | at most 5 us | 0.7978 us | slow_cold | extracted | met |
-| open_loop (stretch) | at least 0.7 of 7 VDD | 0.8308 | slow_cold | extracted | met |
-| wakeup_fast (stretch) | at most 20 us | 18.0 us | tt | extracted | met |
-| model_agreement | at most 0.15 V | 0.05144 V | slow_cold | model against extracted | met |
+| hv_mean | 6.7 to 7.3 V | 7.041 V | slow_cold | extracted | met |
+| hv_mean_mismatch | 6.7 to 7.3 V | 7.075 V | tt sample 2 | extracted | met |
+| wakeup | at most 40 us | 27.39 us | slow_cold | extracted | met |
+| ripple | at most 300 mV | 142.8 mV | fast_hot | extracted | met |
+| power | at most 55 uW | 21.42 uW | tt only | extracted | met |
+| pd_current | at most 200 nA | 63.37 nA | fast_hot only | extracted | met |
+| discharge | at most 5 us | 0.8207 us | slow_cold | extracted | met |
+| model_agreement | at most 0.15 V | 0.05129 V | slow_cold | model against extracted | met |
+| open_loop (stretch) | at least 0.7 of 7 VDD | 0.8369 | slow_cold only | extracted | met |
+| wakeup_fast (stretch) | at most 20 us | 18.63 us | tt | extracted | met |
 | logic_bench | at most 0 | 0 | no corner | model | met |
 | logic_reset | at most 0 | 0 | no corner | RTL | met |
 | flow_route | at most 0 | 0 | no corner | flow | met |
-| flow_setup_slow | at least 0 ns | 9.361 ns | ss_n40C_1v60 | flow | met |
-| flow_hold_slow | at least 0 ns | 0.6535 ns | ss_n40C_1v60 | flow | met |
-| flow_setup_fast | at least 0 ns | 9.832 ns | ff_n40C_1v95 | flow | met |
-| flow_hold_fast | at least 0 ns | 0.1615 ns | ff_n40C_1v95 | flow | met |
-| hv_reset | -0.1 to 0.1 V | 3.3e-07 V | fast_hot | extracted | met |
-| mim_stress | at most 5.0 V | 4.506 V | fast_hot | extracted | met |
-| vds_stress | at most 10.5 V | 1.984 V | tt | extracted | met |
-| vgs_stress | at most 5.5 V | 3.031 V | fast_hot | extracted | met |
-| vgd_stress | at most 5.5 V | 2.985 V | fast_hot | extracted | met |
-| body_stress | at most 5.5 V | 1.883 V | tt | extracted | met |
+| flow_setup_slow | at least 0 ns | 9.361 ns | no corner | flow | met |
+| flow_hold_slow | at least 0 ns | 0.6523 ns | no corner | flow | met |
+| flow_setup_fast | at least 0 ns | 9.832 ns | no corner | flow | met |
+| flow_hold_fast | at least 0 ns | 0.1612 ns | no corner | flow | met |
+| hv_reset | -0.1 to 0.1 V | 5.003e-07 V | fast_hot | extracted | met |
+| mim_stress | at most 5 V | 4.497 V | fast_hot | extracted | met |
+| vds_stress | at most 10.5 V | 2.054 V | fast_hot | extracted | met |
+| vgs_stress | at most 5.5 V | 3.141 V | fast_hot | extracted | met |
+| vgd_stress | at most 5.5 V | 3.051 V | fast_hot | extracted | met |
+| body_stress | at most 5.5 V | 1.754 V | fast_hot | extracted | met |
 | comparator_above | at least 1 | 1 | tt | schematic | met |
 | comparator_below | at least 1 | 1 | tt | schematic | met |
 | comparator_high | at least 90 % | 98.34 % | slow_cold | schematic | met |
-| comparator_low | -5 to 10 % | 3.9e-05 % | slow_cold | schematic | met |
+| comparator_low | -5 to 10 % | 3.89e-05 % | slow_cold | schematic | met |
 | comparator_delay | at most 100 ns | 60.38 ns | slow_cold | schematic | met |
 | comparator_off | at most 20 nA | 4.338 nA | fast_hot | schematic | met |
 | comparator_off_low | at least 1 | 1 | tt | schematic | met |
 | divider_ratio | -0.5 to 0.5 % | 0.1571 % | fast_hot | schematic | met |
 | divider_ramp | -50 to 50 mV | -21.35 mV | fast_hot | schematic | met |
 | discharge_sink | at least 50 uA | 97.07 uA | slow_cold | schematic | met |
-| clock_dead_time | 0.3 to 5 ns | 0.5991 ns | fast_hot | extracted | met |
-| reverse_charge | at most 5 % | 24.42 % | fast_hot | extracted | missed |
-| timeout_time | 99.75 to 100.25 us | 100 us | fast_hot | extracted | met |
-| timeout_stop | at least 1 | 1 | fast_hot | extracted | met |
-| timeout_discharge | at most 5 us | 0.5321 us | fast_hot | extracted | met |
-| early_trip_fault | at most 5 us | 4.25 us | fast_hot | extracted | met |
-| early_trip_count | at most 11.5 us | 9.25 us | slow_cold | extracted | met |
+| clock_dead_time | 0.3 to 5 ns | 0.5761 ns | fast_hot | extracted | met |
+| reverse_charge | at most 5 % | 11.57 % | fast_hot | extracted | missed, out of reach |
+| branch_balance | at most 50 mV | 0.569 mV | fast_hot | extracted | met |
+| timeout_time | 99.75 to 100.25 us | 100 us | fast_hot only | extracted | met |
+| timeout_stop | at least 1 | 1 | fast_hot only | extracted | met |
+| timeout_discharge | at most 5 us | 0.5493 us | fast_hot only | extracted | met |
+| early_trip_fault | at most 5 us | 4.25 us | fast_hot only | extracted | met |
+| early_trip_count | at most 10.5 us | 10 us | slow_cold | extracted | met |
 | early_trip_hv_ok | at least 1 | 1 | tt | extracted | met |
-| enable_restart | at least 1 | 1 | fast_hot | extracted | met |
+| first_trip_count | at least 10.5 us | 12.3 us | fast_hot only | extracted | met |
+| first_trip_valid | at least 1 | 1 | fast_hot only | extracted | met |
+| enable_restart | at least 1 | 1 | fast_hot only | extracted | met |
 | comparator_offset | -10 to 10 mV | -7.934 mV | tt sample 1 | schematic | met |
 | divider_ratio_mismatch | -0.5 to 0.5 % | 0.3368 % | tt sample 3 | schematic | met |
+| model_wakeup | -10 to 10 % | -5.445 % | tt | model against extracted | met |
+| model_power | -10 to 10 % | -9.091 % | fast_hot | model against extracted | met |
+| model_ripple | -25 to 25 % | -14.97 % | slow_cold | model against extracted | met |
 
-The rows from hv_reset on are the project's own. The timeout, early_trip_fault and enable_restart rows run at fast_hot only. The pump's own configuration, `signoff run signoff/hv_pump.toml`, passes DRC, LVS and extraction of the drawn pump and its open-loop row (8.26 V at 1.25 uA at its worst corner against 7.94 V), SIGNOFF PASS in the same CI run. The whole configuration ends SIGNOFF OPEN, since reverse_charge is missed. It and the other open items are listed in signoff/pending with their reasons and best figures. Four planted faults are caught in the same run: crossed_feedback (clock driver, by clock_dead_time), narrow_reference_input (comparator, by comparator_below, and it moves the model's threshold), synchronous_clear (sequencer, by logic_bench) and missing_node_via (pump layout, by LVS).
+The rows from hv_reset on are the project's own. The pump's own configuration, `signoff run signoff/hv_pump.toml`, passes DRC, LVS and extraction of the drawn pump, its open-loop row (9.11 V at 1.25 uA at slow_cold against 7.94 V), the same without the MIM overlap (9.06 V) and the clock-load row (4.66 %), SIGNOFF PASS in the same CI run, with its three planted layout faults caught. The whole configuration ends SIGNOFF OPEN, since reverse_charge is missed. It is out of reach after three recorded attempts (runs/reverse_charge), and it and the other open items are listed in signoff/pending with their reasons and best figures. Three more planted faults are caught in the same run: crossed_feedback (clock driver, by clock_dead_time), narrow_reference_input (comparator, by comparator_below, and it moves the model's threshold) and synchronous_clear (sequencer, by logic_bench).
 
-In the same CI run the open_loop bench gives an efficiency of 49.5 % at slow_cold with HV held at 7.0 V (output power over supply power of clock driver and pump). With no valid trip the pump reaches 10.98 V at fast_hot and a MIM capacitor holds more than 5.0 V for 81.7 us before the timeout stops it (timeout_fault bench). The datasheet (doc/datasheet.md) states this and the other known limits.
+The branches of the pump stay within 0.57 mV of each other from a symmetric start and from every node a 1 V above or below its partner (branch_balance). The minimum count of 10.5 us lies between the TIMEOUT with VREF at 0 V at slow_cold (10.0 us) and the first valid trip at fast_hot with 8 pF and no load (12.3 us). In the same CI run the open_loop bench gives an efficiency of 49.4 % at slow_cold with HV held at 7.0 V (output power over supply power of clock driver and pump). With no valid trip the pump reaches 11.08 V at fast_hot and a MIM capacitor holds more than 5.0 V for 80.4 us before the timeout stops it (timeout_fault bench), and while HV falls a p-well stands up to 1.42 V above its deep n-well. The datasheet (doc/datasheet.md) states these and the other known limits.
 
 ## Model
 
 The real-number model in model/ describes pump, comparator, divider, discharge switch and clock gate in SystemVerilog around the sequencer's RTL and runs in Icarus. The pump is the lower of two load lines, each an open-circuit voltage behind an output resistance, charged in clock half periods, and its capacitance at HV is measured by steps of the held HV. The model bench of the sign-off run (`python3 -m measure.model`) takes the parameters at its corner from short transistor runs with the extracted pump, runs the transistor cycle deck, runs the model with the same timing, and compares the regulated means (model_agreement) and, in rows of our own, the wake-up, ripple and power. The datasheet describes the model and lists its parameters.
 
-In the CI run the model's regulated mean lies 0.033 V (tt), 0.051 V (slow_cold) and 0.005 V (fast_hot) under the transistors', against 0.15 V. Its ripple is 91, 66 and 108 mV against 122, 90 and 141 mV, its wake-up 17.3, 22.8 and 14.6 us against 18.0, 24.4 and 14.4 us, and its power at tt 20.2 uW against 21.7 uW. The model was refitted after that run. In single runs of the model bench on commit d4e7b24 its mean lies 0.028, 0.054 and 0.006 V under the transistors', its ripple 5.5, 11.9 and 7.0 % under, its wake-up 7.4, 6.8 and 0.6 % early and its power 5.1, 2.6 and 8.5 % under, every model row met (datasheet, Model).
+In the CI run the model's regulated mean lies 0.032 V (tt), 0.051 V (slow_cold) and 0.005 V (fast_hot) under the transistors', against 0.15 V. Its wake-up is 5.4, 3.4 and 1.7 % early, its ripple 10.6, 15.0 and 13.8 % under and its power over whole skip cycles 3.5, 4.6 and 9.1 % under, against rows of 10, 25 and 10 % (datasheet, Model).
 
 `make model_records` runs the model bench at tt over the supply and the model alone over the load and through a train of 20 writes (runs/model).
 
@@ -133,7 +139,7 @@ The tests run pytest, then `signoff run` on each configuration in signoff/, and 
 
     make test
 
-Both need ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Magic, KLayout, Yosys, OpenROAD with its stock flow under `FLOW_HOME`, the SKY130 kit under `PDK_ROOT`, Python 3 with numpy, scipy and pytest, and the sign-off command `signoff`. The project needs `signoff`, which judges every row of the specification. Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list in signoff/pending. The CI script, which installs what it needs, builds the netlists, the sequencer and the pump layout, and then runs `make test`, took 905 s on a clean clone of commit 5ce1158.
+Both need ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Magic, KLayout, Yosys, OpenROAD with its stock flow under `FLOW_HOME`, the SKY130 kit under `PDK_ROOT`, Python 3 with numpy, scipy and pytest, and the sign-off command `signoff`. The project needs `signoff`, which judges every row of the specification. Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list in signoff/pending. The CI script, which installs what it needs, builds the netlists, the sequencer and the pump layout, and then runs `make test`, took 966 s on a clean clone of commit 6784a16.
 
 Other targets, none of them part of the tests:
 

@@ -2,7 +2,7 @@
 
 ## Design
 
-The macro makes the 7.0 V write voltage of a passive UHF RFID tag's EEPROM from the tag's rectified 1.62 to 1.98 V supply, on SKY130, at -20 to 85 C. A six-stage charge-transfer-switch pump with two branches a stage is clocked in bursts. Each stage's switches are gated through small control inverters, so that they block fully in the off phase. The input switch's inverter switches by its rails, which fall as the partner node falls, so the switch is off before its own node rises, and a MIM ladder between the stage outputs keeps the two branches of every stage balanced from any start. A res_xhigh_po divider with MIM speed-up capacitors and a five-transistor comparator stop the clock when HV is above 7.0 V and restart it below (skip mode). A SystemVerilog sequencer starts the pump on EN, raises HV_OK at the first valid trip, raises TIMEOUT when none comes in 100 us or one comes too early, and discharges HV when EN falls. At the typical corner the macro draws about 22 uW while it holds 7.0 V into 1 uA.
+The macro makes the 7.0 V write voltage of a passive UHF RFID tag's EEPROM from the tag's rectified 1.62 to 1.98 V supply, on SKY130, at -20 to 85 C. A six-stage charge-transfer-switch pump with two branches a stage is clocked in bursts. Each stage's switches are gated through small control inverters, so that they block fully in the off phase. The input switch's inverter switches by its rails, which fall as the partner node falls, so the switch is off before its own node rises, and a MIM ladder between the stage outputs keeps the two branches of every stage balanced from any start. A res_xhigh_po divider with MIM speed-up capacitors and a five-transistor comparator stop the clock when HV is above 7.0 V and restart it below (skip mode). A SystemVerilog sequencer starts the pump on EN, raises HV_OK at the first valid trip, raises TIMEOUT when none comes in 100 us or one comes too early, and discharges HV when EN falls. At the typical corner the macro draws about 21 uW while it holds 7.0 V into 1 uA.
 
 ```
  CLK ──> dlclkp ──> and3 ──CLKP──> hv_clkgen ──PH1,PH1B,PH2,PH2B──> hv_pump ──HV──┬──> HV (1 uA, 10 pF)
@@ -44,56 +44,62 @@ A trip within the minimum count raises TIMEOUT and discharges HV. This catches a
 
 ## Specification and results
 
-The figures come from the whole sign-off run (`signoff run signoff/hvgen.toml`) that the CI script made on a clean clone of commit 5ce1158, at tt (1.8 V, 25 C), slow_cold (ss, 1.62 V, -20 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 85 C, low). Worst is the worst corner, and a mismatch row is the worst of ten fixed-seed samples at tt. The rows from hv_reset on are the project's own.
+The figures come from the whole sign-off run (`signoff run signoff/hvgen.toml`) that the CI script made on a clean clone of commit 6784a16, at tt (1.8 V, 25 C), slow_cold (ss, 1.62 V, -20 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 85 C, low). Worst is the worst corner, and a row judged at one corner only says so in the where column. A mismatch row is the worst of ten fixed-seed samples at tt. The rows from hv_reset on are the project's own.
 
 | row | limit | worst | where | source | status |
 |---|---|---|---|---|---|
-| function_tt | at least 1 | 1 | tt | extracted | met |
+| function_tt | at least 1 | 1 | tt only | extracted | met |
 | function | at least 1 | 1 | tt | extracted | met |
-| hv_mean | 6.7 to 7.3 V | 7.043 V | slow_cold | extracted | met |
-| hv_mean_mismatch | 6.7 to 7.3 V | 7.06 V | tt sample 9 | extracted | met |
-| wakeup | at most 40 us | 24.39 us | slow_cold | extracted | met |
-| ripple | at most 300 mV | 140.9 mV | fast_hot | extracted | met |
-| power | at most 55 uW | 21.74 uW | tt | extracted | met |
-| pd_current | at most 200 nA | 58.5 nA | fast_hot | extracted | met |
-| discharge | at most 5 us | 0.7978 us | slow_cold | extracted | met |
-| open_loop (stretch) | at least 0.7 of 7 VDD | 0.8308 | slow_cold | extracted | met |
-| wakeup_fast (stretch) | at most 20 us | 18.0 us | tt | extracted | met |
-| model_agreement | at most 0.15 V | 0.05144 V | slow_cold | model against extracted | met |
+| hv_mean | 6.7 to 7.3 V | 7.041 V | slow_cold | extracted | met |
+| hv_mean_mismatch | 6.7 to 7.3 V | 7.075 V | tt sample 2 | extracted | met |
+| wakeup | at most 40 us | 27.39 us | slow_cold | extracted | met |
+| ripple | at most 300 mV | 142.8 mV | fast_hot | extracted | met |
+| power | at most 55 uW | 21.42 uW | tt only | extracted | met |
+| pd_current | at most 200 nA | 63.37 nA | fast_hot only | extracted | met |
+| discharge | at most 5 us | 0.8207 us | slow_cold | extracted | met |
+| model_agreement | at most 0.15 V | 0.05129 V | slow_cold | model against extracted | met |
+| open_loop (stretch) | at least 0.7 of 7 VDD | 0.8369 | slow_cold only | extracted | met |
+| wakeup_fast (stretch) | at most 20 us | 18.63 us | tt | extracted | met |
 | logic_bench | at most 0 | 0 | no corner | model | met |
 | logic_reset | at most 0 | 0 | no corner | RTL | met |
 | flow_route | at most 0 | 0 | no corner | flow | met |
-| flow_setup_slow | at least 0 ns | 9.361 ns | ss_n40C_1v60 | flow | met |
-| flow_hold_slow | at least 0 ns | 0.6535 ns | ss_n40C_1v60 | flow | met |
-| flow_setup_fast | at least 0 ns | 9.832 ns | ff_n40C_1v95 | flow | met |
-| flow_hold_fast | at least 0 ns | 0.1615 ns | ff_n40C_1v95 | flow | met |
-| hv_reset | -0.1 to 0.1 V | 3.3e-07 V | fast_hot | extracted | met |
-| mim_stress | at most 5.0 V | 4.506 V | fast_hot | extracted | met |
-| vds_stress | at most 10.5 V | 1.984 V | tt | extracted | met |
-| vgs_stress | at most 5.5 V | 3.031 V | fast_hot | extracted | met |
-| vgd_stress | at most 5.5 V | 2.985 V | fast_hot | extracted | met |
-| body_stress | at most 5.5 V | 1.883 V | tt | extracted | met |
+| flow_setup_slow | at least 0 ns | 9.361 ns | no corner | flow | met |
+| flow_hold_slow | at least 0 ns | 0.6523 ns | no corner | flow | met |
+| flow_setup_fast | at least 0 ns | 9.832 ns | no corner | flow | met |
+| flow_hold_fast | at least 0 ns | 0.1612 ns | no corner | flow | met |
+| hv_reset | -0.1 to 0.1 V | 5.003e-07 V | fast_hot | extracted | met |
+| mim_stress | at most 5 V | 4.497 V | fast_hot | extracted | met |
+| vds_stress | at most 10.5 V | 2.054 V | fast_hot | extracted | met |
+| vgs_stress | at most 5.5 V | 3.141 V | fast_hot | extracted | met |
+| vgd_stress | at most 5.5 V | 3.051 V | fast_hot | extracted | met |
+| body_stress | at most 5.5 V | 1.754 V | fast_hot | extracted | met |
 | comparator_above | at least 1 | 1 | tt | schematic | met |
 | comparator_below | at least 1 | 1 | tt | schematic | met |
 | comparator_high | at least 90 % | 98.34 % | slow_cold | schematic | met |
-| comparator_low | -5 to 10 % | 3.9e-05 % | slow_cold | schematic | met |
+| comparator_low | -5 to 10 % | 3.89e-05 % | slow_cold | schematic | met |
 | comparator_delay | at most 100 ns | 60.38 ns | slow_cold | schematic | met |
 | comparator_off | at most 20 nA | 4.338 nA | fast_hot | schematic | met |
 | comparator_off_low | at least 1 | 1 | tt | schematic | met |
 | divider_ratio | -0.5 to 0.5 % | 0.1571 % | fast_hot | schematic | met |
 | divider_ramp | -50 to 50 mV | -21.35 mV | fast_hot | schematic | met |
 | discharge_sink | at least 50 uA | 97.07 uA | slow_cold | schematic | met |
-| clock_dead_time | 0.3 to 5 ns | 0.5991 ns | fast_hot | extracted | met |
-| reverse_charge | at most 5 % | 24.42 % | fast_hot | extracted | missed |
-| timeout_time | 99.75 to 100.25 us | 100 us | fast_hot | extracted | met |
-| timeout_stop | at least 1 | 1 | fast_hot | extracted | met |
-| timeout_discharge | at most 5 us | 0.5321 us | fast_hot | extracted | met |
-| early_trip_fault | at most 5 us | 4.25 us | fast_hot | extracted | met |
-| early_trip_count | at most 11.5 us | 9.25 us | slow_cold | extracted | met |
+| clock_dead_time | 0.3 to 5 ns | 0.5761 ns | fast_hot | extracted | met |
+| reverse_charge | at most 5 % | 11.57 % | fast_hot | extracted | missed, out of reach |
+| branch_balance | at most 50 mV | 0.569 mV | fast_hot | extracted | met |
+| timeout_time | 99.75 to 100.25 us | 100 us | fast_hot only | extracted | met |
+| timeout_stop | at least 1 | 1 | fast_hot only | extracted | met |
+| timeout_discharge | at most 5 us | 0.5493 us | fast_hot only | extracted | met |
+| early_trip_fault | at most 5 us | 4.25 us | fast_hot only | extracted | met |
+| early_trip_count | at most 10.5 us | 10 us | slow_cold | extracted | met |
 | early_trip_hv_ok | at least 1 | 1 | tt | extracted | met |
-| enable_restart | at least 1 | 1 | fast_hot | extracted | met |
+| first_trip_count | at least 10.5 us | 12.3 us | fast_hot only | extracted | met |
+| first_trip_valid | at least 1 | 1 | fast_hot only | extracted | met |
+| enable_restart | at least 1 | 1 | fast_hot only | extracted | met |
 | comparator_offset | -10 to 10 mV | -7.934 mV | tt sample 1 | schematic | met |
 | divider_ratio_mismatch | -0.5 to 0.5 % | 0.3368 % | tt sample 3 | schematic | met |
+| model_wakeup | -10 to 10 % | -5.445 % | tt | model against extracted | met |
+| model_power | -10 to 10 % | -9.091 % | fast_hot | model against extracted | met |
+| model_ripple | -25 to 25 % | -14.97 % | slow_cold | model against extracted | met |
 
 The source column says what gave each figure:
 
@@ -120,7 +126,7 @@ Pump core layout, 260 by 110 um:
 
 ![pump layout](hv_pump_layout.png)
 
-The curves come from `make datasheet`, which runs the benches at the three corners and writes runs/datasheet with the figures of each run. The committed curves and runs/datasheet come from its run on commit 5ce1158, the commit of the CI run above.
+The curves come from `make datasheet`, which runs the benches at the three corners and writes runs/datasheet with the figures of each run. The committed curves and runs/datasheet come from its run on commit 069c127, whose circuits and benches are those of the CI run above.
 
 ## Model
 
@@ -134,54 +140,54 @@ The model bench of the sign-off run takes every parameter at its corner from sho
 - offset, rising and falling delay and supply current from the comparator bench,
 - the divider's ratio, resistance and 100 kHz capacitance, and the switch's resistance at 1.0 V, from an operating point.
 
-The second line stays because below a knee near 8 V the pump delivers less than the light-load line promises. At tt with HV held at 5 V it delivers 7.68 uA, where the light-load line gives 11.3 uA, and a model on that line alone woke up in 8.3 us against 18.0 us (Design failures, Model). In regulation the pump works on the heavy-load line, which runs through the operating point itself, so the agreement of the regulated mean cannot show a wrong line. The bench therefore also holds HV at 5 V, a point on neither line, and prints the model's output and supply current there against the transistors'.
+The second line stays because below a knee near 8 V the pump delivers less than the light-load line promises. At tt with HV held at 5 V it delivers 7.53 uA in the CI run, where the light-load line gives 10.4 uA, and a model on that line alone woke up in 8.3 us against 18.0 us (Design failures, Model). In regulation the pump works on the heavy-load line, which runs through the operating point itself, so the agreement of the regulated mean cannot show a wrong line. The bench therefore also holds HV at 5 V, a point on neither line, and prints the model's output and supply current there against the transistors'.
 
 The same bench then runs the transistor cycle deck and the model with the same timing. It compares the regulated means (model_agreement, the specification's row) and, in rows of our own at every corner, the wake-up (model_wakeup, within 10 %), the ripple (model_ripple, within 25 %) and the supply power (model_power, within 10 %). The power of this comparison is the mean over the whole skip cycles in the cycle measure's 20 us window, from the first burst that starts in it after another to the last. The fixed window holds one burst more or less depending on where its ends fall, which moves its mean by up to a tenth, so the bench prints the error over the fixed window as well.
 
-The parameters and results below come from one run of `signoff sim signoff/hvgen.toml model --corner CORNER --samples 0` at each corner on commit d4e7b24, 255 to 262 s each. Every row was met.
+The parameters and results below come from the model bench of the CI run above, one run at each corner. Every row was met.
 
 | | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| light-load line, Voc and Rout | 10.96 V, 0.529 MOhm | 9.97 V, 0.458 MOhm | 11.85 V, 0.595 MOhm |
-| its supply, Iq and gain | 15.75 uA, 5.54 | 14.54 uA, 5.43 | 17.39 uA, 5.47 |
-| heavy-load line, Voc and Rout | 20.40 V, 2.04 MOhm | 15.97 V, 1.86 MOhm | 21.17 V, 1.86 MOhm |
-| its supply, Iq and gain | 14.81 uA, 5.97 | 12.21 uA, 6.11 | 10.91 uA, 6.61 |
-| pump capacitance at HV, running and idle | 3.34, 0.25 pF | 3.97, 0.09 pF | 3.63, 0.67 pF |
+| light-load line, Voc and Rout | 11.18 V, 0.592 MOhm | 10.18 V, 0.513 MOhm | 12.07 V, 0.641 MOhm |
+| its supply, Iq and gain | 12.96 uA, 6.11 | 11.69 uA, 5.97 | 14.78 uA, 5.86 |
+| heavy-load line, Voc and Rout | 21.21 V, 2.17 MOhm | 19.35 V, 2.61 MOhm | 21.11 V, 1.87 MOhm |
+| its supply, Iq and gain | 10.73 uA, 6.51 | 13.97 uA, 5.67 | 9.04 uA, 6.79 |
+| pump capacitance at HV, running and idle | 4.04, 1.30 pF | 4.83, 1.27 pF | 4.03, 1.43 pF |
 | comparator offset, rising and falling delay, current | -1.65 mV, 46.7, 109.9 ns, 1.46 uA | -1.54 mV, 60.4, 107.8 ns, 1.04 uA | -3.33 mV, 33.9, 127.0 ns, 2.04 uA |
 | divider ratio, resistance, capacitance | 0.171698, 27.9 MOhm, 3.73 pF | 0.171698, 32.1 MOhm, 4.15 pF | 0.171698, 23.8 MOhm, 3.31 pF |
 | discharge switch | 7.04 kOhm | 10.30 kOhm | 5.62 kOhm |
-| output current at 5 V, model and transistors | 7.56, 7.68 uA (-1.7 %) | 5.89, 5.88 uA (+0.1 %) | 8.69, 9.02 uA (-3.6 %) |
-| supply current at 5 V, model and transistors | 59.9, 60.4 uA (-0.7 %) | 48.2, 48.2 uA (-0.0 %) | 68.3, 70.3 uA (-2.7 %) |
-| regulated mean, model and transistors | 7.009, 7.038 V | 6.989, 7.043 V | 7.004, 7.010 V |
-| model_agreement | 0.028 V | 0.054 V | 0.006 V |
-| wake-up, model and transistors (model_wakeup) | 16.7, 18.0 us (-7.4 %) | 22.7, 24.4 us (-6.8 %) | 14.3, 14.4 us (-0.6 %) |
-| ripple, model and transistors (model_ripple) | 116, 122 mV (-5.5 %) | 80, 90 mV (-11.9 %) | 131, 141 mV (-7.0 %) |
-| power over whole skip cycles (model_power) | 21.0, 22.1 uW (-5.1 %) | 18.8, 19.3 uW (-2.6 %) | 24.9, 27.2 uW (-8.5 %) |
-| power over the 20 us window | 20.9, 21.7 uW (-3.9 %) | 19.4, 18.9 uW (+2.5 %) | 25.3, 27.3 uW (-7.4 %) |
+| output current at 5 V, model and transistors | 7.47, 7.53 uA (-0.7 %) | 5.49, 5.74 uA (-4.4 %) | 8.62, 8.91 uA (-3.3 %) |
+| supply current at 5 V, model and transistors | 59.4, 59.5 uA (-0.3 %) | 45.1, 47.3 uA (-4.7 %) | 67.5, 69.1 uA (-2.3 %) |
+| regulated mean, model and transistors | 7.004, 7.035 V | 6.990, 7.041 V | 7.001, 7.007 V |
+| model_agreement | 0.032 V | 0.051 V | 0.005 V |
+| wake-up, model and transistors (model_wakeup) | 17.6, 18.6 us (-5.4 %) | 26.5, 27.4 us (-3.4 %) | 14.7, 15.0 us (-1.7 %) |
+| ripple, model and transistors (model_ripple) | 105, 118 mV (-10.6 %) | 72, 84 mV (-15.0 %) | 123, 143 mV (-13.8 %) |
+| power over whole skip cycles (model_power) | 21.0, 21.8 uW (-3.5 %) | 18.7, 19.6 uW (-4.6 %) | 24.5, 27.0 uW (-9.1 %) |
+| power over the 20 us window | 21.9, 21.4 uW (+2.0 %) | 18.2, 20.0 uW (-9.0 %) | 25.0, 28.4 uW (-12.0 %) |
 
-The model wakes up 0.6 to 7.4 % early. Its heavy-load line, fitted at 3.5 and 7 V, gives 9.5 uA at 1 V at tt, above the 8.8 uA that the pump delivered there in the runs of Design failures, Model, and the pump's capacitance is taken at the target only. The model's power runs 2.6 to 8.5 % low, most at fast_hot. In the cycle waveforms of the fast_hot run above, the transistor macro draws about 2.3 uA between bursts, where the model draws the comparator's 2.04 uA, and 16.4 pC in the 300 ns after each burst's clock edge, where the model draws 15.9 pC, the comparator's share included in both. The clock driver and pump alone, with HV held at the target and the clock gated to one pulse every 1.5 us, drew 15.4 pC a pulse at fast_hot in a run outside any make target, about what the model's pump draws. We take the rest to be the kit's clock gate and buffers and the comparator near its threshold, which the model does not carry, and did not test it further.
+The model wakes up 1.7 to 5.4 % early. Its heavy-load line, fitted at 3.5 and 7 V, gives more current at low HV than the pump delivered in the runs of Design failures, Model, and the pump's capacitance is taken at the target only. Its ripple runs 11 to 15 % under. Its power runs 3.5 to 9.1 % under, most at fast_hot, where the model_power row has 0.9 point of margin. In the cycle waveforms of an earlier fast_hot run the transistor macro drew about 2.3 uA between bursts, where the model draws the comparator's 2.04 uA, and about 0.5 pC more at each burst's first clock edge. The clock driver and pump alone, with HV held at the target and the clock gated to one pulse every 1.5 us, drew about what the model's pump draws in a run outside any make target. We take the rest to be the kit's clock gate and buffers and the comparator near its threshold, which the model does not carry, and did not test it further.
 
-The model's records (make model_records, runs/model, commit e0c545b) regulate over the supply from 1.62 to 1.98 V at tt within 33 mV of the transistors, with every model row met at every supply, over the load from 0 to 2 uA (7.031 to 6.979 V), and through a train of 20 writes, each of which regulates with HV_OK.
+The model's records (make model_records, runs/model, commit 6784a16) regulate over the supply from 1.62 to 1.98 V at tt within 33 mV of the transistors, with every model row met at every supply, over the load from 0 to 2 uA (7.024 to 6.979 V), and through a train of 20 writes, each of which regulates with HV_OK.
 
 ## Known limits
 
-- **Exposure before the timeout.** With no valid trip (a dead comparator, or VREF above the tap's range) the pump runs open loop until the 100 us timeout. In the CI run's timeout_fault bench at fast_hot, HV peaked at 10.98 V and stayed above 10.5 V for 62.9 us, and a pump MIM capacitor reached 6.53 V and stayed above its 5.0 V rating for 81.7 us, before the timeout stopped the pump. No device saw more than 10.5 V from drain to source. A user that can detect a missing trip sooner should drop EN.
-- **Forward bias in a fast discharge.** Every stage of the pump sits in a p-well on its input over a deep n-well on its output, and the stage 6 PMOS drains sit in an n-well on HV. When the discharge switch pulls HV down, the stage nodes follow more slowly through the output switches, so these junctions go forward. The timeout_fault bench prints the largest forward bias of each junction from the timeout to the end of its run. In its run at fast_hot on commit e634375 (`signoff sim`, extracted pump), HV fell from 10.98 V to under 1.0 V in 0.53 us, and the table below gives the figures. A negative figure is a junction that stayed reverse biased. The extraction carries the well junctions as fixed capacitances, so the simulation shows no current through them, and in silicon they would conduct and carry part of the stage charge into HV. The kit's PMOS model does carry the drain junctions, so the stage 6 drains conducted in the run. A DC sweep of one stage 6 output switch alone at fast_hot, outside any make target, gave 1.8 mA at 1.2 V of forward bias. The stage 2 well was still forward by 0.80 V at the end of the run, 5.25 us after the timeout. The same figures for a disable from regulation have not been run.
+- **Exposure before the timeout.** With no valid trip (a dead comparator, or VREF above the tap's range) the pump runs open loop until the 100 us timeout. In the CI run's timeout_fault bench at fast_hot, HV peaked at 11.08 V and stayed above 10.5 V for 61.8 us, and a pump MIM capacitor reached 6.61 V and stayed above its 5.0 V rating for 80.4 us, before the timeout stopped the pump. No device saw more than 10.5 V from drain to source. A user that can detect a missing trip sooner should drop EN.
+- **Forward bias in a fast discharge.** Every stage of the pump sits in a p-well on its input over a deep n-well on its output, and the stage 6 PMOS drains sit in an n-well on HV. When the discharge switch pulls HV down, the stage nodes follow more slowly through the output switches and the ladder capacitors, so these junctions go forward. The timeout_fault bench prints the largest forward bias of each junction from the timeout to the end of its run, and the cycle bench from EN falling to the end of its run. The table gives the CI run's figures. A negative figure is a junction that stayed reverse biased. The extraction carries the well junctions as fixed capacitances, so the simulation shows no current through them. In silicon the forward junctions would conduct, carry part of the stage charge into HV and inject into the substrate, which a design that discharges faster than it must would make worse. The kit's PMOS model does carry the drain junctions, so the stage 6 drains conducted in the runs. A DC sweep of one stage 6 output switch alone at fast_hot, outside any make target, gave 1.8 mA at 1.2 V of forward bias. The discharge row allows 5 us, and HV falls in 0.43 to 0.82 us, so a slower discharge or one that also pulls the stage nodes down would relieve it. We have not built either.
 
-| junction | anode over cathode | largest forward bias |
-|---|---|---|
-| stage 1 well | VDD over s1 | -1.28 V |
-| stage 2 well | s1 over s2 | 0.80 V |
-| stage 3 well | s2 over s3 | 0.91 V |
-| stage 4 well | s3 over s4 | 1.28 V |
-| stage 5 well | s4 over s5 | 0.96 V |
-| stage 6 well | s5 over HV | 1.43 V |
-| stage 6 PMOS drain, branch a | a6 over HV | 1.18 V |
-| stage 6 PMOS drain, branch b | b6 over HV | 0.95 V |
+| junction | anode over cathode | timeout, fast_hot | disable, tt | disable, slow_cold | disable, fast_hot |
+|---|---|---|---|---|---|
+| stage 1 well | VDD over s1 | -1.14 V | -0.72 V | -0.80 V | -0.62 V |
+| stage 2 well | s1 over s2 | 0.37 V | 0.16 V | -0.15 V | 0.32 V |
+| stage 3 well | s2 over s3 | 0.81 V | 0.00 V | 0.01 V | 0.24 V |
+| stage 4 well | s3 over s4 | 1.28 V | 0.94 V | 0.73 V | 1.06 V |
+| stage 5 well | s4 over s5 | 0.92 V | 1.00 V | 1.05 V | 0.91 V |
+| stage 6 well | s5 over HV | 1.42 V | 1.61 V | 1.75 V | 1.41 V |
+| stage 6 PMOS drain, branch a | a6 over HV | 1.16 V | 0.96 V | 1.02 V | 0.87 V |
+| stage 6 PMOS drain, branch b | b6 over HV | 0.94 V | 0.96 V | 1.02 V | 0.87 V |
 
-- **Minimum count.** The first valid trip must come later than 11.5 us after wake-up, and a missing reference trips up to 9.25 us in (early_trip bench at slow_cold). The load capacitance sets how early a valid trip can come. We ran the model with the fast_hot parameters of the model bench in the CI run, once for each load, outside any make target. With 10 pF the first trip came 14.7 us after wake-up at 1 uA and 13.1 us with no load current, and with 8 pF 13.0 and 11.6 us. With 7 pF and no load current it came at 10.8 us, and with 5 pF and 1 uA at 10.5 us, and the sequencer raised TIMEOUT in both. HV therefore needs 8 pF or more of load capacitance. The transistor cycle deck at fast_hot with 8 pF and no load current (`make minimum_load`, runs/model/minimum_load.md, commit 15994ac) put the first trip 11.79 us after wake-up, 0.29 us past the count, and the sequencer raised HV_OK and no TIMEOUT. The margin at 8 pF is thus about one clock period.
+- **Minimum count.** The first valid trip must come later than the minimum count of 10.5 us after wake-up, and a trip before it raises TIMEOUT. In the CI run a missing reference (VREF at 0 V) raised TIMEOUT at most 10.0 us into wake-up (early_trip bench at slow_cold), and with 8 pF on HV and no load current the first valid trip came 12.3 us into wake-up at fast_hot (first_trip bench), where the pump comes up fastest. The count sits between the two, 0.5 us above the one and 1.8 us below the other. Less load capacitance brings the first trip earlier, so HV needs 8 pF or more.
 - **Resistor temperature coefficient.** The kit models the body of res_xhigh_po as a resistor whose value depends on its voltage, and ngspice drops the temperature coefficient of such a resistor. The divider ratio does not depend on it, since both legs are the same material, but the comparator's bias resistor keeps its 25 C value at -20 and 85 C. The crossings run (runs/crossings) lengthened that resistor by the kit's coefficients (by 12 % at slow_cold and by -13 % at fast_hot) and every comparator row held, with the delay at 64.5 ns at slow_cold.
-- **Noise.** ngspice has no periodic noise analysis. Its devices are silent in a transient, so the noise of the clocked loop is an estimate from .noise (noise bench, run by `make datasheet` on commit 5ce1158). We first checked that the divider's resistors make noise there. A single divider unit gives 1.5 % of the noise of a plain resistor of its value at every corner, because the kit models its body as a resistor with a voltage-dependent value, which ngspice treats as a noiseless source. The bench therefore feeds the comparator through a plain 4 MOhm resistor, the two legs of the divider in parallel, and leaves the speed-up capacitors out, which overstates the divider's share. With the OTA held at its balance point, its output noise divided by its gain gives 185 uV rms at the tap at tt (187 uV at slow_cold, 202 uV at fast_hot), or 1.08 to 1.18 mV rms referred to HV. That is under 1 % of the 122 to 141 mV ripple, so the regulated mean and ripple rows do not depend on it.
-- **Regulation error.** The regulated level is taken untrimmed. It is set by the divider ratio (35 units, 6 in the lower leg, 0.157 % of systematic error from the substrate voltage coefficient), the comparator offset and the ripple's asymmetry. Over the ten mismatch samples at tt the mean lay between 7.014 and 7.060 V, with a comparator offset of at most -7.93 mV at the tap and a ratio error of at most 0.337 %.
-- **Charge returned by the pump.** The middle stage returns 15.8 % (tt), 12.5 % (slow_cold) and 24.4 % (fast_hot) of its forward charge, against the 5 % that we set as our own limit, through the input switch of the node about to rise. It costs efficiency, not function, and the efficiency at 7.0 V is 49.5 % at slow_cold.
+- **Noise.** ngspice has no periodic noise analysis. Its devices are silent in a transient, so the noise of the clocked loop is an estimate from .noise (noise bench, run by `make datasheet` on commit 069c127). We first checked that the divider's resistors make noise there. A single divider unit gives 1.5 % of the noise of a plain resistor of its value at every corner, because the kit models its body as a resistor with a voltage-dependent value, which ngspice treats as a noiseless source. The bench therefore feeds the comparator through a plain 4 MOhm resistor, the two legs of the divider in parallel, and leaves the speed-up capacitors out, which overstates the divider's share. With the OTA held at its balance point, its output noise divided by its gain gives 185 uV rms at the tap at tt (187 uV at slow_cold, 202 uV at fast_hot), or 1.08 to 1.18 mV rms referred to HV. That is under 1 % of the 84 to 143 mV ripple, so the regulated mean and ripple rows do not depend on it.
+- **Regulation error.** The regulated level is taken untrimmed. It is set by the divider ratio (35 units, 6 in the lower leg, 0.157 % of systematic error from the substrate voltage coefficient), the comparator offset and the ripple's asymmetry. Over the ten mismatch samples at tt the mean lay between 7.006 and 7.075 V, with a comparator offset of at most -7.93 mV at the tap and a ratio error of at most 0.337 %.
+- **Charge returned by the pump.** The middle stage returns 6.4 % (tt), 4.5 % (slow_cold) and 11.6 % (fast_hot) of its forward charge in the CI run, against the 5 % that we set as our own limit, mostly at the falling plate, where the output switch of the falling node conducts back until its node is a threshold below the stage output. It costs efficiency, not function, and the efficiency at 7.0 V is 49.4 % at slow_cold. Three recorded attempts are in runs/reverse_charge.
 - **Well junctions.** The extraction carries the well junctions as area capacitances only. The kit's diode models put about 30 fF a stage more on the p-well junction, which the simulations leave out.

@@ -14,7 +14,7 @@ We size the six-stage CTS pump with its clock driver by a response surface, foll
 
 - A design case (point, corner and load) enters the fit only when its last try settled with balanced branches. A case that did not settle, ended unbalanced, failed or printed no figure stays in runs.csv with its status and is listed in screened.csv with its reason.
 - At each corner, a point whose two loads both entered gives a load line, Rout = (HV(0.75 uA) - HV(2.25 uA)) / 1.5 uA and Voc = HV(0.75 uA) + 0.75 uA x Rout. A line that rises with the load is screened out too, with its Rout as the reason.
-- We fit full quadratics (15 coefficients) with numpy least squares to Voc, to the conductance 1 / Rout, and to I_SUNK at each load, at each corner, 12 surfaces in all. The factors of the fit are Wn, Wp, Cpump and the clock frequency, each scaled to -1 to +1 over the cube. An ideal ladder's conductance 2 f C / N is then a single cross term, and the conductance stays finite where the old fits of HV at two loads let Rout pass through zero.
+- We fit full quadratics (15 coefficients) with numpy least squares to Voc, to the log of the conductance 1 / Rout, and to I_SUNK at each load, at each corner, 12 surfaces in all. The factors of the fit are Wn, Wp, Cpump and the clock frequency, each scaled to -1 to +1 over the cube. The log keeps Rout positive and turns an ideal ladder's 2 f C / N into a sum, where the old fits of HV at two loads let Rout pass through zero.
 - Every surface reports its leave-one-out residuals (each run against the fit of all the others, from the hat matrix), and every derived figure its leave-one-out error: at each point that entered, the figure from the left-out predictions of Voc, conductance and I_SUNK, minus the figure from the point's own runs, RMS over the points (left_out.csv).
 
 ## Calibration
@@ -30,13 +30,25 @@ The choice uses the load line of each corner from the fitted Voc and conductance
 
 - The slow_cold open-loop HV at 1.25 uA is at least 7.94 V.
 - The calibrated wake-up estimate is at most 20 us at every corner, half the 40 us row. The estimate is Rout Ceff ln(V_inf / (V_inf - 6.65 V)), with V_inf = Voc - 1.25 uA x Rout and Ceff = 10 pF + 1.5 pF + 2 N Cpump / 3 for N = 6. The solver holds the same bound written as the final value it needs, which stays defined where V_inf is below 6.65 V. The factor calibrated at slow_cold serves every corner.
-- The calibrated ripple estimate is at most 150 mV at every corner, half the 300 mV row. With Imax = (Voc - 7 V) / Rout and Cout = 11.5 pF, the estimate sums Imax T / (2 Cout) for a half period, (Imax - 1.25 uA) td / Cout for the run-on while the loop stops, and 1.25 uA x T / Cout for the restart. The stop latency td = 100 ns + T is half a period longer than today's clock gate needs, which leaves room for a gate that waits for a clean clock edge. The factor calibrated at fast_hot serves every corner.
+- The calibrated ripple estimate is at most 150 mV at every corner, half the 300 mV row. With Imax = (Voc - 7 V) / Rout and Cout = 11.5 pF, the estimate sums Imax T / (2 Cout) for a half period, (Imax - 1.25 uA) td / Cout for the run-on while the loop stops, and 1.25 uA x T / Cout for the restart. The stop latency td = 100 ns + T is half a period longer than today's clock gate needs, which leaves room for a gate that waits for a clean clock edge. The factor is calibrated at fast_hot with today's latency, 100 ns + T / 2, and serves every corner.
 - Imax exceeds 1.25 uA at every corner, so that the skip-mode duty stays below one.
-- Rout is at least half the ideal ladder's N / (2 f C) at every corner. No pump of these stages can beat the ideal ladder, and half of it lies below the settled runs of the design, so the floor only keeps the solver from points where the fit predicts a pump with no output resistance.
-- Rout is at least three times its leave-one-out error at that corner, so the choice stays where the fit can tell Rout from zero.
+- Rout is at least 0.3 of the ideal ladder's N / (2 f C) at every corner. The load line between the two loads is steeper than the ideal ladder with wide output switches, down to 0.42 of it in the design runs (Wp = 12 um at 100 ns), so the floor lies below every run and only keeps the solver from points where the fit predicts a pump with no output resistance.
+- The leave-one-out error of Rout, as a share of Rout, is under a third at that corner. It is one figure a corner, so it either holds everywhere or leaves no feasible point.
 
 The objective is the regulated supply current at tt. In skip mode the pump runs a duty D = 1.25 uA / Imax, and while it runs it delivers Imax at 7 V. With I_SUNK = a + b I from the two load points, the mean supply current is D (a + b Imax) = 1.25 uA x (a / Imax + b). The clock driver's share of a is paid only while the pump runs, which the duty accounts for.
 
 runs/rsm names the limits that bind at the solver's point.
 
 The chosen point is rounded to 0.01 um, 0.01 pF and 1 ns. Confirmation runs at that point at the three corners are compared with the surfaces' prediction, figure by figure. A figure is confirmed when its difference lies within its leave-one-out error at that corner, and the point is confirmed when every figure is. A confirmed point goes into cells/hv_pump.py, which the layout script reads, and the sequencer's clock period (its CLOCK_NS parameter, which keeps the 100 us timeout and the minimum count in microseconds), and the cycle bench runs it at the three corners.
+
+## Third run
+
+The third and last recorded run (runs/rsm) took its 150 design cases from `make rsm` on commit 22fdcf4, 28 minutes on three ngspice processes, and its fit, choice and confirmation from `python3 -m sizing confirm`. Every case settled with balanced branches, so none was screened out. The calibration factors are 3.12 for the wake-up and 0.48 for the ripple.
+
+| corner | Voc, left out | Rout, left out, share of Rout | HV at 1.25 uA, left out | wake-up, left out | ripple, left out |
+|---|---|---|---|---|---|
+| tt | 0.083 V | 0.031 MOhm, 6 % | 0.061 V | 1.8 us | 9.5 mV |
+| slow_cold | 0.33 V | 0.27 MOhm, 29 % | 0.22 V | 39 us | 26 mV |
+| fast_hot | 0.11 V | 0.037 MOhm, 7 % | 0.092 V | 2.0 us | 11.7 mV |
+
+The solver chose Wn = 2 um, Wp = 12 um, Cpump = 0.7 pF and Tclk = 122 ns, on the faces of Wn and Wp, with the fast_hot ripple estimate binding at 150 mV and 8.34 uA of regulated supply current predicted at tt. The confirmation runs held 31 of the 33 figures within their leave-one-out errors. At tt Imax at 7 V came to 12.89 uA against 12.02 uA predicted (error 0.81 uA) and the ripple estimate to 147.5 against 137.1 mV (error 9.5 mV), so the choice is not confirmed, and its fast_hot ripple estimate came to 157.7 mV, over its bound. The pump keeps the start point. The slow_cold surfaces have the largest leave-one-out errors.

@@ -6,29 +6,31 @@ The model bench of the sign-off configuration extracts the parameters of the rea
 
 ## Regulation over the supply
 
-Across the supply the model's mean differs from the transistors' by -33 to -24 mV, against the 150 mV of the model_agreement row. Its wake-up differs by -8 to -5 %, its ripple by -11 to +2 % and its power over whole skip cycles by -6 to -2 %, against the 10, 25 and 10 % of the model_wakeup, model_ripple and model_power rows. At HV held at 5 V its output current differs by -2 to -1 %.
+Across the supply the model's mean differs from the transistors' by -33 to -28 mV, against the 150 mV of the model_agreement row. Its wake-up differs by -7 to -5 %, its ripple by -14 to -8 % and its power over whole skip cycles by -6 to -3 %, against the 10, 25 and 10 % of the model_wakeup, model_ripple and model_power rows. At HV held at 5 V its output current differs by -1 to -0 %.
 
 | VDD | Voc, Rout | heavy Voc, Rout | Iq, gain | stored, idle | offset, delays | model mean | transistor mean | error | ripple model, transistor | wake-up model, transistor | power model, transistor |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| 1.62 V | 9.90 V, 0.534 MOhm | 16.2 V, 1.87 MOhm | 13.9 uA, 5.60 | 3.60, 0.52 pF | -1.70 mV, 51.0, 107 ns | 6.992 V | 7.016 V | 24 mV | 82, 80 mV | 21.4, 22.6 us | 19.5, 19.9 uW |
-| 1.71 V | 10.43 V, 0.531 MOhm | 18.1 V, 1.94 MOhm | 14.8 uA, 5.56 | 3.47, 0.41 pF | -1.66 mV, 48.6, 108 ns | 6.999 V | 7.027 V | 28 mV | 97, 105 mV | 18.7, 19.9 us | 20.3, 20.9 uW |
-| 1.8 V | 10.96 V, 0.529 MOhm | 20.4 V, 2.04 MOhm | 15.7 uA, 5.54 | 3.34, 0.25 pF | -1.65 mV, 46.7, 110 ns | 7.009 V | 7.038 V | 28 mV | 116, 122 mV | 16.7, 18.0 us | 21.0, 22.1 uW |
-| 1.89 V | 11.49 V, 0.518 MOhm | 23.2 V, 2.18 MOhm | 16.7 uA, 5.41 | 3.25, 0.12 pF | -1.65 mV, 45.0, 111 ns | 7.015 V | 7.048 V | 33 mV | 127, 143 mV | 15.1, 16.0 us | 21.8, 23.3 uW |
-| 1.98 V | 12.03 V, 0.526 MOhm | 26.1 V, 2.32 MOhm | 17.6 uA, 5.49 | 3.27, 0.08 pF | -1.65 mV, 43.6, 113 ns | 7.020 V | 7.052 V | 32 mV | 146, 146 mV | 13.9, 15.1 us | 23.2, 24.4 uW |
+| 1.62 V | 10.09 V, 0.596 MOhm | 17.1 V, 2.06 MOhm | 11.3 uA, 6.19 | 4.08, 1.42 pF | -1.70 mV, 51.0, 107 ns | 6.989 V | 7.020 V | 31 mV | 78, 86 mV | 22.6, 24.0 us | 19.2, 19.8 uW |
+| 1.71 V | 10.64 V, 0.594 MOhm | 19.2 V, 2.12 MOhm | 12.1 uA, 6.14 | 4.03, 1.36 pF | -1.66 mV, 48.6, 108 ns | 6.999 V | 7.027 V | 28 mV | 93, 102 mV | 19.7, 20.9 us | 20.0, 20.6 uW |
+| 1.8 V | 11.18 V, 0.592 MOhm | 21.2 V, 2.17 MOhm | 13.0 uA, 6.11 | 4.04, 1.30 pF | -1.65 mV, 46.7, 110 ns | 7.004 V | 7.035 V | 32 mV | 105, 118 mV | 17.6, 18.6 us | 21.0, 21.8 uW |
+| 1.89 V | 11.74 V, 0.592 MOhm | 23.4 V, 2.23 MOhm | 13.6 uA, 6.12 | 4.06, 1.23 pF | -1.65 mV, 45.0, 111 ns | 7.012 V | 7.042 V | 30 mV | 118, 128 mV | 15.9, 16.8 us | 21.8, 23.0 uW |
+| 1.98 V | 12.28 V, 0.589 MOhm | 26.7 V, 2.42 MOhm | 14.4 uA, 6.07 | 4.05, 1.18 pF | -1.65 mV, 43.6, 113 ns | 7.016 V | 7.050 V | 33 mV | 127, 148 mV | 14.7, 15.9 us | 23.0, 24.4 uW |
 
 ## Regulation over the load, model at 1.8 V
 
 | load | mean | ripple | wake-up | HV_OK | power | duty | regulating |
 |---|---|---|---|---|---|---|---|
-| 0 uA | 7.031 V | 116 mV | 14.7 us | 16.0 us | 6.3 uW | 0.05 | 1 |
-| 0.25 uA | 7.026 V | 112 mV | 15.1 us | 16.5 us | 9.9 uW | 0.10 | 1 |
-| 0.5 uA | 7.019 V | 115 mV | 15.6 us | 17.0 us | 13.6 uW | 0.10 | 1 |
-| 0.75 uA | 7.013 V | 114 mV | 16.1 us | 17.8 us | 17.2 uW | 0.15 | 1 |
-| 1 uA | 7.009 V | 116 mV | 16.7 us | 18.2 us | 20.9 uW | 0.20 | 1 |
-| 1.25 uA | 7.001 V | 115 mV | 17.3 us | 19.0 us | 25.8 uW | 0.25 | 1 |
-| 1.5 uA | 6.994 V | 112 mV | 17.9 us | 19.5 us | 28.2 uW | 0.25 | 1 |
-| 1.75 uA | 6.991 V | 114 mV | 18.6 us | 20.2 us | 31.9 uW | 0.30 | 1 |
-| 2 uA | 6.979 V | 110 mV | 19.3 us | 21.2 us | 36.8 uW | 0.35 | 1 |
+| 0 uA | 7.024 V | 107 mV | 15.5 us | 17.0 us | 6.2 uW | 0.00 | 0 |
+| 0.25 uA | 7.023 V | 102 mV | 16.0 us | 17.5 us | 11.0 uW | 0.10 | 1 |
+| 0.5 uA | 7.017 V | 107 mV | 16.5 us | 18.0 us | 13.4 uW | 0.15 | 1 |
+| 0.75 uA | 7.011 V | 106 mV | 17.0 us | 18.5 us | 17.0 uW | 0.15 | 1 |
+| 1 uA | 7.004 V | 105 mV | 17.6 us | 19.3 us | 21.9 uW | 0.20 | 1 |
+| 1.25 uA | 7.000 V | 107 mV | 18.3 us | 20.0 us | 25.5 uW | 0.25 | 1 |
+| 1.5 uA | 6.992 V | 100 mV | 18.9 us | 20.8 us | 29.1 uW | 0.30 | 1 |
+| 1.75 uA | 6.988 V | 107 mV | 19.7 us | 21.5 us | 31.5 uW | 0.30 | 1 |
+| 2 uA | 6.979 V | 103 mV | 20.5 us | 22.5 us | 36.3 uW | 0.35 | 1 |
+
+The cycle measure counts regulation only with the pump clock running in 2 to 90 % of the periods of each of the last two quarters of its 20 us window. At 0 uA the divider draws most of the current, the bursts come further apart than a quarter window, and the row reads 0 though the mean holds its level.
 
 ## Train of 20 writes, model at 1.8 V
 
@@ -36,13 +38,13 @@ EN is high from 0.5 to 50 us of every 56 us, with 1 uA following it, and each wi
 
 | figure | least | greatest |
 |---|---|---|
-| wake-up | 16.67 us | 16.67 us |
-| HV_OK | 18.25 us | 18.25 us |
-| mean | 7.0094 V | 7.0094 V |
-| ripple | 116 mV | 116 mV |
+| wake-up | 17.62 us | 17.62 us |
+| HV_OK | 19.25 us | 19.25 us |
+| mean | 7.0037 V | 7.0037 V |
+| ripple | 105 mV | 105 mV |
 
 ## Run
 
-The runs were made on commit e0c545b, with no uncommitted change to the design, model or benches.
+The runs were made on commit 6784a16, with no uncommitted change to the design, model or benches.
 
-The supply sweep is `signoff sim signoff/hvgen.toml model --corner tt --samples 0 --at vdd=1.62,1.71,1.8,1.89,1.98 -j 1 --out build/model_records/supply`, which took 23 minutes and exited with status 0 (signoff sim also exits with 1 when a row is missed). Its run folders are under build/model_records/supply.
+The supply sweep is `signoff sim signoff/hvgen.toml model --corner tt --samples 0 --at vdd=1.62,1.71,1.8,1.89,1.98 -j 1 --out build/model_records/supply`, which took 22 minutes and exited with status 0 (signoff sim also exits with 1 when a row is missed). Its run folders are under build/model_records/supply.
