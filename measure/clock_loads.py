@@ -3,6 +3,8 @@ import re
 import sys
 from pathlib import Path
 
+from decks.netlist import subcircuit_lines as netlist_lines
+
 # The four clock tracks' capacitance to VSS in the extracted pump, summed over
 # every capacitor between a clock and VSS inside the hv_pump subcircuit, and
 # their spread, (largest - smallest) / smallest. The signoff bench runs it on
@@ -28,25 +30,7 @@ def spice_value(text):
 
 
 def subcircuit_lines(text, name="hv_pump"):
-    # Lines of the subcircuit, continuation lines joined.
-    lines, inside, found = [], False, False
-    for raw in text.splitlines():
-        line = raw.strip()
-        if inside and line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-            continue
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == name:
-            inside, found = True, True
-            continue
-        if inside and words and words[0].lower() == ".ends":
-            inside = False
-            continue
-        if inside and words:
-            lines.append(line)
-    if not found:
-        raise LoadError(f"the netlist has no subcircuit {name}")
-    return lines
+    return netlist_lines(text, name, LoadError)
 
 
 def clock_loads(text, clocks=CLOCKS, ground=GROUND):

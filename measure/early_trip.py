@@ -1,15 +1,13 @@
 from decks.waveform import first_crossing, value_at
 
-from .sequence import never_high, wake_start
+from .sequence import never_high, trip_after_wake
 
 COLUMNS = ("time", "v(en)", "v(hv)", "v(hv_ok)", "v(timeout)", "v(xtop.cmp)", "v(xtop.pump_allow)")
 
 
 def figures(waves, vdd):
     time, half = waves.time, vdd / 2
-    t_enable = first_crossing(time, waves["v(en)"], half, True, what="EN")
-    t_wake = wake_start(time, waves["v(xtop.pump_allow)"], half, t_enable)
-    t_trip = first_crossing(time, waves["v(xtop.cmp)"], half, True, after=t_wake, what="CMP")
+    t_enable, t_wake, t_trip = trip_after_wake(waves, half)
     t_timeout = first_crossing(time, waves["v(timeout)"], half, True, after=t_enable, what="TIMEOUT")
     held_low = never_high(time, waves["v(hv_ok)"], half, time[0], time[-1], "HV_OK")
     return {

@@ -23,7 +23,9 @@ BENCH = "cycle"
 CORNER = "fast_hot"
 LOAD_F = 8e-12
 LOAD_A = 0.0
-MIN_COUNT_US = 11.5
+# The sequencer's minimum count, as its RTL writes it in nanoseconds
+MIN_COUNT_US = float(re.search(r"MIN_CYCLES\s*=\s*\((\d[\d_]*)", (ROOT / "rtl" / "hv_seq.sv").read_text())
+                     .group(1).replace("_", "")) / 1000
 COLUMNS = ("time", "v(en)", "v(hv)", "v(hv_ok)", "v(timeout)", "v(xtop.cmp)", "v(xtop.pump_allow)")
 RECORD_PATHS = ("cells", "tb", "rtl", "layout", "signoff/hvgen.toml", "measure/minimum_load.py")
 

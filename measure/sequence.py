@@ -20,6 +20,15 @@ def wake_start(time, pump_allow, half, after):
     return first_crossing(time, pump_allow, half, True, after=after, what="PUMP_ALLOW")
 
 
+def trip_after_wake(waves, half):
+    # EN rising, the start of wake-up and the first rise of CMP after it
+    time = waves.time
+    t_enable = first_crossing(time, waves["v(en)"], half, True, what="EN")
+    t_wake = wake_start(time, waves["v(xtop.pump_allow)"], half, t_enable)
+    t_trip = first_crossing(time, waves["v(xtop.cmp)"], half, True, after=t_wake, what="CMP")
+    return t_enable, t_wake, t_trip
+
+
 def rises_between(time, values, half, start, stop):
     edges = crossings(time, values, half, rising=True)
     return edges[(edges > start) & (edges < stop)]

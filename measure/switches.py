@@ -3,6 +3,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+from decks.netlist import subcircuit_lines
 from decks.run import SPICEINIT, DeckError, cell_paths, run_deck, signoff_head
 
 from .command import signoff_paths
@@ -30,23 +31,7 @@ class SwitchError(Exception):
 def subcircuit_devices(text, name="hv_pump"):
     # (instance, nets, model) of each instance line of the subcircuit, with
     # continuation lines joined and parameters dropped.
-    lines, inside, found = [], False, False
-    for raw in text.splitlines():
-        line = raw.strip()
-        if line.startswith("+") and lines and inside:
-            lines[-1] += " " + line[1:]
-            continue
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == name:
-            inside, found = True, True
-            continue
-        if inside and words and words[0].lower() == ".ends":
-            inside = False
-            continue
-        if inside and words and words[0][0].lower() == "x":
-            lines.append(line)
-    if not found:
-        raise SwitchError(f"the netlist has no subcircuit {name}")
+    lines = [line for line in subcircuit_lines(text, name, SwitchError) if line[0].lower() == "x"]
     devices = []
     for line in lines:
         words = [word for word in line.split(";")[0].split() if "=" not in word]

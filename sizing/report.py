@@ -293,8 +293,7 @@ def write_calibration(path, calibrations):
                              number(item.factor, 6)])
 
 
-def read_calibration_figures(path):
-    """The simulated figures of a recorded calibration, by estimate."""
+def calibration_rows(path):
     path = Path(path)
     if not path.is_file():
         raise FileNotFoundError(f"no calibration table {path}")
@@ -302,10 +301,16 @@ def read_calibration_figures(path):
         rows = list(csv.reader(handle))
     if not rows or rows[0] != CALIBRATION_HEADER:
         raise TableError(f"{path}: the header is not {', '.join(CALIBRATION_HEADER)}")
-    figures = {}
     for row in rows[1:]:
         if len(row) != len(CALIBRATION_HEADER):
             raise TableError(f"{path}: a row has {len(row)} cells")
+    return rows[1:]
+
+
+def read_calibration_figures(path):
+    """The simulated figures of a recorded calibration, by estimate."""
+    figures = {}
+    for row in calibration_rows(path):
         try:
             figures[row[0]] = float(row[2])
         except ValueError:
@@ -314,17 +319,8 @@ def read_calibration_figures(path):
 
 
 def read_calibration(path):
-    path = Path(path)
-    if not path.is_file():
-        raise FileNotFoundError(f"no calibration table {path}")
-    with path.open(newline="") as handle:
-        rows = list(csv.reader(handle))
-    if not rows or rows[0] != CALIBRATION_HEADER:
-        raise TableError(f"{path}: the header is not {', '.join(CALIBRATION_HEADER)}")
     scale = {}
-    for row in rows[1:]:
-        if len(row) != len(CALIBRATION_HEADER):
-            raise TableError(f"{path}: a row has {len(row)} cells")
+    for row in calibration_rows(path):
         try:
             factor = float(row[4])
         except ValueError:

@@ -31,11 +31,13 @@ def test_known_trip_and_margin():
     found = minimum_load.figures(waves(13.0), VDD)
     assert found["trip_us"] == pytest.approx(13.0, abs=0.02)
     assert found["hv_ok_us"] == pytest.approx(13.25, abs=0.02)
-    assert found["margin_us"] == pytest.approx(1.5, abs=0.02)
+    # The margin counts from the RTL's minimum count, 10.5 us.
+    assert minimum_load.MIN_COUNT_US == pytest.approx(10.5)
+    assert found["margin_us"] == pytest.approx(2.5, abs=0.02)
     assert found["trip_hv_v"] == pytest.approx(7.0, abs=0.01)
     assert found["timeout_low"] == 1 and found["hv_ok_held"] == 1
     # An early trip leaves a negative margin.
-    assert minimum_load.figures(waves(10.0), VDD)["margin_us"] == pytest.approx(-1.5, abs=0.02)
+    assert minimum_load.figures(waves(9.0), VDD)["margin_us"] == pytest.approx(-1.5, abs=0.02)
 
 
 def test_timeout_or_a_dropped_hv_ok_is_seen():
