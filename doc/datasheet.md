@@ -185,7 +185,7 @@ The model's records (make model_records, runs/model, commit 6784a16) regulate ov
 | stage 6 PMOS drain, branch a | a6 over HV | 1.16 V | 0.96 V | 1.02 V | 0.87 V |
 | stage 6 PMOS drain, branch b | b6 over HV | 0.94 V | 0.96 V | 1.02 V | 0.87 V |
 
-- **Minimum count.** The first valid trip must come later than the minimum count of 10.5 us after wake-up, and a trip before it raises TIMEOUT. In the CI run a missing reference (VREF at 0 V) raised TIMEOUT at most 10.0 us into wake-up (early_trip bench at slow_cold), and with 8 pF on HV and no load current the first valid trip came 12.3 us into wake-up at fast_hot (first_trip bench), where the pump comes up fastest. The count sits between the two, 0.5 us above the one and 1.8 us below the other. Less load capacitance brings the first trip earlier, so HV needs 8 pF or more.
+- **Minimum count.** The first valid trip must come later than the minimum count of 10.5 us after wake-up, and a trip before it raises TIMEOUT. In the CI run a missing reference (VREF at 0 V) raised TIMEOUT at most 10.0 us into wake-up (early_trip bench at slow_cold), and with 8 pF on HV and no load current the first valid trip came 12.3 us into wake-up at fast_hot (first_trip bench), where the pump comes up fastest. The count sits between the two, 0.5 us above the one and 1.8 us below the other. The recorded run of the same cycle deck with 8 pF and no load current at fast_hot (`make minimum_load`, runs/model/minimum_load.md, commit 5b968c2) gives the same first trip, 12.30 us after wake-up, with HV_OK raised and no TIMEOUT. Less load capacitance brings the first trip earlier, so HV needs 8 pF or more.
 - **Resistor temperature coefficient.** The kit models the body of res_xhigh_po as a resistor whose value depends on its voltage, and ngspice drops the temperature coefficient of such a resistor. The divider ratio does not depend on it, since both legs are the same material, but the comparator's bias resistor keeps its 25 C value at -20 and 85 C. The crossings run (runs/crossings) lengthened that resistor by the kit's coefficients (by 12 % at slow_cold and by -13 % at fast_hot) and every comparator row held, with the delay at 64.5 ns at slow_cold.
 - **Noise.** ngspice has no periodic noise analysis. Its devices are silent in a transient, so the noise of the clocked loop is an estimate from .noise (noise bench, run by `make datasheet` on commit 069c127). We first checked that the divider's resistors make noise there. A single divider unit gives 1.5 % of the noise of a plain resistor of its value at every corner, because the kit models its body as a resistor with a voltage-dependent value, which ngspice treats as a noiseless source. The bench therefore feeds the comparator through a plain 4 MOhm resistor, the two legs of the divider in parallel, and leaves the speed-up capacitors out, which overstates the divider's share. With the OTA held at its balance point, its output noise divided by its gain gives 185 uV rms at the tap at tt (187 uV at slow_cold, 202 uV at fast_hot), or 1.08 to 1.18 mV rms referred to HV. That is under 1 % of the 84 to 143 mV ripple, so the regulated mean and ripple rows do not depend on it.
 - **Regulation error.** The regulated level is taken untrimmed. It is set by the divider ratio (35 units, 6 in the lower leg, 0.157 % of systematic error from the substrate voltage coefficient), the comparator offset and the ripple's asymmetry. Over the ten mismatch samples at tt the mean lay between 7.006 and 7.075 V, with a comparator offset of at most -7.93 mV at the tap and a ratio error of at most 0.337 %.
