@@ -108,7 +108,7 @@ emit("* between consecutive stage nodes holds each node through the phase change
 emit("* pulls the branches together. Each sees one stage gain.")
 for stage in range(1, STAGES + 1):
     emit(f"xcladder{stage} {stage_node(stage)} {stage_node(stage - 1)} sky130_fd_pr__cap_mim_m3_1 "
-         "w={side_ladder} l={side_ladder}")
+         "w={side_ladder} l={side_ladder} ; ladder, 0.5 pF balanced both branches from 1 V apart")
 emit("")
 emit(".ends hv_pump")
 Path(__file__).with_suffix(".spice").write_text("\n".join(lines) + "\n")

@@ -1,4 +1,5 @@
-* hv_pump, extracted by Magic
+* a pump netlist in the form Magic writes, written for this test: clocks to VSS
+* in both node orders, one value on a continuation line and in femtofarads
 .subckt hv_pump PH1 PH1B PH2 PH2B HV VDD VSS
 X0 a1 PH1 sky130_fd_pr__cap_mim_m3_1 l=22.21 w=22.21
 Cw1 PH1 VSS 3.0e-14
