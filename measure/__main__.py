@@ -3,10 +3,9 @@ import os
 import sys
 from pathlib import Path
 
-from decks import cycle
 from decks.waveform import MeasureError, Waveforms
 
-from . import early_trip, enable_restart, first_trip, forward_bias, powerdown, timeout_fault
+from . import cycle, early_trip, enable_restart, first_trip, powerdown, timeout_fault
 
 BENCHES = {"cycle": cycle, "powerdown": powerdown, "timeout_fault": timeout_fault, "early_trip": early_trip,
            "enable_restart": enable_restart, "first_trip": first_trip}
@@ -26,10 +25,6 @@ def main(argv=None):
     try:
         waves = Waveforms.read(Path(args.dir) / f"{args.bench}.dat", bench.COLUMNS)
         values = bench.figures(waves, float(args.vdd))
-        # The cycle bench writes its junction waveforms to a file of their own.
-        if args.bench == "cycle":
-            junctions = Waveforms.read(Path(args.dir) / forward_bias.DISABLE_FILE, forward_bias.DISABLE_COLUMNS)
-            values.update(forward_bias.disable_figures(junctions, float(args.vdd)))
     except MeasureError as error:
         # No equals sign, so that nothing here reads as a figure.
         print(f"measure {args.bench} failed: {error}", file=sys.stderr)

@@ -36,9 +36,6 @@ def figures(waves, pump, start, stop, supply="v(vdd)", output="v(hv)"):
 
 
 # DISABLE IN THE CYCLE BENCH
-# The cycle deck writes these to a file of their own, so that the cycle
-# figures keep their columns.
-DISABLE_FILE = "cycle_junctions.dat"
 DISABLE_PUMP = "xtop.xpump"
 DISABLE_COLUMNS = ("time", "v(en)", "v(hv)", "v(vdd)") + columns(DISABLE_PUMP)
 

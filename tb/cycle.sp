@@ -59,8 +59,7 @@ run
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata cycle.dat v(en) v(clk) v(hv) v(hv_ok) v(xtop.cmp) v(xtop.clkp) i(vdd_macro) v(timeout) v(xtop.pump_allow)
-wrdata cycle_junctions.dat v(en) v(hv) v(vdd) v(xtop.xpump.s1) v(xtop.xpump.s2) v(xtop.xpump.s3) v(xtop.xpump.s4) v(xtop.xpump.s5) v(xtop.xpump.a6) v(xtop.xpump.b6)
+wrdata cycle.dat v(en) v(clk) v(hv) v(hv_ok) v(xtop.cmp) v(xtop.clkp) i(vdd_macro) v(timeout) v(xtop.pump_allow) v(vdd) v(xtop.xpump.s1) v(xtop.xpump.s2) v(xtop.xpump.s3) v(xtop.xpump.s4) v(xtop.xpump.s5) v(xtop.xpump.a6) v(xtop.xpump.b6)
 
 * RESET
 let hv_reset = -1e3

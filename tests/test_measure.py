@@ -181,17 +181,25 @@ def test_command_fails_on_garbled_run(tmp_path):
 
 
 def test_command_prints_figures(tmp_path):
-    write(tmp_path / "cycle.dat", cycle_waves())
+    waves = cycle_waves()
+    write(tmp_path / "cycle.dat", waves)
     command = [sys.executable, "-m", "measure", "cycle", "--dir", str(tmp_path), "--vdd", "1.8"]
-    # Without the junction file the command fails.
+    # Without the pump's junction nodes the command fails.
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 1
     assert "regulating" not in result.stdout
-    write(tmp_path / forward_bias.DISABLE_FILE, junction_waves())
+    # Stage nodes on a share of HV, so every well stays reverse biased but the
+    # first, whose VDD stands 1.8 V over s1 once HV has fallen to 0 V.
+    hv = waves["v(hv)"]
+    waves["v(vdd)"] = np.full_like(hv, VDD)
+    for k in range(1, 6):
+        waves[f"v(xtop.xpump.s{k})"] = hv * k / 6
+    waves["v(xtop.xpump.a6)"] = waves["v(xtop.xpump.b6)"] = hv - 1.0
+    write(tmp_path / "cycle.dat", waves)
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 0
     assert "regulating = 1" in result.stdout
-    assert "forward_max_v = 0.4" in result.stdout
+    assert "forward_max_v = 1.8" in result.stdout
 
 
 # FORWARD BIAS ON DISABLE
@@ -217,7 +225,7 @@ def junction_waves(well3_peak=0.4, drain_peak=0.2, before=1.5):
 
 
 def junctions(tmp_path, waves):
-    path = write(tmp_path / forward_bias.DISABLE_FILE, waves)
+    path = write(tmp_path / "junctions.dat", waves)
     return forward_bias.disable_figures(Waveforms.read(path, forward_bias.DISABLE_COLUMNS), 1.8)
 
 
