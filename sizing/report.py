@@ -7,9 +7,8 @@ import numpy as np
 
 from . import estimates
 from .choice import PumpModel, derived, pinned, pump_problem, solve, starts
-from .design import FACTORS, NAMES, fit_factors, to_coded, to_physical
+from .design import FACTORS, FIT_NAMES, NAMES, fit_factors, to_coded, to_physical
 from .surface import fit, term_names
-from .design import FIT_NAMES
 from .table import TableError, check_design, latest, responses
 
 # Grid of the chosen point as it goes into the netlist
@@ -27,7 +26,6 @@ class Line:
     coded: np.ndarray
     voc_v: float
     conductance_ua_per_v: float
-    runs: tuple
 
     @property
     def log_conductance(self):
@@ -52,7 +50,7 @@ def screen(runs, corners, loads=estimates.LOADS_UA):
         if rout <= 0:
             out.append((point, corner, "both", f"rising load line, Rout {rout:.4g} MOhm"))
             continue
-        lines[corner].append(Line(point, corner, pair[low].coded, voc, 1.0 / rout, (pair[low], pair[high])))
+        lines[corner].append(Line(point, corner, pair[low].coded, voc, 1.0 / rout))
     return lines, sorted(out)
 
 
