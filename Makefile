@@ -1,6 +1,6 @@
 PYTHON ?= python3
 KIT_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-KIT_CELLS := buf_2 and2b_1 and3_1 dlclkp_1 a21o_1
+KIT_CELLS := buf_2 and2_1 and2b_1 dfrtn_1 dlclkp_1 a21o_1
 
 .PHONY: all netlists kit rtl layout layout_picture cycle test rsm clean
 

@@ -1,11 +1,12 @@
-.subckt hv_top CLK EN RST_N VREF HV HV_OK TIMEOUT VDD VSS
+.subckt hv_top CLK EN RST_N TRIM1 TRIM0 VREF HV HV_OK TIMEOUT VDD VSS
 
 * SEQUENCER
 * The registers run in d_cosim. The deck defines the model hv_seq_cosim with
 * the path of the compiled sequencer and includes the kit cells (make kit).
-aseq_in [CLK RST_N EN CMP] [clk_d rst_n_d en_d cmp_d] hv_top_logic_in
-aseq [clk_d rst_n_d en_d cmp_d] [pump_d cmp_en_d disch_d ok_d timeout_d] hv_seq_cosim
-aseq_out [pump_d cmp_en_d disch_d ok_d timeout_d] [pump_r cmp_en_r disch_r ok_r timeout_r] hv_top_logic_out
+* Vector ports take their bits most significant first.
+aseq_in [CLK RST_N EN CMP TRIM1 TRIM0] [clk_d rst_n_d en_d cmp_d trim1_d trim0_d] hv_top_logic_in
+aseq [clk_d rst_n_d en_d cmp_d trim1_d trim0_d] [pump_d cmp_en_d disch_d ok_d timeout_d raise3_d raise2_d raise1_d] hv_seq_cosim
+aseq_out [pump_d cmp_en_d disch_d ok_d timeout_d raise3_d raise2_d raise1_d] [pump_r cmp_en_r disch_r ok_r timeout_r raise3_r raise2_r raise1_r] hv_top_logic_out
 .model hv_top_logic_in adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=100p fall_delay=100p
 .model hv_top_logic_out dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=1n t_fall=1n
 
@@ -15,18 +16,26 @@ xbuf_cmp_en cmp_en_r VSS VSS VDD VDD CMP_EN sky130_fd_sc_hd__buf_2
 xbuf_disch disch_r VSS VSS VDD VDD DISCH sky130_fd_sc_hd__buf_2
 xbuf_ok ok_r VSS VSS VDD VDD HV_OK sky130_fd_sc_hd__buf_2
 xbuf_timeout timeout_r VSS VSS VDD VDD TIMEOUT sky130_fd_sc_hd__buf_2
+xbuf_raise1 raise1_r VSS VSS VDD VDD RAISE1 sky130_fd_sc_hd__buf_2
+xbuf_raise2 raise2_r VSS VSS VDD VDD RAISE2 sky130_fd_sc_hd__buf_2
+xbuf_raise3 raise3_r VSS VSS VDD VDD RAISE3 sky130_fd_sc_hd__buf_2
 
 * CLOCK GATE
-* CMP reaches the latch enable without a register, so the pump stops within
-* half a clock period of the trip.
-xgate_enable CMP PUMP_ALLOW VSS VSS VDD VDD GATE sky130_fd_sc_hd__and2b_1
+* CMP is taken by a flop on the falling edge of CLK, so the latch's enable
+* moves only while the latch is open, with half a period to settle before it
+* closes. A trip can cost one pump pulse more than a direct path.
+xgate_sample CLK CMP RST_N VSS VSS VDD VDD CMP_SAMPLED sky130_fd_sc_hd__dfrtn_1
+xgate_enable CMP_SAMPLED PUMP_ALLOW VSS VSS VDD VDD GATE sky130_fd_sc_hd__and2b_1
 xgate CLK GATE VSS VSS VDD VDD GCLK sky130_fd_sc_hd__dlclkp_1
-xgate_and GCLK EN RST_N VSS VSS VDD VDD CLKP sky130_fd_sc_hd__and3_1
+
+* PUMP_ALLOW falls at once with EN or RST_N and otherwise moves only on the
+* falling edge, where GCLK is low, so it cuts the clock without a runt.
+xgate_and GCLK PUMP_ALLOW VSS VSS VDD VDD CLKP sky130_fd_sc_hd__and2_1
 
 * ANALOG BLOCKS
 xclkgen CLKP PH1 PH1B PH2 PH2B VDD VSS hv_clkgen
 xpump PH1 PH1B PH2 PH2B HV VDD VSS hv_pump
-xdivider HV VTAP VSS hv_divider
+xdivider HV VTAP RAISE1 RAISE2 RAISE3 VSS hv_divider
 xcomp VTAP VREF CMP_EN CMP VDD VSS hv_comp
 xdischarge HV DISCH VSS hv_discharge
 

@@ -1,20 +1,23 @@
-// Sequencer of the EEPROM high-voltage generator: enable, first trip, timeout and discharge.
+// Sequencer of the EEPROM high-voltage generator: enable, level trim, first trip, timeout and discharge.
 `timescale 1ns / 1ps
 
 module hv_seq #(
-    parameter int CLOCK_NS       = 250,                                // pump clock period
-    parameter int TIMEOUT_CYCLES = (100_000 + CLOCK_NS / 2) / CLOCK_NS,  // 100 us
-    parameter int MIN_CYCLES     = (10_500 + CLOCK_NS / 2) / CLOCK_NS    // 10.5 us
+    parameter int CLOCK_NS       = 250,                                   // pump clock period
+    parameter int TIMEOUT_CYCLES = (100_000 + CLOCK_NS / 2) / CLOCK_NS,   // 100 us
+    parameter int MIN_CYCLES     = (10_500 + CLOCK_NS / 2) / CLOCK_NS,    // 10.5 us
+    parameter int STOP_CYCLES    = (36_000 + CLOCK_NS / 2) / CLOCK_NS     // 36 us
 ) (
-    input  logic clk,
-    input  logic rst_n,
-    input  logic en,
-    input  logic cmp,
-    output logic pump_enable,
-    output logic cmp_enable,
-    output logic discharge,
-    output logic hv_ok,
-    output logic timeout
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       en,
+    input  logic       cmp,
+    input  logic [1:0] trim,
+    output logic       pump_enable,
+    output logic       cmp_enable,
+    output logic       discharge,
+    output logic       hv_ok,
+    output logic       timeout,
+    output logic [2:0] raise
 );
 
   localparam int CountWidth = $clog2(TIMEOUT_CYCLES + 1);
@@ -26,8 +29,9 @@ module hv_seq #(
     FAULT     = 2'd3
   } state_t;
 
-  // EN low clears every register at once, so a low pulse between two clock
-  // edges or a clock stopped together with EN still ends in OFF.
+  // EN low clears every register of the enable domain at once, so a low pulse
+  // between two clock edges or a clock stopped together with EN still ends in
+  // OFF. TIMEOUT and the level code are outside that domain.
   logic clear_n;
   assign clear_n = rst_n & en;
 
@@ -41,6 +45,35 @@ module hv_seq #(
       enable_meta <= 1'b1;
       enabled     <= enable_meta;
     end
+  end
+
+  // RESTART
+  // High for the period after the first edge that sees EN, whether or not the
+  // clock ran while EN was low. Its flop is reset by RST_N only, and EN low
+  // can only lower restart, so a disable never clears TIMEOUT.
+  logic idle_seen, restart;
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) idle_seen <= 1'b0;
+    else        idle_seen <= ~enable_meta;
+  end
+  assign restart = idle_seen & enable_meta;
+
+  // LEVEL TRIM
+  // The code is loaded at every edge until the synchronised EN, so the code
+  // present at that edge is held through wake-up and regulation. Each raise
+  // bit adds 0.25 V to 6.5 V, as a thermometer for the divider's switches.
+  function automatic logic [2:0] thermometer(input logic [1:0] code);
+    case (code)
+      2'b10:   return 3'b000;  // 6.5 V
+      2'b11:   return 3'b001;  // 6.75 V
+      2'b00:   return 3'b011;  // 7.0 V
+      default: return 3'b111;  // 7.25 V
+    endcase
+  endfunction
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)        raise <= 3'b011;
+    else if (!enabled) raise <= thermometer(trim);
   end
 
   // COMPARATOR SAMPLING
@@ -57,6 +90,7 @@ module hv_seq #(
   end
 
   // STATE
+  // TIMEOUT follows FAULT by one period, so the count ends a period early.
   state_t state, state_next;
   logic armed, armed_next;
   logic [CountWidth-1:0] count, count_next;
@@ -77,7 +111,7 @@ module hv_seq #(
         if (armed && cmp_seen) begin
           if (count < CountWidth'(MIN_CYCLES)) state_next = FAULT;
           else                                  state_next = REGULATE;
-        end else if (count == CountWidth'(TIMEOUT_CYCLES - 1)) begin
+        end else if (count == CountWidth'(TIMEOUT_CYCLES - 2)) begin
           state_next = FAULT;
         end
       end
@@ -102,18 +136,32 @@ module hv_seq #(
   // Registered, so that the analog blocks never see a decoding glitch.
   always_ff @(posedge clk or negedge clear_n) begin
     if (!clear_n) begin
-      pump_enable <= 1'b0;
-      cmp_enable  <= 1'b0;
-      discharge   <= 1'b1;
-      hv_ok       <= 1'b0;
-      timeout     <= 1'b0;
+      cmp_enable <= 1'b0;
+      discharge  <= 1'b1;
+      hv_ok      <= 1'b0;
     end else begin
-      pump_enable <= (state_next == WAKE) || (state_next == REGULATE);
-      cmp_enable  <= (state_next != OFF);
-      discharge   <= (state_next == OFF) || (state_next == FAULT);
-      hv_ok       <= (state_next == REGULATE);
-      timeout     <= (state_next == FAULT);
+      cmp_enable <= (state_next != OFF);
+      discharge  <= (state_next == OFF) || (state_next == FAULT);
+      hv_ok      <= (state_next == REGULATE);
     end
+  end
+
+  // The pump's enable also cuts the gated clock after its latch, so it moves
+  // on the falling edge, where that clock is low, and never shortens a pulse.
+  // A wake-up without a valid trip stops the pump after STOP_CYCLES, before
+  // its open-loop output passes the devices' ratings, and waits for TIMEOUT.
+  always_ff @(negedge clk or negedge clear_n) begin
+    if (!clear_n) pump_enable <= 1'b0;
+    else          pump_enable <= (state == WAKE && count < CountWidth'(STOP_CYCLES)) || (state == REGULATE);
+  end
+
+  // TIMEOUT
+  // Set from the registered state, which EN low can only take out of FAULT,
+  // and held until the next enable or RST_N.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)              timeout <= 1'b0;
+    else if (restart)        timeout <= 1'b0;
+    else if (state == FAULT) timeout <= 1'b1;
   end
 
 endmodule
