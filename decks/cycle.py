@@ -4,14 +4,16 @@ from .waveform import MeasureError, average, crossings, first_crossing, value_at
 
 COLUMNS = ("time", "v(en)", "v(clk)", "v(hv)", "v(hv_ok)", "v(xtop.cmp)", "v(xtop.clkp)", "i(vdd_macro)")
 
-WAKE_LEVEL_V = 6.65
+# Wake-up ends at a share of the level, 6.65 V at 7.0 V.
+LEVEL_V = 7.0
+WAKE_SHARE = 0.95
+WAKE_LEVEL_V = WAKE_SHARE * LEVEL_V
 DISCHARGED_V = 1.0
 WINDOW_S = 20e-6
 DUTY_LOW = 0.02
 DUTY_HIGH = 0.9
 # Regulation to the target, not its accuracy: the hv_mean row holds that.
-REGULATION_LOW_V = 6.3
-REGULATION_HIGH_V = 7.7
+REGULATION_BAND_V = 0.7
 
 
 def clock_period(time, clock, half):
@@ -42,7 +44,7 @@ def gate_latency(rises, falls, period, trip):
     return max(0.0, last[1] - trip)
 
 
-def figures(waves, vdd, window_s=WINDOW_S):
+def figures(waves, vdd, window_s=WINDOW_S, level_v=LEVEL_V):
     time = waves.time
     half = vdd / 2
     en, hv, ok = waves["v(en)"], waves["v(hv)"], waves["v(hv_ok)"]
@@ -51,7 +53,7 @@ def figures(waves, vdd, window_s=WINDOW_S):
 
     # WAKE-UP
     t_enable = first_crossing(time, en, half, True, what="EN")
-    t_wake = first_crossing(time, hv, WAKE_LEVEL_V, True, after=t_enable, what="HV")
+    t_wake = first_crossing(time, hv, WAKE_SHARE * level_v, True, after=t_enable, what="HV")
     t_ok = first_crossing(time, ok, half, True, after=t_enable, what="HV_OK")
     t_disable = first_crossing(time, en, half, False, after=t_enable, what="EN")
 
@@ -70,7 +72,7 @@ def figures(waves, vdd, window_s=WINDOW_S):
     duty_fourth = duty(rises, period, t_ok + 3 * span / 4, t_end)
     skipping = all(DUTY_LOW < share < DUTY_HIGH for share in (duty_third, duty_fourth))
     ok_at_end = value_at(time, ok, t_end) > half
-    on_target = REGULATION_LOW_V <= hv_mean <= REGULATION_HIGH_V
+    on_target = abs(hv_mean - level_v) <= REGULATION_BAND_V
 
     # GATING LATENCY
     t_trip = first_crossing(time, cmp, half, True, after=t_ok, what="CMP")
@@ -85,6 +87,8 @@ def figures(waves, vdd, window_s=WINDOW_S):
         "hv_ok_us": (t_ok - t_enable) * 1e6,
         "window_us": span * 1e6,
         "hv_mean_v": hv_mean,
+        "level_v": level_v,
+        "level_error_v": hv_mean - level_v,
         "ripple_mv": (samples.max() - samples.min()) * 1e3,
         "power_uw": -current * vdd * 1e6,
         "duty": duty_fourth,

@@ -1,3 +1,5 @@
+import numpy as np
+
 from decks.cycle import DISCHARGED_V, clock_period
 from decks.waveform import MeasureError, first_crossing, value_at
 
@@ -5,8 +7,11 @@ from . import forward_bias
 from .sequence import never_high, rises_between, time_above, wake_start
 
 PUMP = "xtop.xpump"
+# The divider's upper capacitor is two MIMs in series through its middle node.
+DIVIDER_MIDDLE = "v(xtop.xdivider.chain_15)"
 COLUMNS = ("time", "v(en)", "v(clk)", "v(hv)", "v(hv_ok)", "v(timeout)", "v(xtop.cmp)", "v(xtop.clkp)",
-           "v(xtop.pump_allow)", "stress_mim", "stress_vds", "v(vdd)") + forward_bias.columns(PUMP)
+           "v(xtop.pump_allow)", "stress_mim", "stress_vds", "v(vdd)", "v(xtop.vtap)",
+           DIVIDER_MIDDLE) + forward_bias.columns(PUMP)
 
 # Ratings of the kit's devices
 HV_RATING_V = 10.5
@@ -23,18 +28,24 @@ def figures(waves, vdd):
     t_wake = wake_start(time, waves["v(xtop.pump_allow)"], half, t_enable)
     t_timeout = first_crossing(time, waves["v(timeout)"], half, True, after=t_enable, what="TIMEOUT")
 
-    # The loop must have stayed open, with the pump running up to the timeout.
+    # The loop must have stayed open, with the pump running up to its stop.
     if not never_high(time, waves["v(xtop.cmp)"], half, t_enable, t_timeout, "CMP"):
         raise MeasureError("CMP rose before the timeout, so the loop was not open")
     if not never_high(time, waves["v(hv_ok)"], half, t_enable, time[-1], "HV_OK"):
         raise MeasureError("HV_OK rose, so the loop was not open")
-    if len(rises_between(time, clkp, half, t_timeout - 2 * period, t_timeout + period / 2)) == 0:
-        raise MeasureError("the pump clock was not running at the timeout")
+    t_stop = first_crossing(time, waves["v(xtop.pump_allow)"], half, False, after=t_wake, what="PUMP_ALLOW")
+    if len(rises_between(time, clkp, half, t_stop - 2 * period, t_stop)) == 0:
+        raise MeasureError("the pump clock was not running at its stop")
 
     # STOP
-    # The pulse that starts with the timeout's own clock edge is the last.
-    late = rises_between(time, clkp, half, t_timeout + period / 2, time[-1])
-    stopped = len(late) == 0 and value_at(time, clkp, time[-1]) < half
+    # PUMP_ALLOW falls where the pump clock is low, so no pulse follows it.
+    late = rises_between(time, clkp, half, t_stop, time[-1])
+    stopped = len(late) == 0 and value_at(time, clkp, time[-1]) < half and t_stop <= t_timeout
+
+    # DIVIDER CAPACITORS
+    hv_to_middle = hv - waves[DIVIDER_MIDDLE]
+    middle_to_tap = waves[DIVIDER_MIDDLE] - waves["v(xtop.vtap)"]
+    divider_mim = np.maximum.reduce([np.abs(hv_to_middle), np.abs(middle_to_tap), np.abs(waves["v(xtop.vtap)"])])
 
     # DISCHARGE
     t_low = first_crossing(time, hv, DISCHARGED_V, False, after=t_timeout, what="HV")
@@ -46,9 +57,12 @@ def figures(waves, vdd):
     return {
         "timeout_us": (t_timeout - t_wake) * 1e6,
         "timeout_from_enable_us": (t_timeout - t_enable) * 1e6,
+        "stop_us": (t_stop - t_wake) * 1e6,
         "pump_stopped": int(stopped),
         "discharge_us": (t_low - t_timeout) * 1e6,
         "hv_peak_v": float(hv.max()),
+        "discharge_vds_max_v": float(hv.max()),
+        "divider_mim_max_v": float(divider_mim.max()),
         "hv_over_us": time_above(time, hv, HV_RATING_V) * 1e6,
         "mim_over_us": time_above(time, waves["stress_mim"], MIM_RATING_V) * 1e6,
         "vds_over_us": time_above(time, waves["stress_vds"], VDS_RATING_V) * 1e6,

@@ -5,7 +5,7 @@ module hv_seq #(
     parameter int CLOCK_NS       = 250,                                   // pump clock period
     parameter int TIMEOUT_CYCLES = (100_000 + CLOCK_NS / 2) / CLOCK_NS,   // 100 us
     parameter int MIN_CYCLES     = (10_500 + CLOCK_NS / 2) / CLOCK_NS,    // 10.5 us
-    parameter int STOP_CYCLES    = (36_000 + CLOCK_NS / 2) / CLOCK_NS     // 36 us
+    parameter int STOP_CYCLES    = (35_000 + CLOCK_NS / 2) / CLOCK_NS     // 35 us
 ) (
     input  logic       clk,
     input  logic       rst_n,

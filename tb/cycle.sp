@@ -1,6 +1,7 @@
 cycle: enable, wake-up, regulation and disable of the whole macro
 
 .param tclk=250n
+.param trim=0
 .param t_rst=0.2u t_en=0.5u t_off=50u t_stop=56u
 .csparam t_rst={t_rst}
 
@@ -22,12 +23,19 @@ xbuf_clk clk_src 0 0 VDDB VDDB CLK sky130_fd_sc_hd__buf_2
 xbuf_rst rst_src 0 0 VDDB VDDB RST_N sky130_fd_sc_hd__buf_2
 xbuf_en en_src 0 0 VDDB VDDB EN sky130_fd_sc_hd__buf_2
 
+* LEVEL CODE
+* The code as a number (00 = 0, 01 = 1, 10 = 2, 11 = 3), one pin a bit.
+vtrim1 trim1_src 0 {vdd*floor(trim/2)}
+vtrim0 trim0_src 0 {vdd*(trim-2*floor(trim/2))}
+xbuf_trim1 trim1_src 0 0 VDDB VDDB TRIM1 sky130_fd_sc_hd__buf_2
+xbuf_trim0 trim0_src 0 0 VDDB VDDB TRIM0 sky130_fd_sc_hd__buf_2
+
 * Bandgap output impedance
 vref_src vref_src 0 {vref}
 rref vref_src VREF 20k
 
 * DEVICE UNDER TEST
-xtop CLK EN RST_N VREF HV HV_OK TIMEOUT VDD 0 hv_top
+xtop CLK EN RST_N TRIM1 TRIM0 VREF HV HV_OK TIMEOUT VDD 0 hv_top
 
 * LOAD
 * The EEPROM draws its write current only while EN is high.
@@ -45,11 +53,12 @@ ctimeout TIMEOUT 0 5f
 * first evaluation at t = 0. The buffered outputs start from their reset values,
 * so that DISCH holds HV at 0 V from the start.
 .ic v(xtop.disch)={vdd} v(xtop.cmp_en)=0 v(xtop.pump_allow)=0 v(hv_ok)=0 v(timeout)=0
++ v(xtop.raise1)={vdd} v(xtop.raise2)={vdd} v(xtop.raise3)=0
 .tran 20n {t_stop}
 
 .control
 set num_threads=1
-save v(en) v(clk) v(hv) v(hv_ok) v(xtop.cmp) v(xtop.clkp) i(vdd_macro) v(timeout) v(xtop.pump_allow)
+save v(en) v(clk) v(hv) v(hv_ok) v(xtop.cmp) v(xtop.clkp) i(vdd_macro) v(timeout) v(xtop.pump_allow) v(trim1) v(trim0)
 save v(xtop.ph1) v(xtop.ph1b) v(xtop.ph2) v(xtop.ph2b) v(vdd)
 set pump_path = xtop.xpump
 .include $ROOT/tb/pump_save.inc
@@ -59,7 +68,7 @@ run
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata cycle.dat v(en) v(clk) v(hv) v(hv_ok) v(xtop.cmp) v(xtop.clkp) i(vdd_macro) v(timeout) v(xtop.pump_allow) v(vdd) v(xtop.xpump.s1) v(xtop.xpump.s2) v(xtop.xpump.s3) v(xtop.xpump.s4) v(xtop.xpump.s5) v(xtop.xpump.a6) v(xtop.xpump.b6)
+wrdata cycle.dat v(en) v(clk) v(hv) v(hv_ok) v(xtop.cmp) v(xtop.clkp) i(vdd_macro) v(timeout) v(xtop.pump_allow) v(vdd) v(xtop.xpump.s1) v(xtop.xpump.s2) v(xtop.xpump.s3) v(xtop.xpump.s4) v(xtop.xpump.s5) v(xtop.xpump.a6) v(xtop.xpump.b6) v(trim1) v(trim0)
 
 * RESET
 let hv_reset = -1e3

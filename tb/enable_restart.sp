@@ -5,6 +5,7 @@ enable_restart: EN low for one clock period during wake-up
 * follows.
 
 .param tclk=250n
+.param trim=0
 .param t_rst=0.2u t_en=0.5u t_drop=5.1u t_stop=24u
 
 .include $ROOT/build/kit/sc_hd_cells.spice
@@ -24,12 +25,19 @@ xbuf_clk clk_src 0 0 VDDB VDDB CLK sky130_fd_sc_hd__buf_2
 xbuf_rst rst_src 0 0 VDDB VDDB RST_N sky130_fd_sc_hd__buf_2
 xbuf_en en_src 0 0 VDDB VDDB EN sky130_fd_sc_hd__buf_2
 
+* LEVEL CODE
+* The code as a number (00 = 0, 01 = 1, 10 = 2, 11 = 3), one pin a bit.
+vtrim1 trim1_src 0 {vdd*floor(trim/2)}
+vtrim0 trim0_src 0 {vdd*(trim-2*floor(trim/2))}
+xbuf_trim1 trim1_src 0 0 VDDB VDDB TRIM1 sky130_fd_sc_hd__buf_2
+xbuf_trim0 trim0_src 0 0 VDDB VDDB TRIM0 sky130_fd_sc_hd__buf_2
+
 * Bandgap output impedance
 vref_src vref_src 0 {vref}
 rref vref_src VREF 20k
 
 * DEVICE UNDER TEST
-xtop CLK EN RST_N VREF HV HV_OK TIMEOUT VDD 0 hv_top
+xtop CLK EN RST_N TRIM1 TRIM0 VREF HV HV_OK TIMEOUT VDD 0 hv_top
 
 * LOAD
 * The EEPROM draws its write current while EN is high. It stops within
@@ -47,6 +55,7 @@ ctimeout TIMEOUT 0 5f
 * As in the cycle bench, the buffered sequencer outputs start from their reset
 * values, since the d_cosim outputs read 0 at the operating point.
 .ic v(xtop.disch)={vdd} v(xtop.cmp_en)=0 v(xtop.pump_allow)=0 v(hv_ok)=0 v(timeout)=0
++ v(xtop.raise1)={vdd} v(xtop.raise2)={vdd} v(xtop.raise3)=0
 .tran 20n {t_stop}
 
 .control

@@ -6,6 +6,7 @@ powerdown: supply current with EN low and the clock held high, then held low
 * cases share one transient.
 
 .param tclk=250n
+.param trim=0
 .param t_rst=0.2u
 .param t_on1=0.5u t_off1=35u
 .param t_on2=55u t_off2=90u
@@ -32,12 +33,19 @@ xbuf_clk clk_mux 0 0 VDDB VDDB CLK sky130_fd_sc_hd__buf_2
 xbuf_rst rst_src 0 0 VDDB VDDB RST_N sky130_fd_sc_hd__buf_2
 xbuf_en en_src 0 0 VDDB VDDB EN sky130_fd_sc_hd__buf_2
 
+* LEVEL CODE
+* The code as a number (00 = 0, 01 = 1, 10 = 2, 11 = 3), one pin a bit.
+vtrim1 trim1_src 0 {vdd*floor(trim/2)}
+vtrim0 trim0_src 0 {vdd*(trim-2*floor(trim/2))}
+xbuf_trim1 trim1_src 0 0 VDDB VDDB TRIM1 sky130_fd_sc_hd__buf_2
+xbuf_trim0 trim0_src 0 0 VDDB VDDB TRIM0 sky130_fd_sc_hd__buf_2
+
 * Bandgap output impedance
 vref_src vref_src 0 {vref}
 rref vref_src VREF 20k
 
 * DEVICE UNDER TEST
-xtop CLK EN RST_N VREF HV HV_OK TIMEOUT VDD 0 hv_top
+xtop CLK EN RST_N TRIM1 TRIM0 VREF HV HV_OK TIMEOUT VDD 0 hv_top
 
 * LOAD
 * The EEPROM draws its write current only while EN is high, so the load is

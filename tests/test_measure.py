@@ -195,10 +195,16 @@ def test_command_prints_figures(tmp_path):
     for k in range(1, 6):
         waves[f"v(xtop.xpump.s{k})"] = hv * k / 6
     waves["v(xtop.xpump.a6)"] = waves["v(xtop.xpump.b6)"] = hv - 1.0
+    # Without the TRIM pins it still fails.
+    write(tmp_path / "cycle.dat", waves)
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 1
+    waves["v(trim1)"] = waves["v(trim0)"] = np.zeros_like(hv)
     write(tmp_path / "cycle.dat", waves)
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 0
     assert "regulating = 1" in result.stdout
+    assert "level_v = 7" in result.stdout
     assert "forward_max_v = 1.8" in result.stdout
 
 

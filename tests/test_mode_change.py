@@ -47,12 +47,14 @@ def test_time_above_never_and_always():
 
 
 # SYNTHETIC TIMEOUT
-# EN at 0.5 us, wake-up at 1.25 us, TIMEOUT at 101.25 us. HV ramps to 11.5 V
-# in 30 us, then falls to 0 V in 1 us from the timeout. A MIM is over its
-# rating from 20 to 80 us, a Vds from 50 to 60 us.
+# EN at 0.5 us, wake-up at 1.25 us, the pump's stop 36 us later, TIMEOUT at
+# 101.25 us. HV ramps to 11.5 V in 30 us, then falls to 0 V in 1 us from the
+# timeout. A MIM is over its rating from 20 to 80 us, a Vds from 50 to 60 us.
+# The divider's tap is 6/35 of HV and its middle node splits the rest 15 to 14.
 
 T_ENABLE = 0.5e-6
 T_WAKE = 1.25e-6
+T_STOP = T_WAKE + 36e-6
 T_TIMEOUT = 101.25e-6
 
 
@@ -79,14 +81,17 @@ def stage_waves(time, hv, held):
     return nodes
 
 
-def timeout_waves(running=False, trip=False, discharged=True, held=HELD):
+def timeout_waves(running=False, trip=False, discharged=True, held=HELD, upper_share=15 / 29):
     time = np.arange(0, 106.5e-6 + STEP / 2, STEP)
     hv = np.interp(time, [0, T_WAKE, T_WAKE + 30 * US], [0, 0, 11.5])
     low = 0.0 if discharged else 5.0
     hv = np.where(time > T_TIMEOUT, np.interp(time, [T_TIMEOUT, T_TIMEOUT + US], [11.5, low]), hv)
-    stop = np.inf if running else T_TIMEOUT + PERIOD / 2
+    stop = np.inf if running else T_STOP
+    tap = hv * 6 / 35
     return {
         "time": time,
+        "v(xtop.vtap)": tap,
+        "v(xtop.xdivider.chain_15)": hv - (hv - tap) * upper_share,
         "v(en)": level(time, T_ENABLE),
         "v(clk)": clock(time, 0, np.inf),
         "v(hv)": hv,
@@ -96,7 +101,7 @@ def timeout_waves(running=False, trip=False, discharged=True, held=HELD):
         "v(timeout)": level(time, T_TIMEOUT),
         "v(xtop.cmp)": level(time, 50 * US, 51 * US) if trip else np.zeros_like(time),
         "v(xtop.clkp)": clock(time, 1.5e-6, stop),
-        "v(xtop.pump_allow)": level(time, T_WAKE, T_TIMEOUT),
+        "v(xtop.pump_allow)": level(time, T_WAKE, T_STOP),
         "stress_mim": np.interp(time, [0, 20 * US, 20.001 * US, 80 * US, 80.001 * US], [4, 4, 6, 6, 4]),
         "stress_vds": np.interp(time, [0, 50 * US, 50.001 * US, 60 * US, 60.001 * US], [3, 3, 12, 12, 3]),
     }
@@ -110,9 +115,12 @@ def test_timeout_known_answers():
     values = timeout_figures()
     assert values["timeout_us"] == pytest.approx(100.0, abs=0.01)
     assert values["timeout_from_enable_us"] == pytest.approx(100.75, abs=0.01)
+    assert values["stop_us"] == pytest.approx(36.0, abs=0.01)
     assert values["pump_stopped"] == 1
     assert values["discharge_us"] == pytest.approx(10.5 / 11.5, abs=0.01)
     assert values["hv_peak_v"] == pytest.approx(11.5, abs=1e-3)
+    assert values["discharge_vds_max_v"] == pytest.approx(11.5, abs=1e-3)
+    assert values["divider_mim_max_v"] == pytest.approx(11.5 * 15 / 35, abs=1e-3)
     hv_over = T_TIMEOUT + US / 11.5 - (T_WAKE + 30 * US * 10.5 / 11.5)
     assert values["hv_over_us"] == pytest.approx(hv_over / US, abs=0.01)
     assert values["mim_over_us"] == pytest.approx(60.0, abs=0.01)
@@ -121,6 +129,20 @@ def test_timeout_known_answers():
 
 def test_timeout_clock_left_running():
     assert timeout_figures(running=True)["pump_stopped"] == 0
+
+
+@pytest.mark.parametrize("upper_share", [15 / 29, 14 / 29, 0.7, 0.3])
+def test_divider_capacitor_takes_the_worst_half(upper_share):
+    values = timeout_figures(upper_share=upper_share)
+    worst = max(upper_share, 1 - upper_share) * 11.5 * 29 / 35
+    assert values["divider_mim_max_v"] == pytest.approx(worst, abs=1e-3)
+
+
+def test_timeout_without_divider_middle_fails():
+    columns = timeout_waves()
+    del columns["v(xtop.xdivider.chain_15)"]
+    with pytest.raises(MeasureError, match="chain_15"):
+        timeout_fault.figures(Waveforms(columns), VDD)
 
 
 def test_timeout_needs_an_open_loop():
