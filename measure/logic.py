@@ -6,13 +6,14 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 
-# name: (bench source, top module, figure, model included)
+# name: (bench source, top module, model included, figures). Each figure is
+# (the name of its checks, its own name, the start of the line that each of
+# its misses prints), in the order of the summary line.
 BENCHES = {
-    "bench": ("tb/hv_seq_bench.sv", "hv_seq_bench", "failures", True),
-    "reset": ("tb/hv_seq_reset.sv", "hv_seq_reset", "unknown_outputs", False),
+    "bench": ("tb/hv_seq_bench.sv", "hv_seq_bench", True, (("checks", "failures", "FAIL "),)),
+    "reset": ("tb/hv_seq_reset.sv", "hv_seq_reset", False,
+              (("checks", "unknown_outputs", "UNKNOWN "), ("value_checks", "wrong_values", "WRONG "))),
 }
-# Each failed check of the bench prints one line with this start.
-MISS_LINES = {"failures": "FAIL ", "unknown_outputs": "UNKNOWN "}
 TIME_LIMIT_S = 600
 
 
@@ -21,7 +22,7 @@ class LogicError(Exception):
 
 
 def sources(bench, root=ROOT):
-    source, _, _, with_model = BENCHES[bench]
+    source, _, with_model, _ = BENCHES[bench]
     files = [root / "rtl" / "hv_seq.sv"]
     if with_model:
         model = sorted((root / "model").glob("*.sv"))
@@ -36,30 +37,35 @@ def sources(bench, root=ROOT):
 
 
 def parse_summary(text, bench):
-    # The one summary line, checked against the miss lines above it.
-    _, _, figure, _ = BENCHES[bench]
+    # The one summary line, checked against the miss lines above it. Returns
+    # {figure: (checks, misses)}.
+    figures = BENCHES[bench][3]
     lines = [line for line in text.splitlines() if line.startswith("SUMMARY")]
     if not lines:
         raise LogicError("the simulation printed no summary line")
     if len(lines) > 1:
         raise LogicError(f"the simulation printed {len(lines)} summary lines")
-    match = re.fullmatch(rf"SUMMARY {bench} checks (\d+) {figure} (\d+)", lines[0].strip())
+    pattern = f"SUMMARY {bench}" + "".join(rf" {checks} (\d+) {figure} (\d+)" for checks, figure, _ in figures)
+    match = re.fullmatch(pattern, lines[0].strip())
     if match is None:
         raise LogicError(f"unreadable summary line: {lines[0]!r}")
-    checks, misses = int(match[1]), int(match[2])
-    if checks == 0:
-        raise LogicError("the simulation ran no checks")
-    if misses > checks:
-        raise LogicError(f"{misses} misses out of {checks} checks")
-    listed = sum(1 for line in text.splitlines() if line.startswith(MISS_LINES[figure]))
-    if listed != misses:
-        raise LogicError(f"the summary counts {misses} misses but the log lists {listed}")
-    return checks, misses
+    result = {}
+    for index, (checks_name, figure, prefix) in enumerate(figures):
+        checks, misses = int(match[2 * index + 1]), int(match[2 * index + 2])
+        if checks == 0:
+            raise LogicError(f"the simulation ran no {checks_name.replace('_', ' ')}")
+        if misses > checks:
+            raise LogicError(f"{misses} {figure} out of {checks} {checks_name.replace('_', ' ')}")
+        listed = sum(1 for line in text.splitlines() if line.startswith(prefix))
+        if listed != misses:
+            raise LogicError(f"the summary counts {misses} {figure} but the log lists {listed}")
+        result[figure] = (checks, misses)
+    return result
 
 
 def simulate(bench, folder, root=ROOT):
     # Compiles and runs the bench in the folder, writes its log and returns
-    # (checks, misses).
+    # {figure: (checks, misses)}.
     _, top, _, _ = BENCHES[bench]
     files = sources(bench, root)
     folder.mkdir(parents=True, exist_ok=True)
@@ -97,17 +103,20 @@ def main(argv=None):
     bench = argv[0]
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic")
     try:
-        checks, misses = simulate(bench, folder)
+        result = simulate(bench, folder)
     except LogicError as error:
         # No equals sign, so that nothing here reads as a figure.
         print(f"logic {bench} failed: {error}", file=sys.stderr)
         return 1
     # The misses by name, on stderr for the same reason.
+    prefixes = tuple(prefix for _, _, prefix in BENCHES[bench][3])
     for line in (folder / f"seq_{bench}.log").read_text().splitlines():
-        if line.startswith(MISS_LINES[BENCHES[bench][2]]):
+        if line.startswith(prefixes):
             print(line, file=sys.stderr)
-    print(f"{BENCHES[bench][2]} = {misses}")
-    print(f"checks = {checks}")
+    for checks_name, figure, _ in BENCHES[bench][3]:
+        checks, misses = result[figure]
+        print(f"{figure} = {misses}")
+        print(f"{checks_name} = {checks}")
     return 0
 
 

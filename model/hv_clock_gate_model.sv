@@ -1,18 +1,24 @@
-// Clock gate of the macro: the kit's and2b, dlclkp and and3 as logic.
+// Clock gate of the macro: the kit's dfrtn, and2b, dlclkp and and2 as logic.
 `timescale 1ns / 1ps
 
 module hv_clock_gate_model (
     input  logic clk,
     input  logic pump_allow,
     input  logic cmp,
-    input  logic en,
     input  logic rst_n,
     output logic clkp
 );
 
-  logic gate, latched;
+  logic cmp_sampled, gate, latched;
 
-  assign gate = pump_allow & ~cmp;
+  // dfrtn flop, CMP on the falling edge
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) cmp_sampled <= 1'b0;
+    else        cmp_sampled <= cmp;
+  end
+
+  // and2b
+  assign gate = pump_allow & ~cmp_sampled;
 
   initial latched = 1'b0;
 
@@ -21,6 +27,7 @@ module hv_clock_gate_model (
     if (!clk) latched = gate;
   end
 
-  assign clkp = clk & latched & en & rst_n;
+  // and2 after the latch
+  assign clkp = clk & latched & pump_allow;
 
 endmodule

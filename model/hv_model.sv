@@ -30,33 +30,35 @@ module hv_model #(
     parameter int  CLOCK_NS          = 250,
     parameter real STEP_NS           = 1.0
 ) (
-    input  logic clk,
-    input  logic rst_n,
-    input  logic en,
-    input  real  vref,
-    input  real  load_current,       // A, drawn from HV
-    input  real  load_capacitance,   // F, on HV
-    output real  hv,
-    output real  supply_current,     // A, from VDD
-    output logic hv_ok,
-    output logic timeout,
-    output logic cmp,
-    output logic clkp
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       en,
+    input  logic [1:0] trim,              // level code, 00 is 7.0 V
+    input  real        vref,
+    input  real        load_current,      // A, drawn from HV
+    input  real        load_capacitance,  // F, on HV
+    output real        hv,
+    output real        supply_current,    // A, from VDD
+    output logic       hv_ok,
+    output logic       timeout,
+    output logic       cmp,
+    output logic       clkp
 );
 
   logic pump_allow, cmp_enable, discharge, pumping;
+  logic [2:0] raise;
   real  pump_current, pump_supply, divider_current, discharge_current, comparator_supply, tap;
 
   // SEQUENCER
   hv_seq #(.CLOCK_NS(CLOCK_NS)) sequencer (
-      .clk(clk), .rst_n(rst_n), .en(en), .cmp(cmp),
+      .clk(clk), .rst_n(rst_n), .en(en), .cmp(cmp), .trim(trim),
       .pump_enable(pump_allow), .cmp_enable(cmp_enable), .discharge(discharge),
-      .hv_ok(hv_ok), .timeout(timeout)
+      .hv_ok(hv_ok), .timeout(timeout), .raise(raise)
   );
 
   // CLOCK GATE
   hv_clock_gate_model gate (
-      .clk(clk), .pump_allow(pump_allow), .cmp(cmp), .en(en), .rst_n(rst_n), .clkp(clkp)
+      .clk(clk), .pump_allow(pump_allow), .cmp(cmp), .rst_n(rst_n), .clkp(clkp)
   );
 
   // ANALOG BLOCKS
@@ -71,7 +73,7 @@ module hv_model #(
   );
 
   hv_divider_model #(.RATIO(RATIO), .RESISTANCE(DIVIDER_RESISTANCE)) divider (
-      .hv(hv), .tap(tap), .current(divider_current)
+      .hv(hv), .raise(raise), .tap(tap), .current(divider_current)
   );
 
   hv_comp_model #(.OFFSET(OFFSET), .DELAY_NS(DELAY_NS), .DELAY_FALL_NS(DELAY_FALL_NS),

@@ -78,11 +78,14 @@ module hv_seq #(
 
   // COMPARATOR SAMPLING
   // The first stage samples on the falling edge, half a period before the
-  // logic. Both reset to 1, so only a real low sample arms the trip.
+  // logic. Both reset to 1, and a sample taken with cmp_enable low reads 1,
+  // so only a low from the enabled comparator arms the trip. The comparator's
+  // output is low while it is off, and the edges in OFF after EN rises would
+  // otherwise take that for a low.
   logic cmp_fall, cmp_seen;
   always_ff @(negedge clk or negedge clear_n) begin
     if (!clear_n) cmp_fall <= 1'b1;
-    else          cmp_fall <= cmp;
+    else          cmp_fall <= cmp | ~cmp_enable;
   end
   always_ff @(posedge clk or negedge clear_n) begin
     if (!clear_n) cmp_seen <= 1'b1;

@@ -59,7 +59,7 @@ module model_cycle #(
       .ON_RESISTANCE(ON_RESISTANCE),
       .CLOCK_NS(CLOCK_NS)
   ) dut (
-      .clk(clk), .rst_n(rst_n), .en(en), .vref(VREF),
+      .clk(clk), .rst_n(rst_n), .en(en), .trim(2'b00), .vref(VREF),
       .load_current(load_current), .load_capacitance(CLOAD),
       .hv(hv), .supply_current(supply_current),
       .hv_ok(hv_ok), .timeout(timeout), .cmp(cmp), .clkp(clkp)
