@@ -279,7 +279,9 @@ def point_deck(title, load, preset, header, netlist, root=ROOT):
 def load_deck(load_ua, preset, header, netlist, root=ROOT):
     return point_deck(
         f"model load point: clock driver and pump, {load_ua:g} uA and the divider, clock always on",
-        ["xdivider HV VTAP 0 hv_divider", "cw_vtap VTAP 0 5f", f"iload HV 0 {load_ua:g}u", "cload HV 0 {cload}"],
+        ["* The divider at TRIM code 00, RAISE1 and RAISE2 high and RAISE3 low",
+         "xdivider HV VTAP VDDB VDDB 0 0 hv_divider", "cw_vtap VTAP 0 5f", f"iload HV 0 {load_ua:g}u",
+         "cload HV 0 {cload}"],
         preset, header, netlist, root)
 
 
@@ -370,8 +372,10 @@ def passives_deck(header, netlist):
         f".include {netlist}",
         "",
         "* DIVIDER",
+        "* TRIM code 00, RAISE1 and RAISE2 high and RAISE3 low",
         f"vhv HV 0 dc {DIVIDER_HV_V:g} ac 1",
-        "xdivider HV VTAP 0 hv_divider",
+        "vraise RAISE 0 {vdd}",
+        "xdivider HV VTAP RAISE RAISE 0 0 hv_divider",
         "",
         "* DISCHARGE SWITCH",
         "* The gate at VDD, as the kit buffer drives it.",

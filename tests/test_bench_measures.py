@@ -92,6 +92,8 @@ def test_comparator_no_trip_on_the_ramps_fails(tmp_path):
 
 
 # DIVIDER
+# The case deck takes the TRIM code as the bench does: 00 = 0 (7.0 V),
+# 01 = 1 (7.25 V), 10 = 2 (6.5 V) and 11 = 3 (6.75 V).
 
 def test_divider_known_answers(tmp_path):
     code, figures = measure(tmp_path, "divider")
@@ -103,11 +105,39 @@ def test_divider_known_answers(tmp_path):
     assert figures["tap_load_ff"] == pytest.approx(25.0, rel=1e-3)
 
 
+@pytest.mark.parametrize("trim, level", [(1, 7.25), (2, 6.5), (3, 6.75)])
+def test_divider_known_answers_at_other_codes(tmp_path, trim, level):
+    # The ideal ratio is 1.2 V over the code's level, and the ramp error is
+    # referred to HV through it.
+    code, figures = measure(tmp_path, "divider", [(".param trim=0 ", f".param trim={trim} ")])
+    assert code == 0
+    assert figures["ratio_error_pct"] == pytest.approx(0.3, abs=1e-3)
+    assert figures["hv_error_mv"] == pytest.approx(2.0 / (1.2 / level), abs=0.01)
+    assert figures["current_ua"] == pytest.approx(0.25, rel=1e-3)
+    assert figures["hv_cap_pf"] == pytest.approx(1.4, rel=1e-3)
+
+
 def test_divider_tap_ahead_of_hv(tmp_path):
     code, figures = measure(tmp_path, "divider", [("lag=2m gain_error=3m", "lag=-2m gain_error=-3m")])
     assert code == 0
     assert figures["hv_error_mv"] == pytest.approx(-2.0 / (1.2 / 7.0), abs=0.01)
     assert figures["ratio_error_pct"] == pytest.approx(-0.3, abs=1e-3)
+
+
+def test_divider_tap_ahead_of_hv_at_the_lowest_code(tmp_path):
+    code, figures = measure(tmp_path, "divider", [(".param trim=0 ", ".param trim=2 "),
+                                                  ("lag=2m gain_error=3m", "lag=-2m gain_error=-3m")])
+    assert code == 0
+    assert figures["hv_error_mv"] == pytest.approx(-2.0 / (1.2 / 6.5), abs=0.01)
+    assert figures["ratio_error_pct"] == pytest.approx(-0.3, abs=1e-3)
+
+
+def test_divider_ratio_of_another_code_reads_as_an_error(tmp_path):
+    # A tap at the ratio of 7.0 V, judged as code 10 (6.5 V), is 7.14 % low.
+    code, figures = measure(tmp_path, "divider", [(".param trim=0 ", ".param trim=2 "),
+                                                  (".param ratio={1.2/level}", ".param ratio={1.2/7.0}")])
+    assert code == 0
+    assert figures["ratio_error_pct"] == pytest.approx(100 * (6.5 / 7.0 * 1.003 - 1), abs=1e-3)
 
 
 # PUMP STAGE
@@ -175,8 +205,20 @@ BROKEN = [
     ("discharge", [("save i(vhv)", "save v(hv_src)")]),
     ("discharge", [(".tran 10n {t_stop}", ".tran 10n 10u")]),
     ("comparator", [(" v(xcomp.tail) ", " ")]),
-    ("divider", [("hv_top=7.5 hv_set=7.0", "hv_top=6.5 hv_set=6.0"), (".csparam hv_set={hv_set}", ".csparam hv_set=7.0")]),
+    ("divider", [("vhv HV 0 pwl(0 0 {t_top} {hv_top} {t_set} {hv_set} {t_stop} {hv_set})",
+                  "vhv HV 0 pwl(0 0 {t_top} {0.9*hv_set} {t_stop} {0.9*hv_set})")]),
     ("divider", [("save v(hv) v(vtap)", "save v(hv)")]),
+    ("divider", [(" v(raise2) v(raise3)", " v(raise3)")]),
+    ("divider", [(".csparam trim={trim}\n", "")]),
+    ("divider", [(".param trim=0 ", ".param trim=4 ")]),
+    ("divider", [(".param trim=0 ", ".param trim=0.5 ")]),
+    ("divider", [("hv_set={level}", "hv_set={level+0.25}")]),
+    # A RAISE line high that the code holds low, in both directions
+    ("divider", [("vraise3 raise3 0 {raise3*supply}", "vraise3 raise3 0 {supply}")]),
+    ("divider", [(".param trim=0 ", ".param trim=1 "), ("vraise3 raise3 0 {raise3*supply}", "vraise3 raise3 0 0")]),
+    # RAISE1 and RAISE3 swapped at code 11
+    ("divider", [(".param trim=0 ", ".param trim=3 "), ("vraise1 raise1 0 {raise1*supply}", "vraise1 raise1 0 {raise3*supply}"),
+                 ("vraise3 raise3 0 {raise3*supply}", "vraise3 raise3 0 {raise1*supply}")]),
     ("pump_stage", [("let node_b = v(voltage_b)\n", "")]),
     ("pump_stage", [(".tran 0.05n {t_stop}", ".tran 0.05n 0.5u")]),
     ("pump_stage", [(".csparam supply={supply}\n", "")]),

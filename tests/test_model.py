@@ -374,12 +374,37 @@ def test_bench_deck_takes_the_cells_from_the_netlist():
 def test_load_and_held_decks():
     preset = preset_values(1.8, 10.0)
     load = model.load_deck(2.0, preset, "/h", "/n", Path("/p"))
-    assert "iload HV 0 2u" in load and "xdivider HV VTAP 0 hv_divider" in load
+    assert "iload HV 0 2u" in load and "xdivider HV VTAP VDDB VDDB 0 0 hv_divider" in load
     assert ".ic v(xpump.s1)=" in load
     # Two windows of eight periods after a lead-in of eight periods
     assert "from=4000n to=6000n" in load and "tran 5n 6000n 0 1n" in load
     held = model.held_deck(7.0, preset, "/h", "/n", Path("/p"))
     assert "vhold HV 0 7" in held and "iload" not in held
+
+
+def divider_nets(deck):
+    # Nets of the deck's divider instance by the subcircuit's port names
+    ports = subcircuit_ports((ROOT / "cells" / "hv_divider.spice").read_text(), "hv_divider")
+    words = next(line.split() for line in deck.splitlines() if line.startswith("xdivider "))
+    assert words[-1] == "hv_divider" and len(words) == len(ports) + 2
+    return dict(zip(ports, words[1:-1]))
+
+
+def subcircuit_ports(text, name):
+    words = next(line.split() for line in text.splitlines() if line.lower().startswith(f".subckt {name} "))
+    return [word for word in words[2:] if "=" not in word]
+
+
+def test_divider_decks_hold_code_00():
+    # TRIM code 00 is RAISE1 and RAISE2 high and RAISE3 low.
+    load = model.load_deck(2.0, preset_values(1.8, 10.0), "/h", "/n", Path("/p"))
+    assert divider_nets(load) == {"HV": "HV", "VTAP": "VTAP", "RAISE1": "VDDB", "RAISE2": "VDDB", "RAISE3": "0",
+                                  "VSS": "0"}
+    assert "vdd_bench VDDB 0 {vdd}" in load
+    passives = model.passives_deck("/h", "/n")
+    assert divider_nets(passives) == {"HV": "HV", "VTAP": "VTAP", "RAISE1": "RAISE", "RAISE2": "RAISE", "RAISE3": "0",
+                                      "VSS": "0"}
+    assert "vraise RAISE 0 {vdd}" in passives
 
 
 def test_comparator_model_delays_each_edge(tmp_path):
