@@ -19,9 +19,10 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
 set_load 0.012 [all_outputs]
 
 # ASYNCHRONOUS INPUTS
-# RST_N, EN and CMP have no clock of their own. A zero input delay on clk
-# gives their paths a start, and the bounds below replace the clock's check.
-set_input_delay -clock clk 0.0 [get_ports {rst_n en cmp}]
+# RST_N, EN, CMP and TRIM have no clock of their own. A zero input delay on
+# clk gives their paths a start, and the bounds below replace the clock's
+# check.
+set_input_delay -clock clk 0.0 [get_ports {rst_n en cmp trim*}]
 
 # CLEAR
 # RST_N and EN clear every register asynchronously. Release needs no check,
@@ -38,16 +39,23 @@ set_false_path -hold -from [get_ports {rst_n en}]
 set_max_delay 10.0 -ignore_clock_latency -from [get_ports cmp]
 set_false_path -hold -from [get_ports cmp]
 
+# LEVEL CODE
+# TRIM is a static setting. It must be steady from EN's rise until the
+# synchroniser has passed it, and the bound keeps its wire short.
+set_max_delay 25.0 -ignore_clock_latency -from [get_ports trim*]
+set_false_path -hold -from [get_ports trim*]
+
 # CLOCK GATE ENABLE
-# PUMP_ENABLE passes a buf_2 and an and2b_1 to the latch of the dlclkp clock
-# gate, which closes at the rising edge of the same clock pin. The budget
-# holds both cells and the latch's setup at the slow corner. The latch's hold
-# is under 10 ps and the two cells cover it.
+# PUMP_ENABLE leaves a flop on the falling edge and passes a buf_2 and an
+# and2b_1 to the latch of the dlclkp clock gate, which closes at the next
+# rising edge of the same clock pin. The budget holds both cells and the
+# latch's setup at the slow corner. The latch's hold is under 10 ps and the
+# two cells cover it.
 set_output_delay -clock clk -max 2.0 [get_ports pump_enable]
 set_output_delay -clock clk -min 0.0 [get_ports pump_enable]
 
 # ANALOG CONTROLS
 # The analog blocks and pins see each level within 20 ns of the clock edge.
-set analog_outputs [get_ports {cmp_enable discharge hv_ok timeout}]
+set analog_outputs [get_ports {cmp_enable discharge hv_ok timeout raise*}]
 set_output_delay -clock clk -max [expr {$period - 20.0}] $analog_outputs
 set_output_delay -clock clk -min 0.0 $analog_outputs

@@ -62,18 +62,19 @@ module hv_seq #(
   // The code is loaded at every edge until the synchronised EN, so the code
   // present at that edge is held through wake-up and regulation. Each raise
   // bit adds 0.25 V to 6.5 V, as a thermometer for the divider's switches.
-  function automatic logic [2:0] thermometer(input logic [1:0] code);
-    case (code)
-      2'b10:   return 3'b000;  // 6.5 V
-      2'b11:   return 3'b001;  // 6.75 V
-      2'b00:   return 3'b011;  // 7.0 V
-      default: return 3'b111;  // 7.25 V
+  logic [2:0] code_raise;
+  always_comb begin
+    case (trim)
+      2'b10:   code_raise = 3'b000;  // 6.5 V
+      2'b11:   code_raise = 3'b001;  // 6.75 V
+      2'b00:   code_raise = 3'b011;  // 7.0 V
+      default: code_raise = 3'b111;  // 7.25 V
     endcase
-  endfunction
+  end
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n)        raise <= 3'b011;
-    else if (!enabled) raise <= thermometer(trim);
+    else if (!enabled) raise <= code_raise;
   end
 
   // COMPARATOR SAMPLING
