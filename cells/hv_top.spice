@@ -21,16 +21,8 @@ xbuf_raise2 raise2_r VSS VSS VDD VDD RAISE2 sky130_fd_sc_hd__buf_2
 xbuf_raise3 raise3_r VSS VSS VDD VDD RAISE3 sky130_fd_sc_hd__buf_2
 
 * CLOCK GATE
-* CMP is taken by a flop on the falling edge of CLK, so the latch's enable
-* moves only while the latch is open, with half a period to settle before it
-* closes. A trip can cost one pump pulse more than a direct path.
-xgate_sample CLK CMP RST_N VSS VSS VDD VDD CMP_SAMPLED sky130_fd_sc_hd__dfrtn_1
-xgate_enable CMP_SAMPLED PUMP_ALLOW VSS VSS VDD VDD GATE sky130_fd_sc_hd__and2b_1
-xgate CLK GATE VSS VSS VDD VDD GCLK sky130_fd_sc_hd__dlclkp_1
-
-* PUMP_ALLOW falls at once with EN or RST_N and otherwise moves only on the
-* falling edge, where GCLK is low, so it cuts the clock without a runt.
-xgate_and GCLK PUMP_ALLOW VSS VSS VDD VDD CLKP sky130_fd_sc_hd__and2_1
+* Kit cells in the block hv_clock_gate, which the deck includes.
+xclock_gate CLK CMP PUMP_ALLOW RST_N CLKP VDD VSS hv_clock_gate
 
 * ANALOG BLOCKS
 xclkgen CLKP PH1 PH1B PH2 PH2B VDD VSS hv_clkgen
