@@ -10,7 +10,7 @@ from decks.waveform import MeasureError, Waveforms, crossings
 
 # RUNS
 # The three runs of tb/gate_window.sp and the CMP pulses in each.
-RUNS = {"rise": 41, "fall": 41, "far": 2}
+RUNS = {"rise": 61, "fall": 61, "far": 2}
 SIGNALS = ("clkp", "ph1", "ph1b", "ph2", "ph2b")
 PHASE_ONE = ("ph1", "ph1b")
 PHASE_TWO = ("ph2", "ph2b")

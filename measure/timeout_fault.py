@@ -48,18 +48,24 @@ def figures(waves, vdd):
     divider_mim = np.maximum.reduce([np.abs(hv_to_middle), np.abs(middle_to_tap), np.abs(waves["v(xtop.vtap)"])])
 
     # DISCHARGE
-    t_low = first_crossing(time, hv, DISCHARGED_V, False, after=t_timeout, what="HV")
+    # The sequencer discharges HV a period after the stop, and HV must stay
+    # down through the timeout.
+    t_low = first_crossing(time, hv, DISCHARGED_V, False, after=t_stop, what="HV")
+    if t_low > t_timeout:
+        raise MeasureError("HV was still above 1.0 V at the timeout")
+    if np.any(hv[time > t_low] > DISCHARGED_V):
+        raise MeasureError("HV rose above 1.0 V again after the discharge")
 
     # FORWARD BIAS
-    # From the timeout, where the discharge starts, to the end of the run.
-    junctions = forward_bias.figures(waves, PUMP, t_timeout, time[-1])
+    # From the stop, where the discharge starts, to the end of the run.
+    junctions = forward_bias.figures(waves, PUMP, t_stop, time[-1])
 
     return {
         "timeout_us": (t_timeout - t_wake) * 1e6,
         "timeout_from_enable_us": (t_timeout - t_enable) * 1e6,
         "stop_us": (t_stop - t_wake) * 1e6,
         "pump_stopped": int(stopped),
-        "discharge_us": (t_low - t_timeout) * 1e6,
+        "discharge_us": (t_low - t_stop) * 1e6,
         "hv_peak_v": float(hv.max()),
         "discharge_vds_max_v": float(hv.max()),
         "divider_mim_max_v": float(divider_mim.max()),

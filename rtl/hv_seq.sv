@@ -137,7 +137,13 @@ module hv_seq #(
   end
 
   // OUTPUTS
-  // Registered, so that the analog blocks never see a decoding glitch.
+  // Registered, so that the analog blocks never see a decoding glitch. The
+  // discharge also fires a period after the stop, half a period after the
+  // last pump pulse, so that the open-loop HV does not stand on the devices
+  // until the timeout.
+  logic stopped_next;
+  assign stopped_next = (state_next == WAKE) && (count_next > CountWidth'(STOP_CYCLES));
+
   always_ff @(posedge clk or negedge clear_n) begin
     if (!clear_n) begin
       cmp_enable <= 1'b0;
@@ -145,7 +151,7 @@ module hv_seq #(
       hv_ok      <= 1'b0;
     end else begin
       cmp_enable <= (state_next != OFF);
-      discharge  <= (state_next == OFF) || (state_next == FAULT);
+      discharge  <= (state_next == OFF) || (state_next == FAULT) || stopped_next;
       hv_ok      <= (state_next == REGULATE);
     end
   end
@@ -153,7 +159,7 @@ module hv_seq #(
   // The pump's enable also cuts the gated clock after its latch, so it moves
   // on the falling edge, where that clock is low, and never shortens a pulse.
   // A wake-up without a valid trip stops the pump after STOP_CYCLES, before
-  // its open-loop output passes the devices' ratings, and waits for TIMEOUT.
+  // its open-loop output passes 10.5 V, and waits for TIMEOUT.
   always_ff @(negedge clk or negedge clear_n) begin
     if (!clear_n) pump_enable <= 1'b0;
     else          pump_enable <= (state == WAKE && count < CountWidth'(STOP_CYCLES)) || (state == REGULATE);

@@ -6,6 +6,7 @@ cycle: enable, wake-up, regulation and disable of the whole macro
 .csparam t_rst={t_rst}
 
 .include $ROOT/build/kit/sc_hd_cells.spice
+.include $ROOT/cells/hv_clock_gate.spice
 .include $ROOT/cells/hv_top.spice
 .model hv_seq_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/hv_seq.vvp"]
 

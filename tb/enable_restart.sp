@@ -9,6 +9,7 @@ enable_restart: EN low for one clock period during wake-up
 .param t_rst=0.2u t_en=0.5u t_drop=5.1u t_stop=24u
 
 .include $ROOT/build/kit/sc_hd_cells.spice
+.include $ROOT/cells/hv_clock_gate.spice
 .include $ROOT/cells/hv_top.spice
 .model hv_seq_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/hv_seq.vvp"]
 

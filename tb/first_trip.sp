@@ -5,6 +5,7 @@ first_trip: the earliest valid first trip, 8 pF on HV and no load current
 .param t_rst=0.2u t_en=0.5u t_stop=20u
 
 .include $ROOT/build/kit/sc_hd_cells.spice
+.include $ROOT/cells/hv_clock_gate.spice
 .include $ROOT/cells/hv_top.spice
 .model hv_seq_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/hv_seq.vvp"]
 

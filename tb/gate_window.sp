@@ -2,9 +2,11 @@ gate_window: clock gate and clock driver with CMP's edges stepped across the edg
 
 * Three runs of one circuit. CMP is a train of pulses one clock period long,
 * one every three clock periods and a step, so that each pulse's edges lie one
-* step later against CLK than the last. The first run sweeps 41 pulses in
-* steps of 10 ps from 200 ps before to 200 ps after the rising edges of CLK,
-* the second across the falling edges. The third puts two pulses a quarter
+* step later against CLK than the last. The first run sweeps 61 pulses in
+* steps of 10 ps from 400 ps before to 200 ps after the rising edges of CLK,
+* the second across the falling edges. The sweep starts early enough to hold
+* the point where a latch fed straight from CMP decides, about 220 ps before
+* the rising edge at tt. The third puts two pulses a quarter
 * period from both edges. A pulse one period long is high at exactly one
 * falling edge of CLK, so each pulse stops the pump for one period.
 
@@ -12,9 +14,9 @@ gate_window: clock gate and clock driver with CMP's edges stepped across the edg
 .param edge=100p
 .param t_rst=20n
 .param centre=0
-.param first=-200p
+.param first=-400p
 .param step=10p
-.param pulses=41
+.param pulses=61
 .param t_cmp={(2.5+centre)*tclk+first}
 .param t_stop={t_cmp+pulses*(3*tclk+step)+tclk/4}
 

@@ -277,6 +277,8 @@ module hv_seq_bench;
   always @(posedge stuck.timeout) begin stuck_timeout_rises++; t_stuck_timeout = $realtime; end
   always @(posedge stuck.discharge) begin stuck_discharge_rises++; t_stuck_discharge = $realtime; end
   always @(negedge stuck.discharge) stuck_discharge_falls++;
+  realtime t_stuck_fault;
+  always @(stuck.sequencer.state) if (stuck.sequencer.state === FAULT) t_stuck_fault = $realtime;
 
   int arming_clkp_rises = 0, arming_wake_rises = 0, arming_cmp_rises = 0, arming_cmp_falls = 0;
   int arming_hv_ok_rises = 0, arming_timeout_rises = 0, arming_discharge_rises = 0;
@@ -820,12 +822,12 @@ module hv_seq_bench;
 
   // THE NEVER-TRIPPING MODEL
   // Its comparator never trips, so wake-up runs open loop until the pump
-  // stops at STOP_CYCLES, and the sequencer waits, discharge off and
-  // comparator on, for TIMEOUT 100 us after WAKE.
+  // stops at STOP_CYCLES. The discharge follows a period later, and the
+  // sequencer waits, comparator on, for TIMEOUT 100 us after WAKE.
   task automatic never_trips();
     realtime t_start, t_fault;
     real from_v, level, at_stop;
-    int pump_rises, cmp_enable_falls, timeouts, faults;
+    int pump_rises, cmp_enable_falls, discharge_falls, timeouts, faults;
     code = 2'b00;  // the model's TRIM
     check(stuck.sequencer.state === OFF, "not in OFF before the enable");
     timeouts = stuck_timeout_rises;
@@ -853,24 +855,34 @@ module hv_seq_bench;
     at_stop = hv_stuck;
     check(at_stop > (1.0 - RISE_TOLERANCE) * level && at_stop < (1.0 + RISE_TOLERANCE) * level,
           $sformatf("HV %.2f V at the stop, expected %.2f V", at_stop, level));
-    check(stuck.discharge === 1'b0 && stuck.cmp_enable === 1'b1 && stuck.sequencer.state === WAKE,
-          "discharge on, comparator off or WAKE left at the stop");
+    check(stuck.cmp_enable === 1'b1 && stuck.sequencer.state === WAKE, "comparator off or WAKE left at the stop");
     pump_rises = stuck_clkp_rises;
     cmp_enable_falls = stuck_cmp_enable_falls;
 
+    // DISCHARGE AT THE STOP
+    // A period after the stop's count, half a period after the last pulse
+    `WAIT_UNTIL(stuck_discharge_rises != faults, 2 * PERIOD)
+    check(stuck_discharge_rises == faults + 1
+          && near(t_stuck_discharge - t_stuck_wake, (stop_cycles + 1) * PERIOD),
+          $sformatf("discharge %.3f us after WAKE, expected %.3f us", us(t_stuck_discharge - t_stuck_wake),
+                    us((stop_cycles + 1) * PERIOD)));
+    check(stuck.sequencer.state === WAKE && stuck.timeout === 1'b0, "WAKE left or TIMEOUT raised at the discharge");
+    #2;
+    from_v = hv_stuck;
+    check(from_v <= at_stop, $sformatf("HV rose from %.2f V to %.2f V after the stop", at_stop, from_v));
+    expect_discharge(1'b1, $realtime, from_v);
+
     // TIMEOUT
-    `WAIT_UNTIL(stuck_discharge_rises != faults, TIMEOUT_NS)
-    t_fault = t_stuck_discharge;
-    check(stuck_discharge_rises == faults + 1 && near(t_fault - t_stuck_wake, (timeout_cycles - 1) * PERIOD),
+    discharge_falls = stuck_discharge_falls;
+    `WAIT_UNTIL(stuck.sequencer.state === FAULT, TIMEOUT_NS)
+    t_fault = t_stuck_fault;
+    check(near(t_fault - t_stuck_wake, (timeout_cycles - 1) * PERIOD),
           $sformatf("FAULT %.3f us after WAKE, expected %.3f us", us(t_fault - t_stuck_wake),
                     us((timeout_cycles - 1) * PERIOD)));
     check(stuck_clkp_rises == pump_rises, $sformatf("%0d pump pulses after the stop", stuck_clkp_rises - pump_rises));
     check(stuck_cmp_enable_falls == cmp_enable_falls, "comparator off while waiting for TIMEOUT");
-    check(hv_stuck < at_stop, $sformatf("HV rose from %.2f V to %.2f V after the stop", at_stop, hv_stuck));
-    // The model joins the stages' charge to HV at its next step.
-    #2;
-    from_v = hv_stuck;
-    expect_discharge(1'b1, $realtime, from_v);
+    check(stuck_discharge_falls == discharge_falls && stuck.discharge === 1'b1,
+          "discharge released while waiting for TIMEOUT");
     `WAIT_UNTIL(stuck_timeout_rises != timeouts, 2 * PERIOD)
     check(stuck_timeout_rises == timeouts + 1, "TIMEOUT not raised");
     check(stuck_timeout_rises == timeouts + 1 && t_stuck_timeout - t_stuck_wake >= TIMEOUT_NS - PERIOD

@@ -13,6 +13,7 @@ powerdown: supply current with EN low and the clock held high, then held low
 .param t_stop={t_off2+21u}
 
 .include $ROOT/build/kit/sc_hd_cells.spice
+.include $ROOT/cells/hv_clock_gate.spice
 .include $ROOT/cells/hv_top.spice
 .model hv_seq_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/hv_seq.vvp"]
 

@@ -2,8 +2,8 @@ timeout_fault: open loop up to the pump's stop, then the timeout and discharge
 
 * VREF sits above the highest tap that the pump can reach (6/35 of 7 VDD), so
 * the comparator never trips. The pump runs open loop until the sequencer
-* stops it 140 clock periods into wake-up, and the sequencer times out 400
-* periods into wake-up. The run ends about 5 us after that.
+* stops it 140 clock periods into wake-up and discharges HV a period later.
+* TIMEOUT follows 400 periods into wake-up, and the run ends about 5 us after.
 
 .param tclk=250n
 .param trim=0
@@ -11,6 +11,7 @@ timeout_fault: open loop up to the pump's stop, then the timeout and discharge
 .param vref_high={1.25*vdd}
 
 .include $ROOT/build/kit/sc_hd_cells.spice
+.include $ROOT/cells/hv_clock_gate.spice
 .include $ROOT/cells/hv_top.spice
 .model hv_seq_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/hv_seq.vvp"]
 

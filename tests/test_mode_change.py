@@ -48,20 +48,22 @@ def test_time_above_never_and_always():
 
 # SYNTHETIC TIMEOUT
 # EN at 0.5 us, wake-up at 1.25 us, the pump's stop 36 us later, TIMEOUT at
-# 101.25 us. HV ramps to 11.5 V in 30 us, then falls to 0 V in 1 us from the
-# timeout. A MIM is over its rating from 20 to 80 us, a Vds from 50 to 60 us.
+# 101.25 us. HV ramps to 11.5 V in 30 us, then falls to 0 V in 1 us from a
+# period after the stop. A MIM is over its rating from 20 to 80 us, a Vds from
+# 50 to 60 us.
 # The divider's tap is 6/35 of HV and its middle node splits the rest 15 to 14.
 
 T_ENABLE = 0.5e-6
 T_WAKE = 1.25e-6
 T_STOP = T_WAKE + 36e-6
+T_FALL = T_STOP + PERIOD
 T_TIMEOUT = 101.25e-6
 
 
 # The stage nodes s1 to s5 sit at 1.1 to 1.5 VDD and a6 and b6 on HV up to the
-# timeout, with s3 5 V higher from 50 to 51 us. In the microsecond after the
-# timeout they move in straight lines to the held levels below, so each
-# forward bias peaks at one end of that segment.
+# discharge, with s3 5 V higher from 30 to 31 us. In the microsecond after the
+# discharge starts they move in straight lines to the held levels below, so
+# each forward bias peaks at one end of that segment.
 PUMP = "xtop.xpump"
 HELD = {"s1": 3.0, "s2": 2.5, "s3": 4.0, "s4": 3.2, "s5": 6.0, "a6": 7.0, "b6": 5.5}
 
@@ -74,10 +76,10 @@ def stage_waves(time, hv, held):
         else:
             before = hv.copy()
         if name == "s3":
-            before = before + np.where((time >= 50 * US) & (time <= 51 * US), 5.0, 0.0)
-        start = float(np.interp(T_TIMEOUT, time, before))
-        after = np.interp(time, [T_TIMEOUT, T_TIMEOUT + US], [start, value])
-        nodes[f"v({PUMP}.{name})"] = np.where(time > T_TIMEOUT, after, before)
+            before = before + np.where((time >= 30 * US) & (time <= 31 * US), 5.0, 0.0)
+        start = float(np.interp(T_FALL, time, before))
+        after = np.interp(time, [T_FALL, T_FALL + US], [start, value])
+        nodes[f"v({PUMP}.{name})"] = np.where(time > T_FALL, after, before)
     return nodes
 
 
@@ -85,7 +87,7 @@ def timeout_waves(running=False, trip=False, discharged=True, held=HELD, upper_s
     time = np.arange(0, 106.5e-6 + STEP / 2, STEP)
     hv = np.interp(time, [0, T_WAKE, T_WAKE + 30 * US], [0, 0, 11.5])
     low = 0.0 if discharged else 5.0
-    hv = np.where(time > T_TIMEOUT, np.interp(time, [T_TIMEOUT, T_TIMEOUT + US], [11.5, low]), hv)
+    hv = np.where(time > T_FALL, np.interp(time, [T_FALL, T_FALL + US], [11.5, low]), hv)
     stop = np.inf if running else T_STOP
     tap = hv * 6 / 35
     return {
@@ -117,11 +119,11 @@ def test_timeout_known_answers():
     assert values["timeout_from_enable_us"] == pytest.approx(100.75, abs=0.01)
     assert values["stop_us"] == pytest.approx(36.0, abs=0.01)
     assert values["pump_stopped"] == 1
-    assert values["discharge_us"] == pytest.approx(10.5 / 11.5, abs=0.01)
+    assert values["discharge_us"] == pytest.approx((PERIOD + US * 10.5 / 11.5) / US, abs=0.01)
     assert values["hv_peak_v"] == pytest.approx(11.5, abs=1e-3)
     assert values["discharge_vds_max_v"] == pytest.approx(11.5, abs=1e-3)
     assert values["divider_mim_max_v"] == pytest.approx(11.5 * 15 / 35, abs=1e-3)
-    hv_over = T_TIMEOUT + US / 11.5 - (T_WAKE + 30 * US * 10.5 / 11.5)
+    hv_over = T_FALL + US / 11.5 - (T_WAKE + 30 * US * 10.5 / 11.5)
     assert values["hv_over_us"] == pytest.approx(hv_over / US, abs=0.01)
     assert values["mim_over_us"] == pytest.approx(60.0, abs=0.01)
     assert values["vds_over_us"] == pytest.approx(10.0, abs=0.01)
@@ -148,6 +150,24 @@ def test_timeout_without_divider_middle_fails():
 def test_timeout_needs_an_open_loop():
     with pytest.raises(MeasureError, match="CMP rose"):
         timeout_figures(trip=True)
+
+
+def test_timeout_with_hv_up_at_the_timeout_fails():
+    columns = timeout_waves()
+    time = columns["time"]
+    late = (time > T_FALL) & (time < T_TIMEOUT + US)
+    columns["v(hv)"] = np.where(late, 11.5, columns["v(hv)"])
+    with pytest.raises(MeasureError, match="still above"):
+        timeout_fault.figures(Waveforms(columns), VDD)
+
+
+def test_timeout_with_hv_rising_again_fails():
+    columns = timeout_waves()
+    time = columns["time"]
+    again = (time > T_FALL + 5 * US) & (time < T_FALL + 6 * US)
+    columns["v(hv)"] = np.where(again, 2.0, columns["v(hv)"])
+    with pytest.raises(MeasureError, match="again"):
+        timeout_fault.figures(Waveforms(columns), VDD)
 
 
 def test_timeout_without_discharge_fails():
