@@ -149,8 +149,8 @@ def test_arming_on_the_comparator_off_is_caught(tmp_path):
 
 
 def test_trim_taken_while_enabled_is_caught(tmp_path):
-    root = copy_tree(tmp_path / "root", [("rtl/hv_seq.sv", "else if (!enabled) raise <= thermometer(trim);",
-                                          "else raise <= thermometer(trim);")])
+    root = copy_tree(tmp_path / "root", [("rtl/hv_seq.sv", "else if (!enabled) raise <= code_raise;",
+                                          "else raise <= code_raise;")])
     checks, failures = simulate("bench", tmp_path / "run", root)["failures"]
     assert failures > 0
     assert "FAIL TRIM change in regulation: raise" in (tmp_path / "run" / "seq_bench.log").read_text()
