@@ -26,6 +26,10 @@ MODEL_SOURCES = ("model/hv_clock_gate_model.sv", "model/hv_comp_model.sv", "mode
                  "model/hv_divider_model.sv", "model/hv_pump_model.sv", "model/hv_model.sv")
 CYCLE_DECK = "tb/cycle.sp"
 COMPARATOR_DECK = "tb/comparator.sp"
+GATE_CELL = "cells/hv_clock_gate.spice"
+# The clock gate's run: a lead-in, then a window of whole periods.
+GATE_CYCLES = 12
+GATE_WINDOW_CYCLES = 8
 
 # LOAD POINTS
 # Sink currents beside the divider, the clock of the cycle deck, and the run:
@@ -402,6 +406,56 @@ def passives_deck(header, netlist):
     ])
 
 
+def gate_deck(header, netlist, root=ROOT):
+    """The clock gate with the clock running and the gate closed, as between
+    the bursts of skip mode. Prints its mean supply current."""
+    stop = GATE_CYCLES * CLOCK_NS
+    start = stop - GATE_WINDOW_CYCLES * CLOCK_NS
+    return "\n".join([
+        "model gate: clock gate between bursts, supply current",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {root / KIT_CELLS}",
+        f".include {root / GATE_CELL}",
+        "",
+        "* SUPPLIES",
+        "vdd_macro VDD 0 {vdd}",
+        "vdd_bench VDDB 0 {vdd}",
+        "",
+        "* STIMULUS",
+        "* CMP high closes the gate. PUMP_ALLOW and RST_N are high.",
+        f"vclk clock_source 0 pulse(0 {{vdd}} 0 {CLOCK_EDGE_NS:g}n {CLOCK_EDGE_NS:g}n "
+        f"{CLOCK_NS / 2 - CLOCK_EDGE_NS:g}n {CLOCK_NS:g}n)",
+        "xbuffer_clock clock_source 0 0 VDDB VDDB CLK sky130_fd_sc_hd__buf_2",
+        "xbuffer_cmp VDDB 0 0 VDDB VDDB CMP sky130_fd_sc_hd__buf_2",
+        "xbuffer_allow VDDB 0 0 VDDB VDDB PUMP_ALLOW sky130_fd_sc_hd__buf_2",
+        "xbuffer_reset VDDB 0 0 VDDB VDDB RST_N sky130_fd_sc_hd__buf_2",
+        "",
+        "* DEVICE UNDER TEST",
+        "xgate CLK CMP PUMP_ALLOW RST_N CLKP VDD 0 hv_clock_gate",
+        "cwire CLKP 0 10f",
+        "",
+        ".control",
+        "set num_threads=1",
+        f"tran {CLOCK_NS / 500:g}n {stop:g}n",
+        f"let gate_current = {MISSING:g}",
+        f"let clkp_high = {MISSING:g}",
+        f"meas tran gate_current avg i(vdd_macro) from={start:g}n to={stop:g}n",
+        f"meas tran clkp_high max v(clkp) from={start:g}n to={stop:g}n",
+        f"if gate_current < {MISSING / 10:g} or clkp_high < {MISSING / 10:g}",
+        "  echo \"model gate: a measure failed\"",
+        "  quit 1",
+        "end",
+        "let gate_current = -gate_current",
+        "echo \"gate_current_a = $&gate_current\"",
+        "echo \"clkp_high_v = $&clkp_high\"",
+        "quit 0",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
 # PARAMETER BENCHES
 
 @dataclass
@@ -607,7 +661,17 @@ def run_comparator(work, header, netlist):
     return found
 
 
-def parameters(load_points, held_points, steps, passives, comparator):
+def run_gate(work, header, netlist, vdd):
+    text = run_ngspice(work / "gate", "gate", gate_deck(header, netlist))
+    found = figures(text, ("gate_current_a", "clkp_high_v"))
+    if found["clkp_high_v"] > vdd / 2:
+        raise ModelError("the pump clock ran with the gate closed")
+    if found["gate_current_a"] <= 0:
+        raise ModelError("the clock gate draws no current")
+    return {"gate_current": found["gate_current_a"]}
+
+
+def parameters(load_points, held_points, steps, passives, comparator, gate):
     low, high = load_points
     voc, rout = load_line(low.hv, low.out, high.hv, high.out)
     heavy_voc, heavy_rout = load_line(*(value for point in held_points for value in (point.hv, point.out)))
@@ -629,6 +693,7 @@ def parameters(load_points, held_points, steps, passives, comparator):
         "DELAY_NS": comparator["delay_ns"],
         "DELAY_FALL_NS": comparator["delay_fall_ns"],
         "COMPARATOR_CURRENT": comparator["on_current_ua"] * 1e-6,
+        "GATE_CURRENT": gate["gate_current"],
         "RATIO": passives["ratio"],
         "DIVIDER_RESISTANCE": passives["divider_resistance"],
         "DIVIDER_CAPACITANCE": passives["divider_capacitance"],
@@ -734,6 +799,7 @@ def extract(work, header, netlist, conditions, log):
     after the other."""
     passives = run_passives(work, header, netlist)
     comparator = run_comparator(work, header, netlist)
+    gate = run_gate(work, header, netlist, conditions.vdd)
     load_points = run_load_points(work, conditions, header, netlist, passives["divider_resistance"], log)
     levels = held_levels(conditions, passives["ratio"])
     *held_points, check_point = run_held_points(work, conditions, header, netlist, [*levels, CHECK_HV_V], log)
@@ -742,7 +808,7 @@ def extract(work, header, netlist, conditions, log):
     for step in steps:
         log(f"step with the clock {'running' if step.running else 'stopped'}: "
             f"{step.down_capacitance * 1e12:.4f} pF down, {step.up_capacitance * 1e12:.4f} pF up")
-    values = parameters(load_points, held_points, steps, passives, comparator)
+    values = parameters(load_points, held_points, steps, passives, comparator, gate)
     return Extraction(values, load_points, held_points, check_point, steps)
 
 
@@ -784,6 +850,7 @@ def parameter_figures(values):
         "delay_ns": values["DELAY_NS"],
         "delay_fall_ns": values["DELAY_FALL_NS"],
         "comparator_ua": values["COMPARATOR_CURRENT"] * 1e6,
+        "gate_ua": values["GATE_CURRENT"] * 1e6,
         "ratio": values["RATIO"],
         "divider_mohm": values["DIVIDER_RESISTANCE"] * 1e-6,
         "divider_capacitance_pf": values["DIVIDER_CAPACITANCE"] * 1e12,

@@ -50,6 +50,7 @@ PRINTED = {
     "DELAY_NS": ("delay_ns", 1.0),
     "DELAY_FALL_NS": ("delay_fall_ns", 1.0),
     "COMPARATOR_CURRENT": ("comparator_ua", 1e-6),
+    "GATE_CURRENT": ("gate_ua", 1e-6),
     "RATIO": ("ratio", 1.0),
     "DIVIDER_RESISTANCE": ("divider_mohm", 1e6),
     "DIVIDER_CAPACITANCE": ("divider_capacitance_pf", 1e-12),

@@ -21,6 +21,8 @@ module hv_model #(
     parameter real DELAY_FALL_NS     = 109.892,
     parameter real COMPARATOR_CURRENT = 1.46056e-6,
     parameter real INPUT_ON          = 0.43,
+    // CLOCK GATE
+    parameter real GATE_CURRENT      = 0.0,        // A, its flop and latch with the clock running
     // DIVIDER AND DISCHARGE
     parameter real RATIO             = 0.171698,
     parameter real DIVIDER_RESISTANCE = 27.9486e6,
@@ -85,7 +87,7 @@ module hv_model #(
       .gate(discharge), .hv(hv), .current(discharge_current)
   );
 
-  assign supply_current = pump_supply + comparator_supply;
+  assign supply_current = pump_supply + comparator_supply + GATE_CURRENT;
 
   // OUTPUT NODE
   // (Cload + C + Cdivider) dHV/dt = Ipump - Iload - Idivider - Idischarge, by

@@ -25,7 +25,7 @@ KNOWN = {
     "HEAVY_OUTPUT_RESISTANCE": 2.04e6, "QUIESCENT_CURRENT": 15.7e-6, "CURRENT_GAIN": 5.5,
     "HEAVY_QUIESCENT_CURRENT": 14.8e-6, "HEAVY_CURRENT_GAIN": 6.0,
     "STORED_CAPACITANCE": 3.2e-12, "IDLE_CAPACITANCE": 0.25e-12, "OFFSET": 0.0, "DELAY_NS": 47.0, "DELAY_FALL_NS": 110.0,
-    "COMPARATOR_CURRENT": 1.5e-6,
+    "COMPARATOR_CURRENT": 1.5e-6, "GATE_CURRENT": 0.2e-6,
     "RATIO": 0.1717, "DIVIDER_RESISTANCE": 27.9e6, "DIVIDER_CAPACITANCE": 3.7e-12, "ON_RESISTANCE": 7.0e3,
 }
 TYPICAL = Conditions(vdd=1.8, vref=1.2, iload=1e-6, cload=10e-12)
@@ -214,13 +214,14 @@ def test_parameters_take_each_line_from_its_points():
     heavy = [point(3.5, 8e-6, 64e-6), point(7.0, 6e-6, 54e-6)]
     passives = {"ratio": 0.17, "divider_resistance": 28e6, "divider_capacitance": 3.7e-12, "on_resistance": 7e3}
     comparator = {"threshold_mv": -1.5, "delay_ns": 47.0, "delay_fall_ns": 110.0, "on_current_ua": 1.5}
-    values = model.parameters(light, heavy, (step(), stopped()), passives, comparator)
+    values = model.parameters(light, heavy, (step(), stopped()), passives, comparator, {"gate_current": 0.2e-6})
     assert values["OPEN_VOLTAGE"] == pytest.approx(11.25)
     assert values["OUTPUT_RESISTANCE"] == pytest.approx(0.75e6)
     assert values["HEAVY_OUTPUT_RESISTANCE"] == pytest.approx(1.75e6)
     assert values["HEAVY_OPEN_VOLTAGE"] == pytest.approx(17.5)
     assert values["OFFSET"] == pytest.approx(-1.5e-3)
     assert values["COMPARATOR_CURRENT"] == pytest.approx(1.5e-6)
+    assert values["GATE_CURRENT"] == pytest.approx(0.2e-6)
     assert values["STORED_CAPACITANCE"] == pytest.approx(2.0e-12)
     assert values["IDLE_CAPACITANCE"] == pytest.approx(0.3e-12)
     # 10 uA less supply for 2 uA more output on the heavy line
@@ -470,11 +471,13 @@ def test_model_wakes_up_on_the_heavy_line(tmp_path):
     expected = 0.5 + capacitance / conductance * 1e6 * math.log(final / (final - model.cycle.WAKE_LEVEL_V))
     assert found["wakeup_us"] == pytest.approx(expected, rel=0.05)
     # Below the knee the supply current while pumping is the heavy line's
-    # Iq + G Iout, with Iout set at the last pump edge, plus the comparator's.
+    # Iq + G Iout, with Iout set at the last pump edge, plus the comparator's
+    # and the clock gate's.
     time, supply, hv = waves.time, -waves["i(vdd_macro)"], waves["v(hv)"]
     early = (time > 3e-6) & (time < 3.1e-6)
     output = (KNOWN["HEAVY_OPEN_VOLTAGE"] - hv[early]) / KNOWN["HEAVY_OUTPUT_RESISTANCE"]
-    expected = KNOWN["HEAVY_QUIESCENT_CURRENT"] + KNOWN["HEAVY_CURRENT_GAIN"] * output + KNOWN["COMPARATOR_CURRENT"]
+    expected = (KNOWN["HEAVY_QUIESCENT_CURRENT"] + KNOWN["HEAVY_CURRENT_GAIN"] * output + KNOWN["COMPARATOR_CURRENT"]
+                + KNOWN["GATE_CURRENT"])
     assert supply[early] == pytest.approx(expected, rel=0.01)
 
 
@@ -518,3 +521,27 @@ def test_records_readme_names_the_run_and_the_quiet_load():
     assert "At 0 uA the divider" in text
     assert "`signoff sim x`, which took 10 minutes and exited with status 0" in text
     assert "The runs were made on commit abc." in text
+
+
+# CLOCK GATE BETWEEN BURSTS
+
+@pytest.mark.parametrize("text, message", [
+    ("gate_current_a = 2.5e-07\nclkp_high_v = 1.2\n", "pump clock ran"),
+    ("gate_current_a = -1e-09\nclkp_high_v = 0.001\n", "no current"),
+    ("clkp_high_v = 0.001\n", "gate_current_a"),
+    ("gate_current_a = x\nclkp_high_v = 0.001\n", "gate_current_a"),
+])
+def test_gate_run_rejects(monkeypatch, tmp_path, text, message):
+    monkeypatch.setattr(model, "run_ngspice", lambda folder, name, deck: text)
+    with pytest.raises(model.ModelError, match=message):
+        model.run_gate(tmp_path, "header.spice", "netlist.spice", 1.8)
+
+
+def test_gate_run_known_answer(monkeypatch, tmp_path):
+    decks = []
+    monkeypatch.setattr(model, "run_ngspice", lambda folder, name, deck: decks.append(deck) or
+                        "gate_current_a = 2.5e-07\nclkp_high_v = 0.001\n")
+    assert model.run_gate(tmp_path, "header.spice", "netlist.spice", 1.8) == {"gate_current": 2.5e-07}
+    # The gate is closed by CMP and its clock runs from a kit buffer.
+    assert "xbuffer_cmp VDDB 0 0 VDDB VDDB CMP" in decks[0]
+    assert "xgate CLK CMP PUMP_ALLOW RST_N CLKP VDD 0 hv_clock_gate" in decks[0]
