@@ -22,7 +22,7 @@ module hv_model #(
     parameter real COMPARATOR_CURRENT = 1.46056e-6,
     parameter real INPUT_ON          = 0.43,
     // CLOCK GATE
-    parameter real GATE_CURRENT      = 0.0,        // A, its flop and latch with the clock running
+    parameter real GATE_CURRENT      = 0.0,        // A, flop and latch clocked, zero as that run had none
     // DIVIDER AND DISCHARGE
     parameter real RATIO             = 0.171698,
     parameter real DIVIDER_RESISTANCE = 27.9486e6,
