@@ -276,3 +276,58 @@ The landed tree was read again as at a design review, with a clean-clone CI run,
      - minor
      - Each figure corrected and named by its run. Rows judged at one corner say so in the results tables.
      - README, datasheet, runs/ and signoff/pending as of the CI run.
+
+Review of the sequencer, the clock gate and the flow
+----------------------------------------------------
+
+The sequencer's RTL, its benches, the flow and the macro's top level were read again, and the sequencer bench, the reset test and the flow were run on a clone. Each finding has a bench or test. Rows 42 and 43 came from the fault state and the level trim added with the fixes. "CI run" means the whole run named in the README's results table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Finding
+     - Severity
+     - Fix
+     - Covered by, status
+   * - 36
+     - CMP reached the enable of the kit's latch clock gate through the and2b alone. A trip near a rising edge of CLK could leave the latch deciding late and send a late or runt edge into the clock driver, and in skip mode CMP moves every few periods.
+     - serious
+     - A kit flop on the falling edge of CLK (dfrtn) takes CMP ahead of the and2b, so the latch's enable moves only while the latch is open, with half a period to settle. The gate is its own block, hv_clock_gate. A trip can cost one pump pulse more.
+     - gate_window bench at every corner: CMP's edges stepped in 10 ps from 400 ps before to 200 ps after each edge of CLK, with the extracted pump as load. Rows gate_clkp_high, gate_clkp_low, gate_phase_high, gate_phase_low, gate_phase_overlap, gate_settle and gate_settle_added, @GATE@. The earlier direct path delays CLKP's edge by 48.5 ps at tt in the same bench (planted fault direct_comparator).
+   * - 37
+     - An EN low pulse inside one CLK-high phase restarted the pump during the discharge, since the and3 after the gate took raw EN and the latch still held 1.
+     - serious
+     - The gate's output is cut by an and2 with PUMP_ALLOW, which EN or RST_N low clears at once and which is set only on a falling clock edge after the synchroniser. PUMP_ALLOW moves on the falling edge, where the gated clock is low, so it never shortens a pulse.
+     - Sequencer bench cases with EN low for 50 ns inside a pump pulse in WAKE and in REGULATE, no pump clock edge until the restart. logic_bench, met in the CI run.
+   * - 38
+     - The arming rule was untested. A sequencer that tripped on any high sample passed every check, since the model's comparator could never be high at wake-up.
+     - serious
+     - Bench cases with CMP held high at and after wake-up, from a third model whose comparator reads high from its enable on. They showed that the sequencer armed on the comparator's off state (Design failures, Clock gate, sequencer and level trim), and a sample taken with CMP_EN low now reads high. A second planted sequencer fault breaks the rule.
+     - logic_bench, met in the CI run. Fault broken_arming caught by logic_bench in the CI run.
+   * - 39
+     - The reset test looked for unknown outputs only, so a known but wrong reset value passed.
+     - moderate
+     - The reset test compares every output with its reset value in reset: pump and comparator off, discharge on, HV_OK and TIMEOUT low, RAISE at code 00.
+     - Row logic_reset_values, @RESET@ in the CI run.
+   * - 40
+     - TIMEOUT was cleared by the EN fall with which a controller reacts to it. With CLK stopped and EN high the sequencer waited in wake-up with no timeout, and the datasheet gave neither the clock requirement nor the start delay right.
+     - moderate
+     - TIMEOUT is held from its rise to the second clock edge after EN rises, or to RST_N low. The fault state still clears on EN low, so the comparator is off and the discharge on in power-down. TIMEOUT rises one period after the sequencer enters FAULT, so an EN fall inside that period leaves it low. The datasheet states that CLK must run while EN is high, gives the counts in clock periods with the clock's tolerance and corrects the start delay.
+     - Sequencer bench cases for TIMEOUT held with the clock running and held, cleared at the second edge after EN rises and at once by RST_N low. logic_bench, met in the CI run.
+   * - 41
+     - The flow does not time the clock gate. Its cells sit outside the hardened sequencer, so the PUMP_ENABLE budget is argued by hand, and the printed worst setup slack is the margin against the constraints' own 10 ns bound on CMP, not a clock path.
+     - moderate
+     - Open. It closes when the macro is assembled and the gate is placed and timed with the sequencer.
+     - None yet.
+   * - 42
+     - In the timeout fault at fast_hot HV reached 11.08 V and stayed over 10.5 V for 61.8 us, over the discharge switch's drain-source rating, and a pump MIM capacitor held 6.61 V (CI run of 6784a16). The stress rows counted only the pump.
+     - serious
+     - With no valid trip the sequencer stops the pump after 35 us (140 periods), above the latest valid first trip at 7.25 V (31 us at slow_cold) and under the 38 us at which the open-loop HV passes 10.5 V at fast_hot with the specification's load, and turns the discharge on a period later. TIMEOUT still rises at 100 us. The timeout_fault bench runs at every corner and prints the discharge switch's drain-source voltage and the divider's MIM voltages too.
+     - timeout_fault bench at every corner, rows timeout_discharge_vds, timeout_divider_mim, timeout_mim, timeout_vds, timeout_vgs, timeout_vgd and timeout_body. @TIMEOUT@ The pump's stage 3 and 4 MIM capacitors pass 5.0 V about 20 us into wake-up at fast_hot, before the latest valid trip, so no stop by time holds them, and timeout_mim stays in signoff/pending with its figures. With no load current and 8 pF HV passes 10.5 V 26.5 us into wake-up at fast_hot, before the stop (timeout_fault bench by `signoff sim` on commit 82329f7).
+   * - 43
+     - The level trim moves both ends of the minimum count's window: a trip with VREF at 0 V comes latest at 7.25 V, where the tap is the smallest share of HV, and the first valid trip earliest at 6.5 V.
+     - moderate
+     - The fixed count of 42 periods (10.5 us) still lies between the two, so the count does not follow the code.
+     - early_trip bench at code 01 and first_trip bench at code 10 at slow_cold and fast_hot, rows early_trip_count_high, first_trip_count_low and first_trip_valid_low. @WINDOW@

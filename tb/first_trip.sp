@@ -2,7 +2,9 @@ first_trip: the earliest valid first trip, 8 pF on HV and no load current
 
 .param tclk=250n
 .param trim=0
-.param t_rst=0.2u t_en=0.5u t_stop=20u
+* The run holds the slowest case too, 6.5 V at slow_cold, whose trip comes
+* about 20 us after EN.
+.param t_rst=0.2u t_en=0.5u t_stop=32u
 
 .include $ROOT/build/kit/sc_hd_cells.spice
 .include $ROOT/cells/hv_clock_gate.spice

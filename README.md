@@ -1,29 +1,31 @@
 # antenna-write-pump
 
-A hard-macro high-voltage generator for the EEPROM of a passive UHF RFID tag, on SKY130. It regulates 7.0 V for row writes from the tag's rectified 1.62 to 1.98 V supply at -20 to 85 C, within 55 uW. A six-stage charge-transfer-switch (CTS) pump is clocked in bursts. A res_xhigh_po divider and a five-transistor comparator stop the clock when HV is above 7.0 V and restart it below (skip mode). A SystemVerilog sequencer starts the pump on enable, raises HV_OK at the first valid trip, flags a timeout and discharges HV on disable.
+A hard-macro high-voltage generator for the EEPROM of a passive UHF RFID tag, on SKY130. It regulates 7.0 V for row writes from the tag's rectified 1.62 to 1.98 V supply at -20 to 85 C, within 55 uW. A six-stage charge-transfer-switch (CTS) pump is clocked in bursts. A res_xhigh_po divider and a five-transistor comparator stop the clock when HV is above 7.0 V and restart it below (skip mode). A SystemVerilog sequencer starts the pump on enable, raises HV_OK at the first valid trip, flags a timeout and discharges HV on disable. A two-bit TRIM input sets the level from 6.5 to 7.25 V in steps of 0.25 V.
 
 ## Block diagram
 
 ```
- CLK ──> dlclkp ──> and3 ──CLKP──> hv_clkgen ──PH1,PH1B,PH2,PH2B──> hv_pump ──HV──┬──> HV (1 uA, 10 pF)
-          ^ enable   ^ EN, RST_N                                                   │
- EN, RST_N ──> hv_seq ──DISCH──> hv_discharge ─────────────────────────────────────┤
-              │  ^  └──CMP_EN──> hv_comp <──VTAP── hv_divider <────────────────────┘
+ CLK ──> hv_clock_gate ──CLKP──> hv_clkgen ──PH1,PH1B,PH2,PH2B──> hv_pump ──HV──┬──> HV (1 uA, 10 pF)
+          ^ CMP, PUMP_ALLOW                                                    │
+ EN, RST_N, TRIM ──> hv_seq ──DISCH──> hv_discharge ───────────────────────────┤
+              │  ^  ├──RAISE1..3──> hv_divider <───────────────────────────────┘
+              │  │  └──CMP_EN──> hv_comp <──VTAP── hv_divider
               │  └──────CMP───── hv_comp <──VREF (1.2 V)
               └──> HV_OK, TIMEOUT
 ```
 
-The clock gate's enable is "pumping allowed and not CMP", taken straight from the comparator, so the pump stops within half a clock period of a trip. The and3 after the gate stops the clock at once when EN or RST_N falls, also with the clock held high.
+The clock gate takes CMP by a kit flop on the falling edge of CLK, ahead of the and2b and the kit's latch clock gate, so the latch's enable moves only while the latch is open and a trip at any instant gives the clock driver only whole pulses. An and2 with PUMP_ALLOW after the latch stops the clock at once when EN or RST_N falls, also with the clock held high. PUMP_ALLOW moves otherwise only on the falling edge, where the gated clock is low.
 
 | block | file | contents |
 |---|---|---|
 | hv_clkgen | cells/hv_clkgen.spice | non-overlapping two-phase driver, cross-coupled NAND pair with a dead time of about 1 ns, tapered chains |
 | hv_pump | cells/hv_pump.spice (typed out by cells/hv_pump.py), layout/hv_pump.tcl | six dual-branch stages, g5v0d10v5 switches each gated through a control inverter switched by its rails, a MIM ladder between the stage outputs, every stage in an isolated p-well over deep n-well, series MIM pairs in stages 5 and 6, drawn in Magic |
-| hv_divider | cells/hv_divider.spice (typed out by cells/hv_divider.py) | 35 res_xhigh_po units 0.69 um wide (29 over 6), MIM speed-up capacitors |
+| hv_divider | cells/hv_divider.spice (typed out by cells/hv_divider.py) | res_xhigh_po units 0.69 um wide, 29 over a lower leg whose three ground-end segments the RAISE lines short through nfet_01v8 switches, MIM speed-up capacitors with three switched segments of the lower one |
 | hv_comp | cells/hv_comp.spice | NMOS-input five-transistor OTA with lvt mirror load and output inverter, bias off with CMP_EN low |
 | hv_discharge | cells/hv_discharge.spice | one nfet_g5v0d10v5 from HV to VSS |
-| hv_seq | rtl/hv_seq.sv | sequencer, run in ngspice through d_cosim and Icarus |
-| hv_top | cells/hv_top.spice | the blocks, the sequencer and the kit's clock gate, and3 and buffers |
+| hv_clock_gate | cells/hv_clock_gate.spice | kit dfrtn, and2b, dlclkp and and2 |
+| hv_seq | rtl/hv_seq.sv | sequencer with the level code, run in ngspice through d_cosim and Icarus |
+| hv_top | cells/hv_top.spice | the blocks, the sequencer, the clock gate and the kit buffers |
 | model | model/*.sv | real-number model of pump, comparator, divider, discharge switch and clock gate around the sequencer's RTL, one module a file |
 | flow | flow/ | the sequencer through the stock OpenROAD flow, its constraints and its timing at the slow and fast libraries |
 
@@ -32,13 +34,14 @@ The clock gate's enable is "pumping allowed and not CMP", taken straight from th
 | port | direction | level | function |
 |---|---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V | rectified supply, also the logic supply |
-| CLK | input | VDD | pump clock, 250 ns period |
+| CLK | input | VDD | pump clock, 250 ns period, running whenever EN is high |
 | RST_N | input | VDD | power-on reset, low active, asynchronous |
 | EN | input | VDD | 1 requests HV, 0 is power-down |
+| TRIM1, TRIM0 | input | VDD | level code, read as a signed two-bit number: 00 7.0 V, 01 7.25 V, 10 6.5 V, 11 6.75 V, taken while EN is low and held from EN's rise |
 | VREF | input | 1.2 V | bandgap reference, gate load only |
 | HV | output | 0 to 7.3 V | regulated output |
 | HV_OK | output | VDD | raised at the first valid trip, cleared on disable |
-| TIMEOUT | output | VDD | raised when no valid trip came within 100 us of wake-up, or a trip came within the minimum count of 10.5 us |
+| TIMEOUT | output | VDD | raised when no valid trip came within 100 us of wake-up, or a trip came within the minimum count of 10.5 us, held until the second clock edge after EN rises or RST_N low |
 
 ## Results
 
@@ -113,9 +116,9 @@ In the CI run the model's regulated mean lies 0.032 V (tt), 0.051 V (slow_cold) 
 
 ## Sequencer
 
-rtl/hv_seq.sv has a self-checking bench around the model (tb/hv_seq_bench.sv) and a reset test (tb/hv_seq_reset.sv), both in Icarus and run by `python3 -m measure.logic bench` and `reset`. The bench drives two copies of the model, one of them with a comparator that never trips, through enable and regulation, EN and RST_N low in each state and with the clock held high and low, short EN pulses, VREF at 0 V, the timeout and enable after a fault. In the CI run the bench made 296 checks with no failure, and the reset test, which holds RST_N low and releases it with EN, CMP and the clock in each of 12 states, found no unknown output in 720 checks.
+rtl/hv_seq.sv has a self-checking bench around the model (tb/hv_seq_bench.sv) and a reset test (tb/hv_seq_reset.sv), both in Icarus and run by `python3 -m measure.logic bench` and `reset`. The bench drives three copies of the model: one regulates, one has a comparator that never trips and one a comparator that reads high from its enable on. It covers enable and regulation, EN and RST_N low in each state and with the clock held high and low, short EN pulses, EN low for 50 ns inside a pump pulse, VREF at 0 V, the arming rule, the pump's stop and the timeout, TIMEOUT held through the disable, the capture of the level code and regulation at 6.5 and 7.25 V. In the CI run the bench made @BENCH@ checks with no failure. The reset test holds RST_N low and releases it with EN, CMP, TRIM and the clock in each of 48 states, and in the CI run it found no unknown output in @RESETU@ checks and no wrong reset value in @RESETV@ checks.
 
-The sequencer goes through the kit's stock OpenROAD flow on sky130hd with `python3 -m flow`, in the run folder or in build/flow. The flow repairs timing at the ss_n40C_1v60 and ff_n40C_1v95 libraries. A separate OpenROAD session then times the routed layout with its extracted parasitics, one library at a time, with 5 % derates. The script prints the detailed router's violation count and the worst setup and hold slack at each library, and exits non-zero on any missing or unreadable report. The constraints (flow/hv_seq.sdc) bound EN, RST_N and CMP by maximum delays, since they are asynchronous clears and a synchronised input, and budget PUMP_ENABLE for the clock gate's latch. In the CI run the router left no violation, and the worst slacks were 9.36 ns setup and 0.65 ns hold at the slow library, 9.83 ns setup and 0.16 ns hold at the fast one.
+The sequencer goes through the kit's stock OpenROAD flow on sky130hd with `python3 -m flow`, in the run folder or in build/flow. The flow repairs timing at the ss_n40C_1v60 and ff_n40C_1v95 libraries. A separate OpenROAD session then times the routed layout with its extracted parasitics, one library at a time, with 5 % derates. The script prints the detailed router's violation count and the worst setup and hold slack at each library, and exits non-zero on any missing or unreadable report. The constraints (flow/hv_seq.sdc) bound EN, RST_N, CMP and TRIM by maximum delays, since they are asynchronous clears, a synchronised input and a static setting, and budget PUMP_ENABLE, launched on the falling edge, for the clock gate's latch. The gate's cells lie outside the sequencer, so the flow does not time them (design review, row 41). In the CI run the router left no violation, and the worst slacks were @FLOW@.
 
 ## Pump layout
 

@@ -2,13 +2,14 @@
 
 ## Design
 
-The macro makes the 7.0 V write voltage of a passive UHF RFID tag's EEPROM from the tag's rectified 1.62 to 1.98 V supply, on SKY130, at -20 to 85 C. A six-stage charge-transfer-switch pump with two branches a stage is clocked in bursts. Each stage's switches are gated through small control inverters, so that they block fully in the off phase. The input switch's inverter switches by its rails, which fall as the partner node falls, so the switch is off before its own node rises, and a MIM ladder between the stage outputs keeps the two branches of every stage balanced from any start. A res_xhigh_po divider with MIM speed-up capacitors and a five-transistor comparator stop the clock when HV is above 7.0 V and restart it below (skip mode). A SystemVerilog sequencer starts the pump on EN, raises HV_OK at the first valid trip, raises TIMEOUT when none comes in 100 us or one comes too early, and discharges HV when EN falls. At the typical corner the macro draws about 21 uW while it holds 7.0 V into 1 uA.
+The macro makes the 7.0 V write voltage of a passive UHF RFID tag's EEPROM from the tag's rectified 1.62 to 1.98 V supply, on SKY130, at -20 to 85 C. A six-stage charge-transfer-switch pump with two branches a stage is clocked in bursts. Each stage's switches are gated through small control inverters, so that they block fully in the off phase. The input switch's inverter switches by its rails, which fall as the partner node falls, so the switch is off before its own node rises, and a MIM ladder between the stage outputs keeps the two branches of every stage balanced from any start. A res_xhigh_po divider with MIM speed-up capacitors and a five-transistor comparator stop the clock when HV is above 7.0 V and restart it below (skip mode). A SystemVerilog sequencer starts the pump on EN, raises HV_OK at the first valid trip, raises TIMEOUT when none comes in 100 us or one comes too early, and discharges HV when EN falls. The kit's latch clock gate passes the clock to the pump's driver, with CMP taken by a flop on the falling clock edge ahead of it, so a trip at any instant gives the driver only whole pulses. A two-bit TRIM input sets the level from 6.5 to 7.25 V in steps of 0.25 V, 7.0 V with TRIM low. At the typical corner the macro draws about @POWER@ uW while it holds 7.0 V into 1 uA.
 
 ```
- CLK ──> dlclkp ──> and3 ──CLKP──> hv_clkgen ──PH1,PH1B,PH2,PH2B──> hv_pump ──HV──┬──> HV (1 uA, 10 pF)
-          ^ enable   ^ EN, RST_N                                                   │
- EN, RST_N ──> hv_seq ──DISCH──> hv_discharge ─────────────────────────────────────┤
-              │  ^  └──CMP_EN──> hv_comp <──VTAP── hv_divider <────────────────────┘
+ CLK ──> hv_clock_gate ──CLKP──> hv_clkgen ──PH1,PH1B,PH2,PH2B──> hv_pump ──HV──┬──> HV (1 uA, 10 pF)
+          ^ CMP, PUMP_ALLOW                                                    │
+ EN, RST_N, TRIM ──> hv_seq ──DISCH──> hv_discharge ───────────────────────────┤
+              │  ^  ├──RAISE1..3──> hv_divider <───────────────────────────────┘
+              │  │  └──CMP_EN──> hv_comp <──VTAP── hv_divider
               │  └──────CMP───── hv_comp <──VREF (1.2 V)
               └──> HV_OK, TIMEOUT
 ```
@@ -18,13 +19,14 @@ The macro makes the 7.0 V write voltage of a passive UHF RFID tag's EEPROM from 
 | pin | direction | level | function |
 |---|---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V | rectified supply, also the logic supply |
-| CLK | input | VDD | pump clock, 250 ns period, 50 % duty |
+| CLK | input | VDD | pump clock, 250 ns period, 50 % duty, running whenever EN is high |
 | RST_N | input | VDD | power-on reset, low active, asynchronous |
 | EN | input | VDD | 1 requests HV, 0 is power-down, asynchronous clear |
+| TRIM1, TRIM0 | input | VDD | level code, read as a signed two-bit number: 00 7.0 V, 01 7.25 V, 10 6.5 V, 11 6.75 V, taken while EN is low and held from EN's rise |
 | VREF | input | 1.2 V | bandgap reference, gate load only |
 | HV | output | 0 to 7.3 V | regulated write voltage |
 | HV_OK | output | VDD | raised at the first valid trip, cleared on disable |
-| TIMEOUT | output | VDD | raised when no valid trip came within 100 us of wake-up, or a trip came within the minimum count of 10.5 us |
+| TIMEOUT | output | VDD | raised when no valid trip came within 100 us of wake-up, or a trip came within the minimum count of 10.5 us, held until the second clock edge after EN rises or RST_N low |
 
 ## Operating conditions
 
@@ -34,13 +36,39 @@ The macro makes the 7.0 V write voltage of a passive UHF RFID tag's EEPROM from 
 | temperature | -20 to 85 C |
 | reference | 1.2 V through up to 20 kOhm |
 | load | 1 uA and 10 pF for every figure below, 0 to 2 uA in the model's records |
-| clock | 250 ns period from a kit buffer |
+| clock | 250 ns period from a kit buffer, running while EN is high |
 
 ## Operation
 
-After EN rises, two synchroniser flops and the state register start the pump 0.75 us later (three clock periods). The comparator is ignored until it has reported CMP low once. The first rise of CMP after the minimum count of 42 clock periods (10.5 us) raises HV_OK, and from then on CMP gates the clock directly through the kit's clock gate, so the pump stops within half a period of a trip. EN or RST_N low clears every register of the sequencer at once, stops the pump clock through the and3 even with CLK held high, and turns the discharge switch on.
+After EN rises, two synchroniser flops and the state register take three rising clock edges, and PUMP_ALLOW follows on the next falling edge, 2.5 to 3.5 clock periods after EN. The first pump pulse comes at the next rising edge, 3 to 4 periods (0.75 to 1.0 us) after EN. The comparator is ignored until the enabled comparator has reported CMP low once. The first rise of CMP after the minimum count of 42 clock periods (10.5 us) raises HV_OK. From then on CMP gates the clock through the clock gate: a flop takes CMP on each falling edge of CLK, and the latch passes or holds the next rising edge, so the pump stops within one and a half periods of a trip and every pulse it lets through is whole.
 
-A trip within the minimum count raises TIMEOUT and discharges HV. This catches a missing reference, with which the comparator trips once the tap passes the threshold of its input device (HV between 2.1 and 2.9 V). With no trip at all, TIMEOUT follows 100 us after wake-up and the pump stops and discharges.
+EN or RST_N low clears the sequencer's state at once, clears PUMP_ALLOW, which cuts the pump clock after the gate even with CLK held high, and turns the discharge switch on. PUMP_ALLOW is set again only on a falling clock edge after the synchroniser, so an EN glitch cannot restart the pump while it discharges. HV_OK clears on disable. TIMEOUT does not, so a controller that drops EN first still reads the cause.
+
+A trip within the minimum count raises TIMEOUT and discharges HV. This catches a missing reference, with which the comparator trips once the tap passes the threshold of its input device (HV between 2.1 and 3.0 V). With no trip at all the sequencer stops the pump 35 us (140 periods) into wake-up, turns the discharge on a period later and raises TIMEOUT 100 us into wake-up. TIMEOUT rises one clock period after the sequencer enters its fault state, and is held until the second clock edge after EN rises again, or until RST_N falls.
+
+The sequencer counts clock periods, so its times follow the clock, which must run whenever EN is high. With the clock held and EN high the sequencer waits and no timeout comes. The counts are:
+
+| count | periods | at 250 ns | clock range that keeps it in its window |
+|---|---|---|---|
+| first pump pulse after EN | 3 to 4 | 0.75 to 1.0 us | |
+| minimum count, from the state's wake-up edge | 42 | 10.5 us | -3.5 to +10 % (@MINCOUNT@) |
+| pump stop without a valid trip | 140 | 35 us | -11 to +9 % (the latest valid first trip at 7.25 V and the 10.5 V crossing at fast_hot) |
+| TIMEOUT, from the start of wake-up | 399.5 | 99.875 us | -0.13 to +0.38 % for the row's one period of 100 us |
+
+## Level trim
+
+An EEPROM is programmed at a level trimmed at test. TRIM1 and TRIM0 set HV to 7.0 + 0.25 x TRIM V, with TRIM read as a signed two-bit number, and every row of the specification holds with both tied low. The sequencer takes the code at each clock edge while EN is low and holds the code present at the synchronised rise of EN, so a change while EN is high takes effect at the next enable, and a change made with the clock held in power-down is taken when EN rises. TRIM has no synchroniser, so it must be steady from EN's rise to the second clock edge after it.
+
+| TRIM1 TRIM0 | level | RAISE3 RAISE2 RAISE1 | divider ratio |
+|---|---|---|---|
+| 1 0 | 6.5 V | 0 0 0 | 0.184615 |
+| 1 1 | 6.75 V | 0 0 1 | 0.177778 |
+| 0 0 | 7.0 V | 0 1 1 | 0.171429 |
+| 0 1 | 7.25 V | 1 1 1 | 0.165517 |
+
+The divider's lower leg ends in three resistor segments at its ground end, and each RAISE line shorts one more of them to VSS through an nfet_01v8. Those switches sit under 0.16 V, where they have the whole supply as gate drive. Nothing near the 1.2 V tap switches. The lower capacitor grows with the code by three MIM segments of 0.8 pF whose bottom plates the same RAISE lines switch to VSS, so the capacitive ratio follows the resistive one at every code. The wake-up threshold (95 % of the level), the regulating band and the regulated mean's target follow the code in every bench.
+
+@TRIMTABLE@
 
 ## Specification and results
 
@@ -171,7 +199,10 @@ The model's records (make model_records, runs/model, commit 6784a16) regulate ov
 
 ## Known limits
 
-- **Exposure before the timeout.** With no valid trip (a dead comparator, or VREF above the tap's range) the pump runs open loop until the 100 us timeout. In the CI run's timeout_fault bench at fast_hot, HV peaked at 11.08 V and stayed above 10.5 V for 61.8 us, and a pump MIM capacitor reached 6.61 V and stayed above its 5.0 V rating for 80.4 us, before the timeout stopped the pump. No device saw more than 10.5 V from drain to source. A user that can detect a missing trip sooner should drop EN.
+- **Exposure in the timeout fault.** With no valid trip (a dead comparator, or VREF above the tap's range) the pump runs open loop until the sequencer stops it 35 us into wake-up and discharges HV a period later. @EXPOSURE@ The pump's stage 3 and 4 MIM capacitors are single devices, and the one of stage 4 holds about 0.6 of HV, so they pass 5.0 V once HV passes about 8 V, about 20 us into wake-up at fast_hot. The latest valid first trip at 7.25 V comes about 31 us into wake-up at slow_cold, so a stop by time alone cannot hold them, and the row timeout_mim stays in signoff/pending. With no load current and 8 pF, HV passes 10.5 V 26.5 us into wake-up at fast_hot, before the stop (timeout_fault bench by `signoff sim` on commit 82329f7, before the stop existed). A user that can detect a missing trip sooner should drop EN.
+- **Load and the pump's stop.** The stop at 35 us lies 3 to 4 us above the latest valid first trip at 7.25 V with 1 uA and 10 pF at slow_cold (HV_OK 31.75 us after EN, cycle bench at code 01). A heavier load at 7.25 V and slow_cold can reach the stop before its first trip, and the sequencer then discharges HV and raises TIMEOUT.
+- **TIMEOUT in its first period.** TIMEOUT rises one clock period after the sequencer enters its fault state. If EN falls inside that period, the pump is stopped and discharged but TIMEOUT stays low.
+- **Floating capacitor plates.** An off segment of the divider's lower capacitor has its bottom plate floating near the tap's 1.2 V in regulation. Switching it on while HV is up would pull the tap about 44 mV low for about 100 us, which the sequencer avoids by changing the code only at an enable, when HV is discharged. After a long hold the plate leaks toward 0 V, and a discharge then pushes it below ground into its switch's drain junction. Neither case was simulated.
 - **Forward bias in a fast discharge.** Every stage of the pump sits in a p-well on its input over a deep n-well on its output, and the stage 6 PMOS drains sit in an n-well on HV. When the discharge switch pulls HV down, the stage nodes follow more slowly through the output switches and the ladder capacitors, so these junctions go forward. The timeout_fault bench prints the largest forward bias of each junction from the timeout to the end of its run, and the cycle bench from EN falling to the end of its run. The table gives the CI run's figures. A negative figure is a junction that stayed reverse biased. The extraction carries the well junctions as fixed capacitances, so the simulation shows no current through them. In silicon the forward junctions would conduct, carry part of the stage charge into HV and inject into the substrate, which a design that discharges faster than it must would make worse. The kit's PMOS model does carry the drain junctions, so the stage 6 drains conducted in the runs. A DC sweep of one stage 6 output switch alone at fast_hot, outside any make target, gave 1.8 mA at 1.2 V of forward bias. The discharge row allows 5 us, and HV falls in 0.43 to 0.82 us, so a slower discharge or one that also pulls the stage nodes down would relieve it. We have not built either.
 
 | junction | anode over cathode | timeout, fast_hot | disable, tt | disable, slow_cold | disable, fast_hot |
@@ -185,7 +216,7 @@ The model's records (make model_records, runs/model, commit 6784a16) regulate ov
 | stage 6 PMOS drain, branch a | a6 over HV | 1.16 V | 0.96 V | 1.02 V | 0.87 V |
 | stage 6 PMOS drain, branch b | b6 over HV | 0.94 V | 0.96 V | 1.02 V | 0.87 V |
 
-- **Minimum count.** The first valid trip must come later than the minimum count of 10.5 us after wake-up, and a trip before it raises TIMEOUT. In the CI run a missing reference (VREF at 0 V) raised TIMEOUT at most 10.0 us into wake-up (early_trip bench at slow_cold), and with 8 pF on HV and no load current the first valid trip came 12.3 us into wake-up at fast_hot (first_trip bench), where the pump comes up fastest. The count sits between the two, 0.5 us above the one and 1.8 us below the other. The recorded run of the same cycle deck with 8 pF and no load current at fast_hot (`make minimum_load`, runs/model/minimum_load.md, commit 5b968c2) gives the same first trip, 12.30 us after wake-up, with HV_OK raised and no TIMEOUT. Less load capacitance brings the first trip earlier, so HV needs 8 pF or more.
+- **Minimum count.** The first valid trip must come after the minimum count of 42 clock periods, and a trip before it raises TIMEOUT. A CMP rise less than 40 periods (10.0 us) after wake-up starts falls inside the count, since CMP is sampled on a falling edge and acted on a rising edge later. The level trim moves both ends of the window. In the CI run a missing reference (VREF at 0 V) made CMP rise @EARLYTRIP@, and raised TIMEOUT @EARLYFAULT@, and with 8 pF on HV and no load current the first valid trip came @FIRSTTRIP@. The count sits between the two at every code, and the clock may run from 3.5 % fast to 10 % slow before one end crosses it. Less load capacitance brings the first trip earlier, so HV needs 8 pF or more.
 - **Resistor temperature coefficient.** The kit models the body of res_xhigh_po as a resistor whose value depends on its voltage, and ngspice drops the temperature coefficient of such a resistor. The divider ratio does not depend on it, since both legs are the same material, but the comparator's bias resistor keeps its 25 C value at -20 and 85 C. The crossings run (runs/crossings) lengthened that resistor by the kit's coefficients (by 12 % at slow_cold and by -13 % at fast_hot) and every comparator row held, with the delay at 64.5 ns at slow_cold.
 - **Noise.** ngspice has no periodic noise analysis. Its devices are silent in a transient, so the noise of the clocked loop is an estimate from .noise (noise bench, run by `make datasheet` on commit 069c127). We first checked that the divider's resistors make noise there. A single divider unit gives 1.5 % of the noise of a plain resistor of its value at every corner, because the kit models its body as a resistor with a voltage-dependent value, which ngspice treats as a noiseless source. The bench therefore feeds the comparator through a plain 4 MOhm resistor, the two legs of the divider in parallel, and leaves the speed-up capacitors out, which overstates the divider's share. With the OTA held at its balance point, its output noise divided by its gain gives 185 uV rms at the tap at tt (187 uV at slow_cold, 202 uV at fast_hot), or 1.08 to 1.18 mV rms referred to HV. That is under 1 % of the 84 to 143 mV ripple, so the regulated mean and ripple rows do not depend on it.
 - **Regulation error.** The regulated level is taken untrimmed. It is set by the divider ratio (35 units, 6 in the lower leg, 0.157 % of systematic error from the substrate voltage coefficient), the comparator offset and the ripple's asymmetry. Over the ten mismatch samples at tt the mean lay between 7.006 and 7.075 V, with a comparator offset of at most -7.93 mV at the tap and a ratio error of at most 0.337 %.
