@@ -295,7 +295,7 @@ The sequencer's RTL, its benches, the flow and the macro's top level were read a
      - CMP reached the enable of the kit's latch clock gate through the and2b alone. A trip near a rising edge of CLK could leave the latch deciding late and send a late or runt edge into the clock driver, and in skip mode CMP moves every few periods.
      - serious
      - A kit flop on the falling edge of CLK (dfrtn) takes CMP ahead of the and2b, so the latch's enable moves only while the latch is open, with half a period to settle. The gate is its own block, hv_clock_gate. A trip can cost one pump pulse more.
-     - gate_window bench at every corner: CMP's edges stepped in 10 ps from 400 ps before to 200 ps after each edge of CLK, with the extracted pump as load. Rows gate_clkp_high, gate_clkp_low, gate_phase_high, gate_phase_low, gate_phase_overlap, gate_settle and gate_settle_added, @GATE@. The earlier direct path delays CLKP's edge by 48.5 ps at tt in the same bench (planted fault direct_comparator).
+     - gate_window bench at every corner: CMP's edges stepped in 10 ps from 400 ps before to 200 ps after each edge of CLK, with the extracted pump as load. Rows gate_clkp_high, gate_clkp_low, gate_phase_high, gate_phase_low, gate_phase_overlap, gate_settle and gate_settle_added, all met in the CI run: the shortest CLKP pulse was 99.98 % and the shortest phase pulse 99.03 % of the half period, no phases overlapped, and CLKP settled at most 0.40 ns after CLK with 0.86 ps added by the sweeps. The earlier direct path delays CLKP's edge by 48.5 ps at tt in the same bench (planted fault direct_comparator).
    * - 37
      - An EN low pulse inside one CLK-high phase restarted the pump during the discharge, since the and3 after the gate took raw EN and the latch still held 1.
      - serious
@@ -310,7 +310,7 @@ The sequencer's RTL, its benches, the flow and the macro's top level were read a
      - The reset test looked for unknown outputs only, so a known but wrong reset value passed.
      - moderate
      - The reset test compares every output with its reset value in reset: pump and comparator off, discharge on, HV_OK and TIMEOUT low, RAISE at code 00.
-     - Row logic_reset_values, @RESET@ in the CI run.
+     - Row logic_reset_values, no wrong value in 576 checks in the CI run.
    * - 40
      - TIMEOUT was cleared by the EN fall with which a controller reacts to it. With CLK stopped and EN high the sequencer waited in wake-up with no timeout, and the datasheet gave neither the clock requirement nor the start delay right.
      - moderate
@@ -325,9 +325,9 @@ The sequencer's RTL, its benches, the flow and the macro's top level were read a
      - In the timeout fault at fast_hot HV reached 11.08 V and stayed over 10.5 V for 61.8 us, over the discharge switch's drain-source rating, and a pump MIM capacitor held 6.61 V (CI run of 6784a16). The stress rows counted only the pump.
      - serious
      - With no valid trip the sequencer stops the pump after 35 us (140 periods), above the latest valid first trip at 7.25 V (31 us at slow_cold) and under the 38 us at which the open-loop HV passes 10.5 V at fast_hot with the specification's load, and turns the discharge on a period later. TIMEOUT still rises at 100 us. The timeout_fault bench runs at every corner and prints the discharge switch's drain-source voltage and the divider's MIM voltages too.
-     - timeout_fault bench at every corner, rows timeout_discharge_vds, timeout_divider_mim, timeout_mim, timeout_vds, timeout_vgs, timeout_vgd and timeout_body. @TIMEOUT@ The pump's stage 3 and 4 MIM capacitors pass 5.0 V about 20 us into wake-up at fast_hot, before the latest valid trip, so no stop by time holds them, and timeout_mim stays in signoff/pending with its figures. With no load current and 8 pF HV passes 10.5 V 26.5 us into wake-up at fast_hot, before the stop (timeout_fault bench by `signoff sim` on commit 82329f7).
+     - timeout_fault bench at every corner, rows timeout_discharge_vds, timeout_divider_mim, timeout_mim, timeout_vds, timeout_vgs, timeout_vgd and timeout_body. In the CI run TIMEOUT rose 99.875 us into wake-up at every corner, HV peaked at 10.37 V at fast_hot, the divider's MIM capacitors at 4.64 V and the pump's drain-source voltages at 2.41 V. A pump MIM capacitor reached 6.20 V and stayed over 5.0 V for 16.2 us at fast_hot, against 80.4 us before. The pump's stage 3 and 4 MIM capacitors pass 5.0 V about 20 us into wake-up at fast_hot, before the latest valid trip, so no stop by time holds them, and timeout_mim stays in signoff/pending with its figures. With no load current and 8 pF HV passes 10.5 V 26.5 us into wake-up at fast_hot, before the stop (timeout_fault bench by `signoff sim` on commit 82329f7).
    * - 43
      - The level trim moves both ends of the minimum count's window: a trip with VREF at 0 V comes latest at 7.25 V, where the tap is the smallest share of HV, and the first valid trip earliest at 6.5 V.
      - moderate
      - The fixed count of 42 periods (10.5 us) still lies between the two, so the count does not follow the code.
-     - early_trip bench at code 01 and first_trip bench at code 10 at slow_cold and fast_hot, rows early_trip_count_high, first_trip_count_low and first_trip_valid_low. @WINDOW@
+     - early_trip bench at code 01 and first_trip bench at code 10 at slow_cold and fast_hot, rows early_trip_count_high, first_trip_count_low and first_trip_valid_low. In the CI run CMP rose at most 9.65 us into wake-up with VREF at 0 V (TIMEOUT at 10.37 us, code 01, slow_cold), and the first valid trip came at the earliest 11.05 us into wake-up (code 10, fast_hot). A CMP rise counts as valid from 40 periods (10.0 us) after the start of wake-up.

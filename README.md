@@ -45,35 +45,46 @@ The clock gate takes CMP by a kit flop on the falling edge of CLK, ahead of the 
 
 ## Results
 
-The figures below come from the whole run of `signoff run signoff/hvgen.toml` that the CI script made on a clean clone of commit 6784a16 (966 s in all), at the corners tt (1.8 V, 25 C), slow_cold (ss, 1.62 V, -20 C) and fast_hot (ff, 1.98 V, 85 C). The source column says what gave each figure. Every bench marked extracted simulated the pump's extracted layout (Magic, capacitance only), in the mismatch run too, as the netlists in the run folders show, with the other blocks as schematic netlists with estimated wire loads. signoff's own table (values.csv) labels the deck benches' figures as schematic all the same. Model is the real-number model in Icarus, RTL the sequencer alone, and flow the sequencer after the OpenROAD flow. Worst is the worst corner, and a row judged at one corner only says so in the where column. A mismatch row is the worst of ten fixed-seed samples at tt.
+The figures below come from the whole run of `signoff run signoff/hvgen.toml` that the CI script made on a clean clone of commit 7d46d0e (1803 s in all), at the corners tt (1.8 V, 25 C), slow_cold (ss, 1.62 V, -20 C) and fast_hot (ff, 1.98 V, 85 C). The source column says what gave each figure. Every bench marked extracted simulated the pump's extracted layout (Magic, capacitance only), in the mismatch run too, as the netlists in the run folders show, with the other blocks as schematic netlists with estimated wire loads. signoff's own table (values.csv) labels the deck benches' figures as schematic all the same. Model is the real-number model in Icarus, RTL the sequencer alone, and flow the sequencer after the OpenROAD flow. Worst is the worst corner, and a row judged at one corner only says so in the where column. A row judged at a TRIM code names it there (01 is 7.25 V, 10 is 6.5 V and 11 is 6.75 V), and every other row runs at code 00. A mismatch row is the worst of ten fixed-seed samples at tt.
 
 | row | limit | worst | where | source | status |
 |---|---|---|---|---|---|
 | function_tt | at least 1 | 1 | tt only | extracted | met |
 | function | at least 1 | 1 | tt | extracted | met |
-| hv_mean | 6.7 to 7.3 V | 7.041 V | slow_cold | extracted | met |
-| hv_mean_mismatch | 6.7 to 7.3 V | 7.075 V | tt sample 2 | extracted | met |
+| hv_mean | 6.7 to 7.3 V | 7.06 V | slow_cold | extracted | met |
+| hv_mean_mismatch | 6.7 to 7.3 V | 7.062 V | tt sample 1 | extracted | met |
 | wakeup | at most 40 us | 27.39 us | slow_cold | extracted | met |
-| ripple | at most 300 mV | 142.8 mV | fast_hot | extracted | met |
-| power | at most 55 uW | 21.42 uW | tt only | extracted | met |
-| pd_current | at most 200 nA | 63.37 nA | fast_hot only | extracted | met |
-| discharge | at most 5 us | 0.8207 us | slow_cold | extracted | met |
-| model_agreement | at most 0.15 V | 0.05129 V | slow_cold | model against extracted | met |
-| open_loop (stretch) | at least 0.7 of 7 VDD | 0.8369 | slow_cold only | extracted | met |
-| wakeup_fast (stretch) | at most 20 us | 18.63 us | tt | extracted | met |
+| ripple | at most 300 mV | 143.5 mV | fast_hot | extracted | met |
+| power | at most 55 uW | 22.53 uW | tt only | extracted | met |
+| pd_current | at most 200 nA | 61.75 nA | fast_hot only | extracted | met |
+| discharge | at most 5 us | 0.823 us | slow_cold | extracted | met |
+| model_agreement | at most 0.15 V | 0.06188 V | slow_cold | model against extracted | met |
+| open_loop (stretch) | at least 0.7 | 0.8369 | slow_cold only | extracted | met |
+| wakeup_fast (stretch) | at most 20 us | 18.63 us | tt only | extracted | met |
 | logic_bench | at most 0 | 0 | no corner | model | met |
 | logic_reset | at most 0 | 0 | no corner | RTL | met |
 | flow_route | at most 0 | 0 | no corner | flow | met |
-| flow_setup_slow | at least 0 ns | 9.361 ns | no corner | flow | met |
-| flow_hold_slow | at least 0 ns | 0.6523 ns | no corner | flow | met |
-| flow_setup_fast | at least 0 ns | 9.832 ns | no corner | flow | met |
-| flow_hold_fast | at least 0 ns | 0.1612 ns | no corner | flow | met |
-| hv_reset | -0.1 to 0.1 V | 5.003e-07 V | fast_hot | extracted | met |
-| mim_stress | at most 5 V | 4.497 V | fast_hot | extracted | met |
-| vds_stress | at most 10.5 V | 2.054 V | fast_hot | extracted | met |
-| vgs_stress | at most 5.5 V | 3.141 V | fast_hot | extracted | met |
-| vgd_stress | at most 5.5 V | 3.051 V | fast_hot | extracted | met |
-| body_stress | at most 5.5 V | 1.754 V | fast_hot | extracted | met |
+| flow_setup_slow | at least 0 ns | 9.059 ns | no corner | flow | met |
+| flow_hold_slow | at least 0 ns | 0.7671 ns | no corner | flow | met |
+| flow_setup_fast | at least 0 ns | 9.747 ns | no corner | flow | met |
+| flow_hold_fast | at least 0 ns | 0.1976 ns | no corner | flow | met |
+| logic_reset_values | at most 0 | 0 | no corner | RTL | met |
+| hv_reset | -0.1 to 0.1 V | 3.709e-07 V | fast_hot | extracted | met |
+| mim_stress | at most 5 V | 4.486 V | fast_hot | extracted | met |
+| vds_stress | at most 10.5 V | 2.027 V | tt | extracted | met |
+| vgs_stress | at most 5.5 V | 3.13 V | fast_hot | extracted | met |
+| vgd_stress | at most 5.5 V | 3.053 V | fast_hot | extracted | met |
+| body_stress | at most 5.5 V | 1.737 V | fast_hot | extracted | met |
+| level_mean | -0.3 to 0.3 V | 0.03269 V | tt code 11 only | extracted | met |
+| level_high_mean | -0.3 to 0.3 V | 0.0572 V | slow_cold code 01 | extracted | met |
+| level_high_wakeup | at most 40 us | 28.76 us | slow_cold code 01 | extracted | met |
+| level_high_ripple | at most 300 mV | 138.1 mV | fast_hot code 01 | extracted | met |
+| level_high_regulating | at least 1 | 1 | tt code 01 | extracted | met |
+| level_high_mim | at most 5 V | 4.615 V | fast_hot code 01 | extracted | met |
+| level_high_vds | at most 10.5 V | 2.073 V | fast_hot code 01 | extracted | met |
+| level_high_vgs | at most 5.5 V | 3.182 V | fast_hot code 01 | extracted | met |
+| level_high_vgd | at most 5.5 V | 3.065 V | fast_hot code 01 | extracted | met |
+| level_high_body | at most 5.5 V | 1.774 V | fast_hot code 01 | extracted | met |
 | comparator_above | at least 1 | 1 | tt | schematic | met |
 | comparator_below | at least 1 | 1 | tt | schematic | met |
 | comparator_high | at least 90 % | 98.34 % | slow_cold | schematic | met |
@@ -81,44 +92,68 @@ The figures below come from the whole run of `signoff run signoff/hvgen.toml` th
 | comparator_delay | at most 100 ns | 60.38 ns | slow_cold | schematic | met |
 | comparator_off | at most 20 nA | 4.338 nA | fast_hot | schematic | met |
 | comparator_off_low | at least 1 | 1 | tt | schematic | met |
-| divider_ratio | -0.5 to 0.5 % | 0.1571 % | fast_hot | schematic | met |
-| divider_ramp | -50 to 50 mV | -21.35 mV | fast_hot | schematic | met |
+| divider_ratio | -0.5 to 0.5 % | 0.156 % | tt | schematic | met |
+| divider_ramp | -50 to 50 mV | -25.3 mV | fast_hot | schematic | met |
+| divider_ratio_trim | -0.5 to 0.5 % | 0.1648 % | fast_hot code 01 | schematic | met |
+| divider_ramp_trim | -50 to 50 mV | -27.5 mV | fast_hot code 01 | schematic | met |
 | discharge_sink | at least 50 uA | 97.07 uA | slow_cold | schematic | met |
 | clock_dead_time | 0.3 to 5 ns | 0.5761 ns | fast_hot | extracted | met |
 | reverse_charge | at most 5 % | 11.57 % | fast_hot | extracted | missed, out of reach |
 | branch_balance | at most 50 mV | 0.569 mV | fast_hot | extracted | met |
-| timeout_time | 99.75 to 100.25 us | 100 us | fast_hot only | extracted | met |
-| timeout_stop | at least 1 | 1 | fast_hot only | extracted | met |
-| timeout_discharge | at most 5 us | 0.5493 us | fast_hot only | extracted | met |
-| early_trip_fault | at most 5 us | 4.25 us | fast_hot only | extracted | met |
-| early_trip_count | at most 10.5 us | 10 us | slow_cold | extracted | met |
+| gate_clkp_high | 90 to 110 % | 99.98 % | fast_hot | extracted | met |
+| gate_clkp_low | 90 to 110 % | 100 % | fast_hot | extracted | met |
+| gate_phase_high | 90 to 110 % | 99.03 % | slow_cold | extracted | met |
+| gate_phase_low | 90 to 110 % | 100.8 % | slow_cold | extracted | met |
+| gate_phase_overlap | at most 0 | 0 | tt | extracted | met |
+| gate_settle | at most 1 ns | 0.3965 ns | slow_cold | extracted | met |
+| gate_settle_added | -20 to 20 ps | 0.8557 ps | slow_cold | extracted | met |
+| timeout_time | 99.75 to 100.25 us | 99.87 us | slow_cold | extracted | met |
+| timeout_stop | at least 1 | 1 | tt | extracted | met |
+| timeout_discharge | at most 5 us | 1.009 us | slow_cold | extracted | met |
+| timeout_discharge_vds | at most 10.5 V | 10.37 V | fast_hot | extracted | met |
+| timeout_divider_mim | at most 5 V | 4.637 V | fast_hot | extracted | met |
+| timeout_mim | at most 5 V | 6.202 V | fast_hot | extracted | missed, pending |
+| timeout_vds | at most 10.5 V | 2.407 V | fast_hot | extracted | met |
+| timeout_vgs | at most 5.5 V | 3.424 V | fast_hot | extracted | met |
+| timeout_vgd | at most 5.5 V | 3.352 V | fast_hot | extracted | met |
+| timeout_body | at most 5.5 V | 1.806 V | fast_hot | extracted | met |
+| early_trip_fault | at most 5 us | 4.375 us | fast_hot only | extracted | met |
+| early_trip_count | at most 10.5 us | 10.13 us | slow_cold | extracted | met |
 | early_trip_hv_ok | at least 1 | 1 | tt | extracted | met |
-| first_trip_count | at least 10.5 us | 12.3 us | fast_hot only | extracted | met |
+| first_trip_count | at least 10.5 us | 12.17 us | fast_hot only | extracted | met |
 | first_trip_valid | at least 1 | 1 | fast_hot only | extracted | met |
+| early_trip_count_high | at most 10.5 us | 10.37 us | slow_cold code 01 | extracted | met |
+| first_trip_count_low | at least 10.5 us | 11.05 us | fast_hot code 10 | extracted | met |
+| first_trip_valid_low | at least 1 | 1 | slow_cold code 10 | extracted | met |
 | enable_restart | at least 1 | 1 | fast_hot only | extracted | met |
 | comparator_offset | -10 to 10 mV | -7.934 mV | tt sample 1 | schematic | met |
-| divider_ratio_mismatch | -0.5 to 0.5 % | 0.3368 % | tt sample 3 | schematic | met |
+| divider_ratio_mismatch | -0.5 to 0.5 % | 0.2809 % | tt sample 8 | schematic | met |
+| divider_ratio_trim_mismatch | -0.5 to 0.5 % | 0.2966 % | tt code 01 sample 2 | schematic | met |
 | model_wakeup | -10 to 10 % | -5.445 % | tt | model against extracted | met |
-| model_power | -10 to 10 % | -9.091 % | fast_hot | model against extracted | met |
-| model_ripple | -25 to 25 % | -14.97 % | slow_cold | model against extracted | met |
+| model_power | -10 to 10 % | -9.931 % | fast_hot | model against extracted | met |
+| model_ripple | -25 to 25 % | -13.2 % | slow_cold | model against extracted | met |
 
-The rows from hv_reset on are the project's own. The pump's own configuration, `signoff run signoff/hv_pump.toml`, passes DRC, LVS and extraction of the drawn pump, its open-loop row (9.11 V at 1.25 uA at slow_cold against 7.94 V), the same without the MIM overlap (9.06 V) and the clock-load row (4.66 %), SIGNOFF PASS in the same CI run, with its three planted layout faults caught. The whole configuration ends SIGNOFF OPEN, since reverse_charge is missed. It is out of reach after three recorded attempts (runs/reverse_charge), and it and the other open items are listed in signoff/pending with their reasons and best figures. Three more planted faults are caught in the same run: crossed_feedback (clock driver, by clock_dead_time), narrow_reference_input (comparator, by comparator_below, and it moves the model's threshold) and synchronous_clear (sequencer, by logic_bench).
+The rows from hv_reset on are the project's own. The pump's own configuration, `signoff run signoff/hv_pump.toml`, passes DRC, LVS and extraction of the drawn pump, its open-loop row (9.11 V at 1.25 uA at slow_cold against 7.94 V), the same without the MIM overlap (9.06 V) and the clock-load row (4.66 %), SIGNOFF PASS in the same CI run, with its three planted layout faults caught. The whole configuration ends SIGNOFF OPEN, since reverse_charge and timeout_mim are missed. reverse_charge is out of reach after three recorded attempts (runs/reverse_charge), and it, timeout_mim and the other open items are listed in signoff/pending with their reasons and best figures. Five more planted faults are caught in the same run: crossed_feedback (clock driver, by clock_dead_time), narrow_reference_input (comparator, by comparator_below, and it moves the model's threshold), synchronous_clear and broken_arming (sequencer, by logic_bench) and direct_comparator (clock gate, by gate_settle_added).
 
-The branches of the pump stay within 0.57 mV of each other from a symmetric start and from every node a 1 V above or below its partner (branch_balance). The minimum count of 10.5 us lies between the TIMEOUT with VREF at 0 V at slow_cold (10.0 us) and the first valid trip at fast_hot with 8 pF and no load (12.3 us). In the same CI run the open_loop bench gives an efficiency of 49.4 % at slow_cold with HV held at 7.0 V (output power over supply power of clock driver and pump). With no valid trip the pump reaches 11.08 V at fast_hot and a MIM capacitor holds more than 5.0 V for 80.4 us before the timeout stops it (timeout_fault bench), and while HV falls a p-well stands up to 1.42 V above its deep n-well. The datasheet (doc/datasheet.md) states these and the other known limits.
+The branches of the pump stay within 0.57 mV of each other from a symmetric start and from every node a 1 V above or below its partner (branch_balance). The clock gate gives the clock driver only whole pulses with CMP's edges stepped across every edge of CLK (gate_window, shortest pulse 99.03 % of the half period, no overlap of the phases). The minimum count of 42 clock periods lies between the TIMEOUT with VREF at 0 V (10.37 us at code 01 and slow_cold) and the first valid trip with 8 pF and no load (11.05 us at code 10 and fast_hot). In the same CI run the open_loop bench gives an efficiency of 49.4 % at slow_cold with HV held at 7.0 V (output power over supply power of clock driver and pump). With no valid trip the sequencer stops the pump 35 us into wake-up and discharges HV a period later. HV then peaks at 10.37 V at fast_hot, but a pump MIM capacitor still holds more than 5.0 V for 16.2 us (timeout_fault bench), and while HV falls a p-well stands up to 1.42 V above its deep n-well. The datasheet (doc/datasheet.md) states these and the other known limits.
+
+## Level trim
+
+TRIM1 and TRIM0 set HV to 7.0 + 0.25 x TRIM V, TRIM read as a signed two-bit number (00 7.0 V, 01 7.25 V, 10 6.5 V, 11 6.75 V). The sequencer holds the code present at the synchronised rise of EN and drives three thermometer lines, RAISE1 to RAISE3, each of which shorts one resistor segment at the ground end of the divider's lower leg and switches in one segment of its lower capacitor, so the capacitive ratio follows the resistive one at every code. In the CI run the regulated mean at tt lay 23 to 33 mV above each code's level, and at 7.25 V every row of the cycle bench held at every corner (mean 7.307 V, wake-up 28.8 us and ripple 130 mV at slow_cold, largest pump MIM voltage 4.62 V at fast_hot). The divider's static ratio error stayed within 0.165 % and its ramp error within 27.5 mV at every code and corner. The datasheet, Level trim, has the table.
 
 ## Model
 
 The real-number model in model/ describes pump, comparator, divider, discharge switch and clock gate in SystemVerilog around the sequencer's RTL and runs in Icarus. The pump is the lower of two load lines, each an open-circuit voltage behind an output resistance, charged in clock half periods, and its capacitance at HV is measured by steps of the held HV. The model bench of the sign-off run (`python3 -m measure.model`) takes the parameters at its corner from short transistor runs with the extracted pump, runs the transistor cycle deck, runs the model with the same timing, and compares the regulated means (model_agreement) and, in rows of our own, the wake-up, ripple and power. The datasheet describes the model and lists its parameters.
 
-In the CI run the model's regulated mean lies 0.032 V (tt), 0.051 V (slow_cold) and 0.005 V (fast_hot) under the transistors', against 0.15 V. Its wake-up is 5.4, 3.4 and 1.7 % early, its ripple 10.6, 15.0 and 13.8 % under and its power over whole skip cycles 3.5, 4.6 and 9.1 % under, against rows of 10, 25 and 10 % (datasheet, Model).
+In the CI run the model's regulated mean lies 0.026 V (tt), 0.062 V (slow_cold) and 0.002 V (fast_hot) under the transistors', against 0.15 V. Its wake-up is 5.4, 3.5 and 3.4 % early, its ripple 10.1 and 13.2 % under at tt and slow_cold and 12.2 % over at fast_hot, and its power over whole skip cycles 3.1, 5.0 and 9.9 % under, against rows of 10, 25 and 10 % (datasheet, Model). The model carries the level code and the clock gate's current between bursts.
 
 `make model_records` runs the model bench at tt over the supply and the model alone over the load and through a train of 20 writes (runs/model).
 
 ## Sequencer
 
-rtl/hv_seq.sv has a self-checking bench around the model (tb/hv_seq_bench.sv) and a reset test (tb/hv_seq_reset.sv), both in Icarus and run by `python3 -m measure.logic bench` and `reset`. The bench drives three copies of the model: one regulates, one has a comparator that never trips and one a comparator that reads high from its enable on. It covers enable and regulation, EN and RST_N low in each state and with the clock held high and low, short EN pulses, EN low for 50 ns inside a pump pulse, VREF at 0 V, the arming rule, the pump's stop and the timeout, TIMEOUT held through the disable, the capture of the level code and regulation at 6.5 and 7.25 V. In the CI run the bench made @BENCH@ checks with no failure. The reset test holds RST_N low and releases it with EN, CMP, TRIM and the clock in each of 48 states, and in the CI run it found no unknown output in @RESETU@ checks and no wrong reset value in @RESETV@ checks.
+rtl/hv_seq.sv has a self-checking bench around the model (tb/hv_seq_bench.sv) and a reset test (tb/hv_seq_reset.sv), both in Icarus and run by `python3 -m measure.logic bench` and `reset`. The bench drives three copies of the model: one regulates, one has a comparator that never trips and one a comparator that reads high from its enable on. It covers enable and regulation, EN and RST_N low in each state and with the clock held high and low, short EN pulses, EN low for 50 ns inside a pump pulse, VREF at 0 V, the arming rule, the pump's stop and the timeout, TIMEOUT held through the disable, the capture of the level code and regulation at 6.5 and 7.25 V. In the CI run the bench made 687 checks with no failure. The reset test holds RST_N low and releases it with EN, CMP, TRIM and the clock in each of 48 states, and in the CI run it found no unknown output in 3456 checks and no wrong reset value in 576 checks.
 
-The sequencer goes through the kit's stock OpenROAD flow on sky130hd with `python3 -m flow`, in the run folder or in build/flow. The flow repairs timing at the ss_n40C_1v60 and ff_n40C_1v95 libraries. A separate OpenROAD session then times the routed layout with its extracted parasitics, one library at a time, with 5 % derates. The script prints the detailed router's violation count and the worst setup and hold slack at each library, and exits non-zero on any missing or unreadable report. The constraints (flow/hv_seq.sdc) bound EN, RST_N, CMP and TRIM by maximum delays, since they are asynchronous clears, a synchronised input and a static setting, and budget PUMP_ENABLE, launched on the falling edge, for the clock gate's latch. The gate's cells lie outside the sequencer, so the flow does not time them (design review, row 41). In the CI run the router left no violation, and the worst slacks were @FLOW@.
+The sequencer goes through the kit's stock OpenROAD flow on sky130hd with `python3 -m flow`, in the run folder or in build/flow. The flow repairs timing at the ss_n40C_1v60 and ff_n40C_1v95 libraries. A separate OpenROAD session then times the routed layout with its extracted parasitics, one library at a time, with 5 % derates. The script prints the detailed router's violation count and the worst setup and hold slack at each library, and exits non-zero on any missing or unreadable report. The constraints (flow/hv_seq.sdc) bound EN, RST_N, CMP and TRIM by maximum delays, since they are asynchronous clears, a synchronised input and a static setting, and budget PUMP_ENABLE, launched on the falling edge, for the clock gate's latch. The gate's cells lie outside the sequencer, so the flow does not time them (design review, row 41). In the CI run the router left no violation, and the worst slacks were 9.06 ns setup and 0.77 ns hold at the slow library, 9.75 ns setup and 0.20 ns hold at the fast one.
 
 ## Pump layout
 
@@ -142,7 +177,7 @@ The tests run pytest, then `signoff run` on each configuration in signoff/, and 
 
     make test
 
-Both need ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Magic, KLayout, Yosys, OpenROAD with its stock flow under `FLOW_HOME`, the SKY130 kit under `PDK_ROOT`, Python 3 with numpy, scipy and pytest, and the sign-off command `signoff`. The project needs `signoff`, which judges every row of the specification. Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list in signoff/pending. The CI script, which installs what it needs, builds the netlists, the sequencer and the pump layout, and then runs `make test`, took 966 s on a clean clone of commit 6784a16.
+Both need ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Magic, KLayout, Yosys, OpenROAD with its stock flow under `FLOW_HOME`, the SKY130 kit under `PDK_ROOT`, Python 3 with numpy, scipy and pytest, and the sign-off command `signoff`. The project needs `signoff`, which judges every row of the specification. Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list in signoff/pending. The CI script, which installs what it needs, builds the netlists, the sequencer and the pump layout, and then runs `make test`, took 1803 s on a clean clone of commit 7d46d0e, against an aim of 30 minutes (signoff/pending, ci_time).
 
 Other targets, none of them part of the tests:
 

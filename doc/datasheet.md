@@ -2,7 +2,7 @@
 
 ## Design
 
-The macro makes the 7.0 V write voltage of a passive UHF RFID tag's EEPROM from the tag's rectified 1.62 to 1.98 V supply, on SKY130, at -20 to 85 C. A six-stage charge-transfer-switch pump with two branches a stage is clocked in bursts. Each stage's switches are gated through small control inverters, so that they block fully in the off phase. The input switch's inverter switches by its rails, which fall as the partner node falls, so the switch is off before its own node rises, and a MIM ladder between the stage outputs keeps the two branches of every stage balanced from any start. A res_xhigh_po divider with MIM speed-up capacitors and a five-transistor comparator stop the clock when HV is above 7.0 V and restart it below (skip mode). A SystemVerilog sequencer starts the pump on EN, raises HV_OK at the first valid trip, raises TIMEOUT when none comes in 100 us or one comes too early, and discharges HV when EN falls. The kit's latch clock gate passes the clock to the pump's driver, with CMP taken by a flop on the falling clock edge ahead of it, so a trip at any instant gives the driver only whole pulses. A two-bit TRIM input sets the level from 6.5 to 7.25 V in steps of 0.25 V, 7.0 V with TRIM low. At the typical corner the macro draws about @POWER@ uW while it holds 7.0 V into 1 uA.
+The macro makes the 7.0 V write voltage of a passive UHF RFID tag's EEPROM from the tag's rectified 1.62 to 1.98 V supply, on SKY130, at -20 to 85 C. A six-stage charge-transfer-switch pump with two branches a stage is clocked in bursts. Each stage's switches are gated through small control inverters, so that they block fully in the off phase. The input switch's inverter switches by its rails, which fall as the partner node falls, so the switch is off before its own node rises, and a MIM ladder between the stage outputs keeps the two branches of every stage balanced from any start. A res_xhigh_po divider with MIM speed-up capacitors and a five-transistor comparator stop the clock when HV is above 7.0 V and restart it below (skip mode). A SystemVerilog sequencer starts the pump on EN, raises HV_OK at the first valid trip, raises TIMEOUT when none comes in 100 us or one comes too early, and discharges HV when EN falls. The kit's latch clock gate passes the clock to the pump's driver, with CMP taken by a flop on the falling clock edge ahead of it, so a trip at any instant gives the driver only whole pulses. A two-bit TRIM input sets the level from 6.5 to 7.25 V in steps of 0.25 V, 7.0 V with TRIM low. At the typical corner the macro draws about 22.5 uW while it holds 7.0 V into 1 uA.
 
 ```
  CLK ──> hv_clock_gate ──CLKP──> hv_clkgen ──PH1,PH1B,PH2,PH2B──> hv_pump ──HV──┬──> HV (1 uA, 10 pF)
@@ -51,7 +51,7 @@ The sequencer counts clock periods, so its times follow the clock, which must ru
 | count | periods | at 250 ns | clock range that keeps it in its window |
 |---|---|---|---|
 | first pump pulse after EN | 3 to 4 | 0.75 to 1.0 us | |
-| minimum count, from the state's wake-up edge | 42 | 10.5 us | -3.5 to +10 % (@MINCOUNT@) |
+| minimum count, from the state's wake-up edge | 42 | 10.5 us | -3.5 to +10 % (the latest CMP rise with VREF at 0 V, 9.65 us into wake-up at code 01 and slow_cold, and the earliest valid one, 11.05 us at code 10 and fast_hot) |
 | pump stop without a valid trip | 140 | 35 us | -11 to +9 % (the latest valid first trip at 7.25 V and the 10.5 V crossing at fast_hot) |
 | TIMEOUT, from the start of wake-up | 399.5 | 99.875 us | -0.13 to +0.38 % for the row's one period of 100 us |
 
@@ -68,39 +68,65 @@ An EEPROM is programmed at a level trimmed at test. TRIM1 and TRIM0 set HV to 7.
 
 The divider's lower leg ends in three resistor segments at its ground end, and each RAISE line shorts one more of them to VSS through an nfet_01v8. Those switches sit under 0.16 V, where they have the whole supply as gate drive. Nothing near the 1.2 V tap switches. The lower capacitor grows with the code by three MIM segments of 0.8 pF whose bottom plates the same RAISE lines switch to VSS, so the capacitive ratio follows the resistive one at every code. The wake-up threshold (95 % of the level), the regulating band and the regulated mean's target follow the code in every bench.
 
-@TRIMTABLE@
+The figures below come from the CI run named in the results table. The regulated means are the cycle bench's with 1 uA and 10 pF, the divider's errors are the worst over the three corners, and the mismatch row is the worst of ten samples at tt.
+
+| figure | 6.5 V (10) | 6.75 V (11) | 7.0 V (00) | 7.25 V (01) |
+|---|---|---|---|---|
+| regulated mean at tt | 6.529 V | 6.783 V | 7.023 V | 7.274 V |
+| regulated mean, worst corner | | | 7.060 V, slow_cold | 7.307 V, slow_cold |
+| wake-up to 95 % of the level, worst corner | | | 27.4 us, slow_cold | 28.8 us, slow_cold |
+| ripple, worst corner | | | 143.5 mV, fast_hot | 138.1 mV, fast_hot |
+| largest pump MIM voltage in regulation | | | 4.49 V, fast_hot | 4.62 V, fast_hot |
+| divider static ratio error | 0.141 % | 0.149 % | 0.156 % | 0.165 % |
+| divider ramp error referred to HV | -20.6 mV | -23.0 mV | -25.3 mV | -27.5 mV |
+| divider ratio error across mismatch | 0.264 % | | 0.281 % | 0.297 % |
+| latest CMP rise with VREF at 0 V | | | 9.28 us, slow_cold | 9.65 us, slow_cold |
+| earliest valid first trip, 8 pF, no load | 11.05 us, fast_hot | | 12.17 us, fast_hot | |
+
+Every row at 7.25 V holds at every corner, and the divider's rows hold at every code and corner. The empty cells were not run.
 
 ## Specification and results
 
-The figures come from the whole sign-off run (`signoff run signoff/hvgen.toml`) that the CI script made on a clean clone of commit 6784a16, at tt (1.8 V, 25 C), slow_cold (ss, 1.62 V, -20 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 85 C, low). Worst is the worst corner, and a row judged at one corner only says so in the where column. A mismatch row is the worst of ten fixed-seed samples at tt. The rows from hv_reset on are the project's own.
+The figures come from the whole sign-off run (`signoff run signoff/hvgen.toml`) that the CI script made on a clean clone of commit 7d46d0e, at tt (1.8 V, 25 C), slow_cold (ss, 1.62 V, -20 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 85 C, low). Worst is the worst corner, and a row judged at one corner only says so in the where column. A row judged at a TRIM code names it in the where column, and every other row runs at code 00. A mismatch row is the worst of ten fixed-seed samples at tt. The rows from hv_reset on are the project's own.
 
 | row | limit | worst | where | source | status |
 |---|---|---|---|---|---|
 | function_tt | at least 1 | 1 | tt only | extracted | met |
 | function | at least 1 | 1 | tt | extracted | met |
-| hv_mean | 6.7 to 7.3 V | 7.041 V | slow_cold | extracted | met |
-| hv_mean_mismatch | 6.7 to 7.3 V | 7.075 V | tt sample 2 | extracted | met |
+| hv_mean | 6.7 to 7.3 V | 7.06 V | slow_cold | extracted | met |
+| hv_mean_mismatch | 6.7 to 7.3 V | 7.062 V | tt sample 1 | extracted | met |
 | wakeup | at most 40 us | 27.39 us | slow_cold | extracted | met |
-| ripple | at most 300 mV | 142.8 mV | fast_hot | extracted | met |
-| power | at most 55 uW | 21.42 uW | tt only | extracted | met |
-| pd_current | at most 200 nA | 63.37 nA | fast_hot only | extracted | met |
-| discharge | at most 5 us | 0.8207 us | slow_cold | extracted | met |
-| model_agreement | at most 0.15 V | 0.05129 V | slow_cold | model against extracted | met |
-| open_loop (stretch) | at least 0.7 of 7 VDD | 0.8369 | slow_cold only | extracted | met |
-| wakeup_fast (stretch) | at most 20 us | 18.63 us | tt | extracted | met |
+| ripple | at most 300 mV | 143.5 mV | fast_hot | extracted | met |
+| power | at most 55 uW | 22.53 uW | tt only | extracted | met |
+| pd_current | at most 200 nA | 61.75 nA | fast_hot only | extracted | met |
+| discharge | at most 5 us | 0.823 us | slow_cold | extracted | met |
+| model_agreement | at most 0.15 V | 0.06188 V | slow_cold | model against extracted | met |
+| open_loop (stretch) | at least 0.7 | 0.8369 | slow_cold only | extracted | met |
+| wakeup_fast (stretch) | at most 20 us | 18.63 us | tt only | extracted | met |
 | logic_bench | at most 0 | 0 | no corner | model | met |
 | logic_reset | at most 0 | 0 | no corner | RTL | met |
 | flow_route | at most 0 | 0 | no corner | flow | met |
-| flow_setup_slow | at least 0 ns | 9.361 ns | no corner | flow | met |
-| flow_hold_slow | at least 0 ns | 0.6523 ns | no corner | flow | met |
-| flow_setup_fast | at least 0 ns | 9.832 ns | no corner | flow | met |
-| flow_hold_fast | at least 0 ns | 0.1612 ns | no corner | flow | met |
-| hv_reset | -0.1 to 0.1 V | 5.003e-07 V | fast_hot | extracted | met |
-| mim_stress | at most 5 V | 4.497 V | fast_hot | extracted | met |
-| vds_stress | at most 10.5 V | 2.054 V | fast_hot | extracted | met |
-| vgs_stress | at most 5.5 V | 3.141 V | fast_hot | extracted | met |
-| vgd_stress | at most 5.5 V | 3.051 V | fast_hot | extracted | met |
-| body_stress | at most 5.5 V | 1.754 V | fast_hot | extracted | met |
+| flow_setup_slow | at least 0 ns | 9.059 ns | no corner | flow | met |
+| flow_hold_slow | at least 0 ns | 0.7671 ns | no corner | flow | met |
+| flow_setup_fast | at least 0 ns | 9.747 ns | no corner | flow | met |
+| flow_hold_fast | at least 0 ns | 0.1976 ns | no corner | flow | met |
+| logic_reset_values | at most 0 | 0 | no corner | RTL | met |
+| hv_reset | -0.1 to 0.1 V | 3.709e-07 V | fast_hot | extracted | met |
+| mim_stress | at most 5 V | 4.486 V | fast_hot | extracted | met |
+| vds_stress | at most 10.5 V | 2.027 V | tt | extracted | met |
+| vgs_stress | at most 5.5 V | 3.13 V | fast_hot | extracted | met |
+| vgd_stress | at most 5.5 V | 3.053 V | fast_hot | extracted | met |
+| body_stress | at most 5.5 V | 1.737 V | fast_hot | extracted | met |
+| level_mean | -0.3 to 0.3 V | 0.03269 V | tt code 11 only | extracted | met |
+| level_high_mean | -0.3 to 0.3 V | 0.0572 V | slow_cold code 01 | extracted | met |
+| level_high_wakeup | at most 40 us | 28.76 us | slow_cold code 01 | extracted | met |
+| level_high_ripple | at most 300 mV | 138.1 mV | fast_hot code 01 | extracted | met |
+| level_high_regulating | at least 1 | 1 | tt code 01 | extracted | met |
+| level_high_mim | at most 5 V | 4.615 V | fast_hot code 01 | extracted | met |
+| level_high_vds | at most 10.5 V | 2.073 V | fast_hot code 01 | extracted | met |
+| level_high_vgs | at most 5.5 V | 3.182 V | fast_hot code 01 | extracted | met |
+| level_high_vgd | at most 5.5 V | 3.065 V | fast_hot code 01 | extracted | met |
+| level_high_body | at most 5.5 V | 1.774 V | fast_hot code 01 | extracted | met |
 | comparator_above | at least 1 | 1 | tt | schematic | met |
 | comparator_below | at least 1 | 1 | tt | schematic | met |
 | comparator_high | at least 90 % | 98.34 % | slow_cold | schematic | met |
@@ -108,26 +134,46 @@ The figures come from the whole sign-off run (`signoff run signoff/hvgen.toml`) 
 | comparator_delay | at most 100 ns | 60.38 ns | slow_cold | schematic | met |
 | comparator_off | at most 20 nA | 4.338 nA | fast_hot | schematic | met |
 | comparator_off_low | at least 1 | 1 | tt | schematic | met |
-| divider_ratio | -0.5 to 0.5 % | 0.1571 % | fast_hot | schematic | met |
-| divider_ramp | -50 to 50 mV | -21.35 mV | fast_hot | schematic | met |
+| divider_ratio | -0.5 to 0.5 % | 0.156 % | tt | schematic | met |
+| divider_ramp | -50 to 50 mV | -25.3 mV | fast_hot | schematic | met |
+| divider_ratio_trim | -0.5 to 0.5 % | 0.1648 % | fast_hot code 01 | schematic | met |
+| divider_ramp_trim | -50 to 50 mV | -27.5 mV | fast_hot code 01 | schematic | met |
 | discharge_sink | at least 50 uA | 97.07 uA | slow_cold | schematic | met |
 | clock_dead_time | 0.3 to 5 ns | 0.5761 ns | fast_hot | extracted | met |
 | reverse_charge | at most 5 % | 11.57 % | fast_hot | extracted | missed, out of reach |
 | branch_balance | at most 50 mV | 0.569 mV | fast_hot | extracted | met |
-| timeout_time | 99.75 to 100.25 us | 100 us | fast_hot only | extracted | met |
-| timeout_stop | at least 1 | 1 | fast_hot only | extracted | met |
-| timeout_discharge | at most 5 us | 0.5493 us | fast_hot only | extracted | met |
-| early_trip_fault | at most 5 us | 4.25 us | fast_hot only | extracted | met |
-| early_trip_count | at most 10.5 us | 10 us | slow_cold | extracted | met |
+| gate_clkp_high | 90 to 110 % | 99.98 % | fast_hot | extracted | met |
+| gate_clkp_low | 90 to 110 % | 100 % | fast_hot | extracted | met |
+| gate_phase_high | 90 to 110 % | 99.03 % | slow_cold | extracted | met |
+| gate_phase_low | 90 to 110 % | 100.8 % | slow_cold | extracted | met |
+| gate_phase_overlap | at most 0 | 0 | tt | extracted | met |
+| gate_settle | at most 1 ns | 0.3965 ns | slow_cold | extracted | met |
+| gate_settle_added | -20 to 20 ps | 0.8557 ps | slow_cold | extracted | met |
+| timeout_time | 99.75 to 100.25 us | 99.87 us | slow_cold | extracted | met |
+| timeout_stop | at least 1 | 1 | tt | extracted | met |
+| timeout_discharge | at most 5 us | 1.009 us | slow_cold | extracted | met |
+| timeout_discharge_vds | at most 10.5 V | 10.37 V | fast_hot | extracted | met |
+| timeout_divider_mim | at most 5 V | 4.637 V | fast_hot | extracted | met |
+| timeout_mim | at most 5 V | 6.202 V | fast_hot | extracted | missed, pending |
+| timeout_vds | at most 10.5 V | 2.407 V | fast_hot | extracted | met |
+| timeout_vgs | at most 5.5 V | 3.424 V | fast_hot | extracted | met |
+| timeout_vgd | at most 5.5 V | 3.352 V | fast_hot | extracted | met |
+| timeout_body | at most 5.5 V | 1.806 V | fast_hot | extracted | met |
+| early_trip_fault | at most 5 us | 4.375 us | fast_hot only | extracted | met |
+| early_trip_count | at most 10.5 us | 10.13 us | slow_cold | extracted | met |
 | early_trip_hv_ok | at least 1 | 1 | tt | extracted | met |
-| first_trip_count | at least 10.5 us | 12.3 us | fast_hot only | extracted | met |
+| first_trip_count | at least 10.5 us | 12.17 us | fast_hot only | extracted | met |
 | first_trip_valid | at least 1 | 1 | fast_hot only | extracted | met |
+| early_trip_count_high | at most 10.5 us | 10.37 us | slow_cold code 01 | extracted | met |
+| first_trip_count_low | at least 10.5 us | 11.05 us | fast_hot code 10 | extracted | met |
+| first_trip_valid_low | at least 1 | 1 | slow_cold code 10 | extracted | met |
 | enable_restart | at least 1 | 1 | fast_hot only | extracted | met |
 | comparator_offset | -10 to 10 mV | -7.934 mV | tt sample 1 | schematic | met |
-| divider_ratio_mismatch | -0.5 to 0.5 % | 0.3368 % | tt sample 3 | schematic | met |
+| divider_ratio_mismatch | -0.5 to 0.5 % | 0.2809 % | tt sample 8 | schematic | met |
+| divider_ratio_trim_mismatch | -0.5 to 0.5 % | 0.2966 % | tt code 01 sample 2 | schematic | met |
 | model_wakeup | -10 to 10 % | -5.445 % | tt | model against extracted | met |
-| model_power | -10 to 10 % | -9.091 % | fast_hot | model against extracted | met |
-| model_ripple | -25 to 25 % | -14.97 % | slow_cold | model against extracted | met |
+| model_power | -10 to 10 % | -9.931 % | fast_hot | model against extracted | met |
+| model_ripple | -25 to 25 % | -13.2 % | slow_cold | model against extracted | met |
 
 The source column says what gave each figure:
 
@@ -154,11 +200,11 @@ Pump core layout, 260 by 110 um:
 
 ![pump layout](hv_pump_layout.png)
 
-The curves come from `make datasheet`, which runs the benches at the three corners and writes runs/datasheet with the figures of each run. The committed curves and runs/datasheet come from its run on commit 069c127, whose circuits and benches are those of the CI run above.
+The curves come from `make datasheet`, which runs the benches at the three corners and writes runs/datasheet with the figures of each run. The committed curves and runs/datasheet come from its run on commit 069c127, before the clock gate's flop and the level trim, and we have not run it again since. The open-loop and comparator circuits are those of the CI run above, and the regulation curve's gate lets through up to one more pump pulse at a trip now.
 
 ## Model
 
-The real-number model (model/, SystemVerilog, run in Icarus with the sequencer's RTL and the clock gate's logic) describes the pump as the lower of two load lines, each an open-circuit voltage behind an output resistance, with a supply line of its own. At each edge of the gated clock it delivers that line's current for half a period, and it draws Iq + G Iout from the supply while it pumps. HV follows (Cload + Cpump + Cdivider) dHV/dt = Ipump - Iload - HV/Rdivider - Idischarge in 1 ns steps. Cpump is all of the pump's capacitance at HV while the pump runs or the discharge switch is on. While the clock is stopped in skip mode the stages keep their charge and HV carries only the pump's idle share, and the first edge of the next burst shares the stages' charge with HV again. The comparator trips at (VREF + offset)/ratio, after its rising delay when the tap rises through the threshold and its falling delay when it falls. The discharge switch is a resistance.
+The real-number model (model/, SystemVerilog, run in Icarus with the sequencer's RTL and the clock gate's logic) describes the pump as the lower of two load lines, each an open-circuit voltage behind an output resistance, with a supply line of its own. At each edge of the gated clock it delivers that line's current for half a period, and it draws Iq + G Iout from the supply while it pumps. HV follows (Cload + Cpump + Cdivider) dHV/dt = Ipump - Iload - HV/Rdivider - Idischarge in 1 ns steps. Cpump is all of the pump's capacitance at HV while the pump runs or the discharge switch is on. While the clock is stopped in skip mode the stages keep their charge and HV carries only the pump's idle share, and the first edge of the next burst shares the stages' charge with HV again. The comparator trips at (VREF + offset)/ratio, after its rising delay when the tap rises through the threshold and its falling delay when it falls. The divider's ratio follows the level code. The clock gate draws a constant current, that of its flop and latch clocked every period. The discharge switch is a resistance.
 
 The model bench of the sign-off run takes every parameter at its corner from short transistor runs with the extracted pump:
 
@@ -166,6 +212,7 @@ The model bench of the sign-off run takes every parameter at its corner from sho
 - the heavy-load line and its supply line from HV held at half the target and at the target,
 - the pump's capacitance at HV from a 0.3 V step of the held HV at the target, down for 20 us and back up for 20 us, from the settled state there. The charge that the pump gives or takes beyond its settled current at the new level is its capacitance. With the clock running, the step up gives Cpump, since HV rises while the pump runs. With the clock held low, the step down gives the idle share, since HV falls while the clock is stopped,
 - offset, rising and falling delay and supply current from the comparator bench,
+- the clock gate's supply current from a run of the gate alone with the clock running and the gate closed,
 - the divider's ratio, resistance and 100 kHz capacitance, and the switch's resistance at 1.0 V, from an operating point.
 
 The second line stays because below a knee near 8 V the pump delivers less than the light-load line promises. At tt with HV held at 5 V it delivers 7.53 uA in the CI run, where the light-load line gives 10.4 uA, and a model on that line alone woke up in 8.3 us against 18.0 us (Design failures, Model). In regulation the pump works on the heavy-load line, which runs through the operating point itself, so the agreement of the regulated mean cannot show a wrong line. The bench therefore also holds HV at 5 V, a point on neither line, and prints the model's output and supply current there against the transistors'.
@@ -178,28 +225,29 @@ The parameters and results below come from the model bench of the CI run above, 
 |---|---|---|---|
 | light-load line, Voc and Rout | 11.18 V, 0.592 MOhm | 10.18 V, 0.513 MOhm | 12.07 V, 0.641 MOhm |
 | its supply, Iq and gain | 12.96 uA, 6.11 | 11.69 uA, 5.97 | 14.78 uA, 5.86 |
-| heavy-load line, Voc and Rout | 21.21 V, 2.17 MOhm | 19.35 V, 2.61 MOhm | 21.11 V, 1.87 MOhm |
-| its supply, Iq and gain | 10.73 uA, 6.51 | 13.97 uA, 5.67 | 9.04 uA, 6.79 |
+| heavy-load line, Voc and Rout | 21.21 V, 2.17 MOhm | 19.27 V, 2.60 MOhm | 21.11 V, 1.87 MOhm |
+| its supply, Iq and gain | 10.73 uA, 6.51 | 13.66 uA, 5.74 | 9.04 uA, 6.79 |
 | pump capacitance at HV, running and idle | 4.04, 1.30 pF | 4.83, 1.27 pF | 4.03, 1.43 pF |
 | comparator offset, rising and falling delay, current | -1.65 mV, 46.7, 109.9 ns, 1.46 uA | -1.54 mV, 60.4, 107.8 ns, 1.04 uA | -3.33 mV, 33.9, 127.0 ns, 2.04 uA |
-| divider ratio, resistance, capacitance | 0.171698, 27.9 MOhm, 3.73 pF | 0.171698, 32.1 MOhm, 4.15 pF | 0.171698, 23.8 MOhm, 3.31 pF |
+| clock gate between bursts | 72 nA | 59 nA | 93 nA |
+| divider ratio, resistance, capacitance | 0.171698, 27.9 MOhm, 3.73 pF | 0.171697, 32.1 MOhm, 4.15 pF | 0.171699, 23.8 MOhm, 3.31 pF |
 | discharge switch | 7.04 kOhm | 10.30 kOhm | 5.62 kOhm |
-| output current at 5 V, model and transistors | 7.47, 7.53 uA (-0.7 %) | 5.49, 5.74 uA (-4.4 %) | 8.62, 8.91 uA (-3.3 %) |
-| supply current at 5 V, model and transistors | 59.4, 59.5 uA (-0.3 %) | 45.1, 47.3 uA (-4.7 %) | 67.5, 69.1 uA (-2.3 %) |
-| regulated mean, model and transistors | 7.004, 7.035 V | 6.990, 7.041 V | 7.001, 7.007 V |
-| model_agreement | 0.032 V | 0.051 V | 0.005 V |
-| wake-up, model and transistors (model_wakeup) | 17.6, 18.6 us (-5.4 %) | 26.5, 27.4 us (-3.4 %) | 14.7, 15.0 us (-1.7 %) |
-| ripple, model and transistors (model_ripple) | 105, 118 mV (-10.6 %) | 72, 84 mV (-15.0 %) | 123, 143 mV (-13.8 %) |
-| power over whole skip cycles (model_power) | 21.0, 21.8 uW (-3.5 %) | 18.7, 19.6 uW (-4.6 %) | 24.5, 27.0 uW (-9.1 %) |
-| power over the 20 us window | 21.9, 21.4 uW (+2.0 %) | 18.2, 20.0 uW (-9.0 %) | 25.0, 28.4 uW (-12.0 %) |
+| output current at 5 V, model and transistors | 7.47, 7.53 uA (-0.7 %) | 5.50, 5.74 uA (-4.3 %) | 8.62, 8.91 uA (-3.3 %) |
+| supply current at 5 V, model and transistors | 59.4, 59.5 uA (-0.3 %) | 45.2, 47.3 uA (-4.5 %) | 67.5, 69.1 uA (-2.3 %) |
+| regulated mean, model and transistors | 6.997, 7.023 V | 6.998, 7.060 V | 6.992, 6.993 V |
+| model_agreement | 0.026 V | 0.062 V | 0.002 V |
+| wake-up, model and transistors (model_wakeup) | 17.6, 18.6 us (-5.4 %) | 26.4, 27.4 us (-3.5 %) | 14.7, 15.3 us (-3.4 %) |
+| ripple, model and transistors (model_ripple) | 106, 118 mV (-10.1 %) | 118, 136 mV (-13.2 %) | 161, 143 mV (+12.2 %) |
+| power over whole skip cycles (model_power) | 21.1, 21.8 uW (-3.1 %) | 18.6, 19.5 uW (-5.0 %) | 24.5, 27.2 uW (-9.9 %) |
+| power over the 20 us window | 20.8, 22.5 uW (-7.7 %) | 18.3, 19.7 uW (-7.0 %) | 23.7, 27.4 uW (-13.6 %) |
 
-The model wakes up 1.7 to 5.4 % early. Its heavy-load line, fitted at 3.5 and 7 V, gives more current at low HV than the pump delivered in the runs of Design failures, Model, and the pump's capacitance is taken at the target only. Its ripple runs 11 to 15 % under. Its power runs 3.5 to 9.1 % under, most at fast_hot, where the model_power row has 0.9 point of margin. In the cycle waveforms of an earlier fast_hot run the transistor macro drew about 2.3 uA between bursts, where the model draws the comparator's 2.04 uA, and about 0.5 pC more at each burst's first clock edge. The clock driver and pump alone, with HV held at the target and the clock gated to one pulse every 1.5 us, drew about what the model's pump draws in a run outside any make target. We take the rest to be the kit's clock gate and buffers and the comparator near its threshold, which the model does not carry, and did not test it further.
+The model wakes up 3.4 to 5.4 % early. Its heavy-load line, fitted at 3.5 and 7 V, gives more current at low HV than the pump delivered in the runs of Design failures, Model, and the pump's capacitance is taken at the target only. Its ripple runs 10 and 13 % under at tt and slow_cold and 12 % over at fast_hot, where the model's highest HV in the window is its first trip's overshoot (7.087 V against the transistors' 7.058 V in a run of the model bench at fast_hot on the working tree). Its power runs 3.1 to 9.9 % under, most at fast_hot, where the model_power row has 0.07 point of margin. The model now carries the clock gate's current between bursts, 59 to 93 nA, which moved the fast_hot error from -10.6 to -9.9 %. In the cycle waveforms of an earlier fast_hot run the transistor macro also drew about 0.5 pC more at each burst's first clock edge than the model. We take the rest to be that charge and the comparator near its threshold, which the model does not carry, and did not test it further.
 
-The model's records (make model_records, runs/model, commit 6784a16) regulate over the supply from 1.62 to 1.98 V at tt within 33 mV of the transistors, with every model row met at every supply, over the load from 0 to 2 uA (7.024 to 6.979 V), and through a train of 20 writes, each of which regulates with HV_OK.
+The model's records (make model_records, runs/model, commit 6784a16, before the clock gate's flop, the level trim and the gate's current in the model) regulate over the supply from 1.62 to 1.98 V at tt within 33 mV of the transistors, with every model row met at every supply, over the load from 0 to 2 uA (7.024 to 6.979 V), and through a train of 20 writes, each of which regulates with HV_OK.
 
 ## Known limits
 
-- **Exposure in the timeout fault.** With no valid trip (a dead comparator, or VREF above the tap's range) the pump runs open loop until the sequencer stops it 35 us into wake-up and discharges HV a period later. @EXPOSURE@ The pump's stage 3 and 4 MIM capacitors are single devices, and the one of stage 4 holds about 0.6 of HV, so they pass 5.0 V once HV passes about 8 V, about 20 us into wake-up at fast_hot. The latest valid first trip at 7.25 V comes about 31 us into wake-up at slow_cold, so a stop by time alone cannot hold them, and the row timeout_mim stays in signoff/pending. With no load current and 8 pF, HV passes 10.5 V 26.5 us into wake-up at fast_hot, before the stop (timeout_fault bench by `signoff sim` on commit 82329f7, before the stop existed). A user that can detect a missing trip sooner should drop EN.
+- **Exposure in the timeout fault.** With no valid trip (a dead comparator, or VREF above the tap's range) the pump runs open loop until the sequencer stops it 35 us into wake-up and discharges HV a period later. In the CI run's timeout_fault bench HV peaked at 10.37 V at fast_hot (9.57 V at tt, 8.03 V at slow_cold), under the discharge switch's 10.5 V, the divider's MIM capacitors held at most 4.64 V, and no pump device saw more than 2.41 V from drain to source. A pump MIM capacitor still reached 6.20 V and stayed over its 5.0 V rating for 16.2 us at fast_hot (5.70 V and 10.8 us at tt, 4.78 V at slow_cold), against 6.61 V for 80.4 us in the CI run of 6784a16, before the stop existed. The pump's stage 3 and 4 MIM capacitors are single devices, and the one of stage 4 holds about 0.6 of HV, so they pass 5.0 V once HV passes about 8 V, about 20 us into wake-up at fast_hot. The latest valid first trip at 7.25 V comes about 31 us into wake-up at slow_cold, so a stop by time alone cannot hold them, and the row timeout_mim stays in signoff/pending. With no load current and 8 pF, HV passes 10.5 V 26.5 us into wake-up at fast_hot, before the stop (timeout_fault bench by `signoff sim` on commit 82329f7, before the stop existed). A user that can detect a missing trip sooner should drop EN.
 - **Load and the pump's stop.** The stop at 35 us lies 3 to 4 us above the latest valid first trip at 7.25 V with 1 uA and 10 pF at slow_cold (HV_OK 31.75 us after EN, cycle bench at code 01). A heavier load at 7.25 V and slow_cold can reach the stop before its first trip, and the sequencer then discharges HV and raises TIMEOUT.
 - **TIMEOUT in its first period.** TIMEOUT rises one clock period after the sequencer enters its fault state. If EN falls inside that period, the pump is stopped and discharged but TIMEOUT stays low.
 - **Floating capacitor plates.** An off segment of the divider's lower capacitor has its bottom plate floating near the tap's 1.2 V in regulation. Switching it on while HV is up would pull the tap about 44 mV low for about 100 us, which the sequencer avoids by changing the code only at an enable, when HV is discharged. After a long hold the plate leaks toward 0 V, and a discharge then pushes it below ground into its switch's drain junction. Neither case was simulated.
@@ -216,7 +264,7 @@ The model's records (make model_records, runs/model, commit 6784a16) regulate ov
 | stage 6 PMOS drain, branch a | a6 over HV | 1.16 V | 0.96 V | 1.02 V | 0.87 V |
 | stage 6 PMOS drain, branch b | b6 over HV | 0.94 V | 0.96 V | 1.02 V | 0.87 V |
 
-- **Minimum count.** The first valid trip must come after the minimum count of 42 clock periods, and a trip before it raises TIMEOUT. A CMP rise less than 40 periods (10.0 us) after wake-up starts falls inside the count, since CMP is sampled on a falling edge and acted on a rising edge later. The level trim moves both ends of the window. In the CI run a missing reference (VREF at 0 V) made CMP rise @EARLYTRIP@, and raised TIMEOUT @EARLYFAULT@, and with 8 pF on HV and no load current the first valid trip came @FIRSTTRIP@. The count sits between the two at every code, and the clock may run from 3.5 % fast to 10 % slow before one end crosses it. Less load capacitance brings the first trip earlier, so HV needs 8 pF or more.
+- **Minimum count.** The first valid trip must come after the minimum count of 42 clock periods, and a trip before it raises TIMEOUT. A CMP rise less than 40 periods (10.0 us) after wake-up starts falls inside the count, since CMP is sampled on a falling edge and acted on a rising edge later. The level trim moves both ends of the window. In the CI run a missing reference (VREF at 0 V) made CMP rise at most 9.65 us into wake-up (code 01, slow_cold), and raised TIMEOUT 10.37 us into wake-up, and with 8 pF on HV and no load current the first valid trip came 11.05 us into wake-up at the earliest (code 10, fast_hot). The count sits between the two at every code, and the clock may run from 3.5 % fast to 10 % slow before one end crosses it. Less load capacitance brings the first trip earlier, so HV needs 8 pF or more.
 - **Resistor temperature coefficient.** The kit models the body of res_xhigh_po as a resistor whose value depends on its voltage, and ngspice drops the temperature coefficient of such a resistor. The divider ratio does not depend on it, since both legs are the same material, but the comparator's bias resistor keeps its 25 C value at -20 and 85 C. The crossings run (runs/crossings) lengthened that resistor by the kit's coefficients (by 12 % at slow_cold and by -13 % at fast_hot) and every comparator row held, with the delay at 64.5 ns at slow_cold.
 - **Noise.** ngspice has no periodic noise analysis. Its devices are silent in a transient, so the noise of the clocked loop is an estimate from .noise (noise bench, run by `make datasheet` on commit 069c127). We first checked that the divider's resistors make noise there. A single divider unit gives 1.5 % of the noise of a plain resistor of its value at every corner, because the kit models its body as a resistor with a voltage-dependent value, which ngspice treats as a noiseless source. The bench therefore feeds the comparator through a plain 4 MOhm resistor, the two legs of the divider in parallel, and leaves the speed-up capacitors out, which overstates the divider's share. With the OTA held at its balance point, its output noise divided by its gain gives 185 uV rms at the tap at tt (187 uV at slow_cold, 202 uV at fast_hot), or 1.08 to 1.18 mV rms referred to HV. That is under 1 % of the 84 to 143 mV ripple, so the regulated mean and ripple rows do not depend on it.
 - **Regulation error.** The regulated level is taken untrimmed. It is set by the divider ratio (35 units, 6 in the lower leg, 0.157 % of systematic error from the substrate voltage coefficient), the comparator offset and the ripple's asymmetry. Over the ten mismatch samples at tt the mean lay between 7.006 and 7.075 V, with a comparator offset of at most -7.93 mV at the tap and a ratio error of at most 0.337 %.
