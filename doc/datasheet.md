@@ -52,7 +52,7 @@ The sequencer counts clock periods, so its times follow the clock, which must ru
 |---|---|---|---|
 | first pump pulse after EN | 3 to 4 | 0.75 to 1.0 us | |
 | minimum count, from the state's wake-up edge | 42 | 10.5 us | -3.5 to +10 % (the latest CMP rise with VREF at 0 V, 9.65 us into wake-up at code 01 and slow_cold, and the earliest valid one, 11.05 us at code 10 and fast_hot) |
-| pump stop without a valid trip | 140 | 35 us | -11 to +9 % (the latest valid first trip at 7.25 V and the 10.5 V crossing at fast_hot) |
+| pump stop without a valid trip | 140 | 35 us | -12 to +9 % (the latest valid first trip at 7.25 V, about 30.4 us, and the 10.5 V crossing at fast_hot, 38.1 us) |
 | TIMEOUT, from the start of wake-up | 399.5 | 99.875 us | -0.13 to +0.38 % for the row's one period of 100 us |
 
 ## Level trim
