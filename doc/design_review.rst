@@ -324,7 +324,7 @@ The sequencer's RTL, its benches, the flow and the macro's top level were read a
    * - 42
      - In the timeout fault at fast_hot HV reached 11.08 V and stayed over 10.5 V for 61.8 us, over the discharge switch's drain-source rating, and a pump MIM capacitor held 6.61 V (CI run of 6784a16). The stress rows counted only the pump.
      - serious
-     - With no valid trip the sequencer stops the pump after 35 us (140 periods), above the latest valid first trip at 7.25 V (31 us at slow_cold) and under the 38 us at which the open-loop HV passes 10.5 V at fast_hot with the specification's load, and turns the discharge on a period later. TIMEOUT still rises at 100 us. The timeout_fault bench runs at every corner and prints the discharge switch's drain-source voltage and the divider's MIM voltages too.
+     - With no valid trip the sequencer stops the pump after 35 us (140 periods), above the latest valid first trip at 7.25 V (31 us at slow_cold) and under the 38.1 us at which the open-loop HV passed 10.5 V at fast_hot with the specification's load (timeout_fault bench by `signoff sim` on commit 82329f7), and turns the discharge on a period later. TIMEOUT still rises at 100 us. The timeout_fault bench runs at every corner and prints the discharge switch's drain-source voltage and the divider's MIM voltages too.
      - timeout_fault bench at every corner, rows timeout_discharge_vds, timeout_divider_mim, timeout_mim, timeout_vds, timeout_vgs, timeout_vgd and timeout_body. In the CI run TIMEOUT rose 99.875 us into wake-up at every corner, HV peaked at 10.37 V at fast_hot, the divider's MIM capacitors at 4.64 V and the pump's drain-source voltages at 2.41 V. A pump MIM capacitor reached 6.20 V and stayed over 5.0 V for 16.2 us at fast_hot, against 80.4 us before. The pump's stage 3 and 4 MIM capacitors pass 5.0 V about 20 us into wake-up at fast_hot, before the latest valid trip, so no stop by time holds them, and timeout_mim stays in signoff/pending with its figures. With no load current and 8 pF HV passes 10.5 V 26.5 us into wake-up at fast_hot, before the stop (timeout_fault bench by `signoff sim` on commit 82329f7).
    * - 43
      - The level trim moves both ends of the minimum count's window: a trip with VREF at 0 V comes latest at 7.25 V, where the tap is the smallest share of HV, and the first valid trip earliest at 6.5 V.
