@@ -35,19 +35,19 @@ build/rtl/hv_seq.vvp: rtl/hv_seq.sv
 	iverilog -g2012 -o $@ $<
 
 # LAYOUT
-# The pump core, drawn by a Magic script from the kit's device generators, at
-# the sizes that the script reads from the schematic. Magic goes on after an
-# error in a script, so the log is checked and the GDS, written last, must
-# exist.
+# The pump core and the discharge switch, each drawn by a Magic script from the
+# kit's device generators, at the sizes that the script reads from the
+# schematic. Magic goes on after an error in a script, so the log is checked
+# and the GDS, written last, must exist.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: build/layout/hv_pump.gds
+layout: build/layout/hv_pump.gds build/layout/hv_discharge.gds
 
-build/layout/hv_pump.gds: layout/hv_pump.tcl cells/hv_pump.spice
+build/layout/%.gds: layout/%.tcl layout/common.tcl cells/%.spice
 	mkdir -p $(@D)
 	rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(@D)/hv_pump.log 2>&1
-	@if grep -q '^Error' $(@D)/hv_pump.log || [ ! -s $@ ]; then cat $(@D)/hv_pump.log; rm -f $@; exit 1; fi
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(@D)/$*.log 2>&1
+	@if grep -q '^Error' $(@D)/$*.log || [ ! -s $@ ]; then cat $(@D)/$*.log; rm -f $@; exit 1; fi
 
 # The committed picture of the layout, doc/hv_pump_layout.png.
 layout_picture: build/layout/hv_pump.gds

@@ -4,42 +4,7 @@
 set schematic cells/hv_pump.spice
 set gds_file build/layout/hv_pump.gds
 
-proc spice_number {text} {
-    set scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
-    if {![regexp -nocase {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)([a-z]*)$} $text -> number suffix]} {
-        error "not a number in $::schematic: $text"
-    }
-    set suffix [string tolower $suffix]
-    if {$suffix eq ""} {
-        return [expr {double($number)}]
-    }
-    if {![dict exists $scales $suffix]} {
-        error "unknown scale in $::schematic: $text"
-    }
-    return [expr {$number * [dict get $scales $suffix]}]
-}
-
-# Values of the named keys on the first line that matches pattern.
-proc schematic_values {lines pattern keys} {
-    foreach line $lines {
-        if {![regexp -nocase $pattern $line]} {
-            continue
-        }
-        set found {}
-        foreach {- key value} [regexp -all -inline {(\w+)\s*=\s*(\S+)} $line] {
-            dict set found [string tolower $key] $value
-        }
-        set values {}
-        foreach key $keys {
-            if {![dict exists $found $key]} {
-                error "$::schematic has no $key on: $line"
-            }
-            lappend values [spice_number [dict get $found $key]]
-        }
-        return $values
-    }
-    error "$::schematic has no line like $pattern"
-}
+source layout/common.tcl
 
 set handle [open $schematic]
 set schematic_lines [split [read $handle] \n]
