@@ -1,7 +1,7 @@
 gate_window: clock gate and clock driver with CMP's edges stepped across the edges of CLK
 
 * Three runs of one circuit. CMP is a train of pulses one clock period long,
-* one every three clock periods and a step, so that each pulse's edges lie one
+* one every two clock periods and a step, so that each pulse's edges lie one
 * step later against CLK than the last. The first run sweeps 61 pulses in
 * steps of 10 ps from 400 ps before to 200 ps after the rising edges of CLK,
 * the second across the falling edges. The sweep starts early enough to hold
@@ -18,7 +18,7 @@ gate_window: clock gate and clock driver with CMP's edges stepped across the edg
 .param step=10p
 .param pulses=61
 .param t_cmp={(2.5+centre)*tclk+first}
-.param t_stop={t_cmp+pulses*(3*tclk+step)+tclk/4}
+.param t_stop={t_cmp+pulses*(2*tclk+step)+tclk/4}
 
 .include $ROOT/build/kit/sc_hd_cells.spice
 .include $ROOT/cells/hv_clock_gate.spice
@@ -35,7 +35,7 @@ vdd_bench VDDB 0 {vdd}
 * the time step is still small where the buffers switch. CLK starts low, and
 * RST_N clears the flop before the first edge.
 vclk clk_src 0 pulse(0 {vdd} {tclk/2} {edge} {edge} {tclk/2-edge} {tclk})
-vcmp cmp_src 0 pulse(0 {vdd} {t_cmp} {edge} {edge} {tclk-edge} {3*tclk+step} {pulses})
+vcmp cmp_src 0 pulse(0 {vdd} {t_cmp} {edge} {edge} {tclk-edge} {2*tclk+step} {pulses})
 vrst rst_src 0 pwl(0 0 {t_rst} 0 {t_rst+edge} {vdd})
 xbuf_clk clk_src 0 0 VDDB VDDB CLK sky130_fd_sc_hd__buf_2
 xbuf_cmp cmp_src 0 0 VDDB VDDB CMP sky130_fd_sc_hd__buf_2

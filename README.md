@@ -22,7 +22,7 @@ The clock gate takes CMP by a kit flop on the falling edge of CLK, ahead of the 
 | hv_pump | cells/hv_pump.spice (typed out by cells/hv_pump.py), layout/hv_pump.tcl | six dual-branch stages, g5v0d10v5 switches each gated through a control inverter switched by its rails, a MIM ladder between the stage outputs, every stage in an isolated p-well over deep n-well, series MIM pairs in stages 5 and 6, drawn in Magic |
 | hv_divider | cells/hv_divider.spice (typed out by cells/hv_divider.py) | res_xhigh_po units 0.69 um wide, 29 over a lower leg whose three ground-end segments the RAISE lines short through nfet_01v8 switches, MIM speed-up capacitors with three switched segments of the lower one |
 | hv_comp | cells/hv_comp.spice | NMOS-input five-transistor OTA with lvt mirror load and output inverter, bias off with CMP_EN low |
-| hv_discharge | cells/hv_discharge.spice | one nfet_g5v0d10v5 from HV to VSS |
+| hv_discharge | cells/hv_discharge.spice, layout/hv_discharge.tcl | one nfet_g5v0d10v5 from HV to VSS in its guard ring, drawn in Magic |
 | hv_clock_gate | cells/hv_clock_gate.spice | kit dfrtn, and2b, dlclkp and and2 |
 | hv_seq | rtl/hv_seq.sv | sequencer with the level code, run in ngspice through d_cosim and Icarus |
 | hv_top | cells/hv_top.spice | the blocks, the sequencer, the clock gate and the kit buffers |
@@ -155,13 +155,15 @@ rtl/hv_seq.sv has a self-checking bench around the model (tb/hv_seq_bench.sv) an
 
 The sequencer goes through the kit's stock OpenROAD flow on sky130hd with `python3 -m flow`, in the run folder or in build/flow. The flow repairs timing at the ss_n40C_1v60 and ff_n40C_1v95 libraries. A separate OpenROAD session then times the routed layout with its extracted parasitics, one library at a time, with 5 % derates. The script prints the detailed router's violation count and the worst setup and hold slack at each library, and exits non-zero on any missing or unreadable report. The constraints (flow/hv_seq.sdc) bound EN, RST_N, CMP and TRIM by maximum delays, since they are asynchronous clears, a synchronised input and a static setting, and budget PUMP_ENABLE, launched on the falling edge, for the clock gate's latch. The gate's cells lie outside the sequencer, so the flow does not time them (design review, row 41). In the CI run the router left no violation, and the worst slacks were 9.06 ns setup and 0.77 ns hold at the slow library, 9.75 ns setup and 0.20 ns hold at the fast one.
 
-## Pump layout
+## Layout
 
 layout/hv_pump.tcl draws the pump core in Magic from the kit's device generators, with wiring of its own (`make layout`, about a second). It reads Wn, Wp, Cpump and the ladder capacitance from the .subckt line of cells/hv_pump.spice, and draws a clean, matching pump anywhere in the sizing's cube. At the sizes in cells/ the core is 245.3 by 87.7 um, 21 522 um2. The six stages stand in a row, every stage's NMOS in an isolated p-well on the stage input over a deep n-well on the stage output, and each stage's ladder MIM lies over its own devices. The upper pump plates are all on PH1 or PH1B and the lower ones on PH2 or PH2B, so each clock stays on one side. The four tie resistors of the series pairs lie under the capacitors of stages 5 and 6. PH1, PH2 and VDD come in at the left end, PH1B, PH2B and HV at the right, on metal2, and VSS is the metal1 substrate ring.
 
 ![pump layout](doc/hv_pump_layout.png)
 
 The picture comes from `make layout_picture`. The four clock tracks carry 35.5, 35.5, 37.1 and 37.1 fF to VSS (PH1, PH2, PH1B, PH2B), within 4.7 % of each other (row clock_load_spread), and an n-well on HV under the second pair's tracks adds about 17 fF to HV on each. Magic's extraction carries the met3 plates, the wiring and both well junctions, the junctions as area capacitances only. The kit's diode models put about 30 fF a stage more on the p-well junction, which the simulations leave out. It also puts the metal4 over metal3 overlap across every MIM, 1345 fF in all, which the MIM's top plate shields in silicon. The pump's configuration therefore runs its open-loop deck a second time without those capacitors (pump_core_no_overlap bench, row open_loop_no_overlap). In `signoff run signoff/hv_pump.toml` on commit 28039b6 the output at slow_cold fell from 9.112 V to 9.061 V, against 7.94 V, and signoff/pending keeps the overlap as a tool row. Three planted layout faults are caught there: missing_node_via and crossed_spines (one branch of stage 1 on the wrong spines, same device and net counts) by LVS, and near_drive_well (drive PMOS 3.55 um from their deep n-well) by DRC.
+
+layout/hv_discharge.tcl draws the discharge switch, one nfet_g5v0d10v5 finger at the schematic's W and L inside the generator's own guard ring, which is its body tap and VSS, with the source tied to the ring in local interconnect (2.78 by 3.77 um, 10.5 um2). Its own configuration, `signoff run signoff/hv_discharge.toml`, passes DRC, LVS, extraction and its sink-current row on the extracted switch, and catches its planted fault open_discharge_source (the source left off the ring) by LVS. Both scripts read their sizes through layout/common.tcl, and every bench of the whole macro simulates both extracted blocks.
 
 ## Sizing
 

@@ -177,7 +177,7 @@ The figures come from the whole sign-off run (`signoff run signoff/hvgen.toml`) 
 
 The source column says what gave each figure:
 
-- **extracted** is the whole macro or the clock driver and pump with the pump core as extracted from its layout (Magic, capacitance only), and the other blocks as schematics with estimated wire loads.
+- **extracted** is the whole macro or the clock driver and pump with the pump core and the discharge switch as extracted from their layouts (Magic, capacitance only), and the other blocks as schematics with estimated wire loads.
 - **schematic** is a block bench on its schematic netlist.
 - **model** is the real-number model in Icarus with the sequencer's RTL.
 - **flow** is the sequencer after the stock OpenROAD flow on sky130_fd_sc_hd, timed with its extracted parasitics.
@@ -196,7 +196,7 @@ Comparator trip point and delay at 10 mV overdrive (comparator bench, schematic)
 
 ![comparator](datasheet_comparator.png)
 
-Pump core layout, 260 by 110 um:
+Pump core layout, 245.3 by 87.7 um:
 
 ![pump layout](hv_pump_layout.png)
 
