@@ -267,3 +267,48 @@ def test_branch_balance_fails_with_a_start_missing(tmp_path):
                             [("set balance_starts = ( symmetric a_high b_high )", "set balance_starts = ( symmetric a_high )")])
     assert code != 0
     assert "balance_mv" not in figures
+
+
+# CLOCK DRIVER
+# The case has 3 ns with both phases low before each rise of phase 1 and 8 ns
+# before each rise of phase 2, 5.5 ns in the mean.
+
+def test_clock_driver_known_answers(tmp_path):
+    code, figures = measure(tmp_path, "clock_driver")
+    assert code == 0
+    assert figures["dead_before_ph1_ns"] == pytest.approx(3.0, abs=0.05)
+    assert figures["dead_before_ph2_ns"] == pytest.approx(8.0, abs=0.05)
+    assert figures["dead_time_ns"] == pytest.approx(5.5, abs=0.05)
+    assert figures["overlap_ns"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_clock_driver_edges_in_the_other_order(tmp_path):
+    # 8 ns before phase 1 and 3 ns before phase 2.
+    code, figures = measure(tmp_path, "clock_driver", [("rise1=4n width1=121.9n rise2=134n width2=116.9n",
+                                                        "rise1=9n width1=116.9n rise2=129n width2=121.9n")])
+    assert code == 0
+    assert figures["dead_before_ph1_ns"] == pytest.approx(8.0, abs=0.05)
+    assert figures["dead_before_ph2_ns"] == pytest.approx(3.0, abs=0.05)
+    assert figures["dead_time_ns"] == pytest.approx(5.5, abs=0.05)
+
+
+def test_clock_driver_overlap(tmp_path):
+    # Phase 2 rises 5 ns before phase 1 falls, 2.5 ns a phase change.
+    code, figures = measure(tmp_path, "clock_driver", [("rise2=134n width2=116.9n", "rise2=121n width2=129.9n")])
+    assert code == 0
+    assert figures["overlap_ns"] == pytest.approx(2.5, abs=0.05)
+    assert figures["dead_before_ph1_ns"] == pytest.approx(3.0, abs=0.05)
+    assert figures["dead_before_ph2_ns"] == pytest.approx(0.0, abs=0.05)
+
+
+def test_clock_driver_stuck_phase_fails(tmp_path):
+    code, figures = measure(tmp_path, "clock_driver", [("vph2 clock2 0 pulse(0 {supply} {rise2} 0.1n 0.1n {width2} {tclk})",
+                                                        "vph2 clock2 0 0")])
+    assert code != 0
+    assert "dead_time_ns" not in figures
+
+
+def test_clock_driver_missing_input_fails(tmp_path):
+    code, figures = measure(tmp_path, "clock_driver", [("let clock = v(clock_node)\n", "")])
+    assert code != 0
+    assert "dead_time_ns" not in figures
