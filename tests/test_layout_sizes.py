@@ -10,12 +10,15 @@ SUBCKT = re.compile(r"^\.subckt hv_pump .*$", re.MULTILINE)
 
 def draw(tmp_path, subckt_line):
     # The layout script, run in a scratch folder on a copy of the schematic
-    # whose subcircuit line is replaced.
+    # whose subcircuit line is replaced, with the shared procedures beside it.
     cells = tmp_path / "cells"
     cells.mkdir()
     text = (ROOT / "cells" / "hv_pump.spice").read_text()
     assert SUBCKT.search(text)
     (cells / "hv_pump.spice").write_text(SUBCKT.sub(subckt_line, text, count=1))
+    layout = tmp_path / "layout"
+    layout.mkdir()
+    (layout / "common.tcl").write_text((ROOT / "layout" / "common.tcl").read_text())
     magicrc = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
     done = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc), str(SCRIPT)],
                           cwd=tmp_path, stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=120)
