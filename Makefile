@@ -35,13 +35,13 @@ build/rtl/hv_seq.vvp: rtl/hv_seq.sv
 	iverilog -g2012 -o $@ $<
 
 # LAYOUT
-# The pump core and the discharge switch, each drawn by a Magic script from the
-# kit's device generators, at the sizes that the script reads from the
-# schematic. Magic goes on after an error in a script, so the log is checked
+# The pump core, the comparator and the discharge switch, each drawn by a
+# Magic script from the kit's device generators, at the sizes that the script
+# reads from the schematic. Magic goes on after an error in a script, so the log is checked
 # and the GDS, written last, must exist.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: build/layout/hv_pump.gds build/layout/hv_discharge.gds
+layout: build/layout/hv_pump.gds build/layout/hv_discharge.gds build/layout/hv_comp.gds
 
 build/layout/%.gds: layout/%.tcl layout/common.tcl cells/%.spice
 	mkdir -p $(@D)
