@@ -37,8 +37,8 @@ build/rtl/hv_seq.vvp: rtl/hv_seq.sv
 # LAYOUT
 # The pump core, the comparator and the discharge switch, each drawn by a
 # Magic script from the kit's device generators, at the sizes that the script
-# reads from the schematic. Magic goes on after an error in a script, so the log is checked
-# and the GDS, written last, must exist.
+# reads from the schematic. Magic goes on after an error in a script, so the
+# log is checked and the GDS, written last, must exist.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: build/layout/hv_pump.gds build/layout/hv_discharge.gds build/layout/hv_comp.gds

@@ -8,14 +8,10 @@ source layout/common.tcl
 set handle [open $schematic]
 set schematic_lines [split [read $handle] \n]
 close $handle
-proc size_of {name} {
-    global schematic_lines
-    return [schematic_values $schematic_lines "^${name}\\s" {w l}]
-}
 foreach name {input_tap input_ref tail_a bias_diode inverter_n enable_n bias_clamp cmp_clamp
         load_diode_top load_out_top load_out_bottom load_diode_bottom inverter_p
         enable_p bias_switch out_clamp} {
-    set size($name) [size_of x$name]
+    set size($name) [schematic_values $schematic_lines "^x${name}\\s" {w l}]
 }
 lassign [schematic_values $schematic_lines {^xbias_resistor\s} {w l}] resistor_width resistor_length
 puts "hv_comp: input pair $size(input_tap), resistor $resistor_width by $resistor_length from $schematic"
@@ -45,16 +41,10 @@ proc contact {type x y half} {
     lappend contacts [list $type $x $y $half]
 }
 
-proc via1 {x y} {
-    pad metal1 $x $y 0.19
-    pad metal2 $x $y 0.19
-    contact via1 $x $y 0.13
-}
-
-proc via2 {x y} {
-    pad metal2 $x $y 0.25
-    pad metal3 $x $y 0.25
-    contact via2 $x $y 0.14
+proc via {cut lower upper half x y} {
+    pad $lower $x $y $half
+    pad $upper $x $y $half
+    contact $cut $x $y [dict get {via1 0.13 via2 0.14} $cut]
 }
 
 proc net_label {name layer x y} {
@@ -97,19 +87,18 @@ proc ring {contact_type diffusion x1 y1 x2 y2} {
 }
 
 # DEVICE CELLS
-# One cell for each kind and size, drawn once by the kit's generator with the
-# gate contact below the channel and no guard ring of its own.
-proc device_cell {kind width length} {
-    global chan gate cellbox
-    set cell [string map {. p} "hv_comp_${kind}_w${width}_l${length}"]
-    if {[info exists cellbox($cell)]} {
-        return $cell
-    }
+# One cell for each kind, size and gate side, drawn once by the kit's
+# generator with no guard ring of its own.
+proc device_cell {kind width length {gate_side bottom}} {
+    global chan gate cellbox gate_up
+    set cell [string map {. p} "hv_comp_${kind}_w${width}_l${length}_${gate_side}"]
+    if {[info exists cellbox($cell)]} { return $cell }
     load $cell -silent
     box values 0 0 0 0
     set model [dict get {n sky130_fd_pr__nfet_01v8 p sky130_fd_pr__pfet_01v8 lvt sky130_fd_pr__pfet_01v8_lvt} $kind]
     sky130::${model}_draw [dict merge [sky130::${model}_defaults] \
-        [list w $width l $length nf 1 guard 0 topc 0 botc 1]]
+        [list w $width l $length nf 1 guard 0 topc [expr {$gate_side eq "top"}] botc [expr {$gate_side eq "bottom"}]]]
+    set gate_up($cell) [expr {$gate_side eq "top"}]
     set channel [dict get {n nfet p pfet lvt pfetlvt} $kind]
     set chan($cell) [extent $cell $channel]
     set gate($cell) [extent $cell pc]
@@ -128,11 +117,11 @@ proc terminal {channel side net x y offset} {
 }
 
 # A row of devices left to right. Each item is a cell and the nets of its
-# gate, left and right terminals. Gates go to the channel below the row, the
-# left and right terminals to the channel above.
+# gate, left and right terminals. The gate goes to the channel on its
+# contact's side, the left and right terminals to the other.
 set gap 0.8
 proc row {items x y below above} {
-    global chan gate cellbox gap
+    global chan gate cellbox gap gate_up
     foreach {cell gate_net left_net right_net} $items {
         lassign $cellbox($cell) cx1 cy1 cx2 cy2
         set x0 [expr {$x - $cx1}]
@@ -141,9 +130,14 @@ proc row {items x y below above} {
         lassign $chan($cell) x1 y1 x2 y2
         lassign $gate($cell) gx1 gy1 gx2 gy2
         set y_mid [expr {$y + ($y1 + $y2) / 2.0}]
-        terminal $below above $gate_net [expr {$x0 + ($gx1 + $gx2) / 2.0}] [expr {$y + ($gy1 + $gy2) / 2.0}] 0
-        terminal $above below $left_net [expr {$x0 + $x1 - 0.145}] $y_mid -0.08
-        terminal $above below $right_net [expr {$x0 + $x2 + 0.145}] $y_mid 0.08
+        if {$gate_up($cell)} {
+            lassign [list $above below $below above] gate_channel gate_side channel side
+        } else {
+            lassign [list $below above $above below] gate_channel gate_side channel side
+        }
+        terminal $gate_channel $gate_side $gate_net [expr {$x0 + ($gx1 + $gx2) / 2.0}] [expr {$y + ($gy1 + $gy2) / 2.0}] 0
+        terminal $channel $side $left_net [expr {$x0 + $x1 - 0.145}] $y_mid -0.08
+        terminal $channel $side $right_net [expr {$x0 + $x2 + 0.145}] $y_mid 0.08
         set x [expr {$x0 + $cx2 + $gap}]
     }
     return $x
@@ -171,15 +165,18 @@ set n_enable [device_cell n {*}$size(enable_n)]
 set n_bias_clamp [device_cell n {*}$size(bias_clamp)]
 set n_cmp_clamp [device_cell n {*}$size(cmp_clamp)]
 
-set p_load [device_cell lvt {*}$size(load_diode_top)]
-foreach name {load_out_top load_out_bottom load_diode_bottom inverter_p} {
-    if {[device_cell lvt {*}$size($name)] ne $p_load} {
+# The PMOS row's drains meet the input row's in one channel, and only the
+# inverter's gate, on the output node, faces it too.
+set p_load [device_cell lvt {*}$size(load_diode_top) top]
+foreach name {load_out_top load_out_bottom load_diode_bottom} {
+    if {[device_cell lvt {*}$size($name) top] ne $p_load} {
         error "$schematic: $name differs from the load unit"
     }
 }
-set p_enable [device_cell p {*}$size(enable_p)]
-set p_switch [device_cell p {*}$size(bias_switch)]
-set p_clamp [device_cell p {*}$size(out_clamp)]
+set p_inverter [device_cell lvt {*}$size(inverter_p) bottom]
+set p_enable [device_cell p {*}$size(enable_p) top]
+set p_switch [device_cell p {*}$size(bias_switch) top]
+set p_clamp [device_cell p {*}$size(out_clamp) top]
 load hv_comp -silent
 
 # NMOS ROWS
@@ -187,13 +184,12 @@ load hv_comp -silent
 # diode, dummies at both ends, then the small switches.
 set track 0.6
 set y_ring_bottom 0.0
-set x_start 0.0
 # Channel 0 holds the gates of the bias row, the resistor and the ring tie.
 set y_bias_row 5.9
 set x_bias_end [row [list $n_long VSS VSS VSS  $n_long bias VSS tail  $n_long bias VSS tail \
     $n_long bias VSS bias  $n_long bias tail VSS  $n_long bias tail VSS  $n_long bias CMP VSS \
     $n_long VSS VSS VSS  $n_enable CMP_EN VSS enable_bar  $n_bias_clamp enable_bar VSS bias \
-    $n_cmp_clamp enable_bar VSS CMP] $x_start $y_bias_row 0 1]
+    $n_cmp_clamp enable_bar VSS CMP] 0.0 $y_bias_row 0 1]
 
 # Input row: each input device is two halves in parallel, in the order
 # ref, tap, tap, ref, so that the pair shares one centroid. The tap side's
@@ -201,21 +197,21 @@ set x_bias_end [row [list $n_long VSS VSS VSS  $n_long bias VSS tail  $n_long bi
 set y_input_row [expr {$y_bias_row + 7.6}]
 set input_pitch [expr {[lindex $cellbox($n_input) 2] - [lindex $cellbox($n_input) 0] + $gap}]
 set x_input [expr {($x_bias_end - 6 * $input_pitch) / 2.0}]
-set x_input_end [row [list $n_input VSS VSS VSS  $n_input VREF mirror tail  $n_input VTAP tail out \
+row [list $n_input VSS VSS VSS  $n_input VREF mirror tail  $n_input VTAP tail out \
     $n_input VTAP out tail  $n_input VREF tail mirror  $n_input VSS VSS VSS] \
-    $x_input $y_input_row 1 2]
+    $x_input $y_input_row 1 2
 
 # PMOS ROW
 # Load array: the output side's two series units outside the diode side's,
 # so that both sides share one centroid, and dummies at both ends. The output
 # unit's drain, the clamp and the inverter sit together over the middle of
 # the input row.
-set y_load_row [expr {$y_input_row + 9.0}]
+set y_load_row [expr {$y_input_row + 10.6}]
 set load_pitch [expr {[lindex $cellbox($p_load) 2] - [lindex $cellbox($p_load) 0] + $gap}]
 set x_load [expr {$x_input + 3 * $input_pitch - 5 * $load_pitch}]
 set x_load_end [row [list $p_load VDD VDD VDD  $p_load mirror VDD out_stack  $p_load mirror VDD mirror_stack \
     $p_load mirror mirror_stack mirror  $p_load mirror out_stack out  $p_load VDD VDD VDD \
-    $p_clamp CMP_EN out VDD  $p_load out VDD CMP  $p_enable CMP_EN VDD enable_bar \
+    $p_clamp CMP_EN out VDD  $p_inverter out VDD CMP  $p_enable CMP_EN VDD enable_bar \
     $p_switch enable_bar VDD bias_top] $x_load $y_load_row 2 3]
 
 # GUARD RINGS
@@ -227,8 +223,8 @@ set y_n_top [expr {$y_input_row + 1.8}]
 ring psc psd $x_ring_left $y_ring_bottom $x_ring_right $y_n_top
 tap_terminal 0 below VSS [expr {$x_ring_left + 1.0}] $y_ring_bottom
 
-set y_p_bottom [expr {$y_load_row - 1.6}]
-set y_p_top [expr {$y_load_row + 7.2}]
+set y_p_bottom [expr {$y_load_row + [lindex $chan($p_load) 1] - 0.8}]
+set y_p_top [expr {$y_load_row + 4.6}]
 set x_p_left [expr {$x_load - 1.2}]
 set x_p_right [expr {$x_load_end + 0.4}]
 ring nsc nsd $x_p_left $y_p_bottom $x_p_right $y_p_top
@@ -260,21 +256,38 @@ tap_terminal 0 above VSS [expr {$x_resistor + ([lindex $resistor_ring 0] + [lind
     [expr {$y_resistor + [lindex $resistor_ring 1] + 0.085}]
 
 # CHANNELS
-# Tracks from the bottom of each channel: those reached from below, a spare
-# pitch, then those reached from above.
-set channel_floor [list 0.8 [expr {$y_bias_row + 1.3}] [expr {$y_input_row + 2.3}] [expr {$y_load_row + 1.0}]]
+# Tracks from the bottom of each channel: nets reached from below only, a
+# spare pitch, nets reached from both sides on one track each with a spare
+# pitch after it, then nets reached from above only. The spare pitches keep
+# the output node's track off its neighbours.
+set channel_floor [list 0.8 [expr {$y_bias_row + 1.3}] [expr {$y_input_row + 2.3}] [expr {$y_load_row + 1.4}]]
 set spine_nets {}
 foreach channel {0 1 2 3} {
-    set keys {}
     foreach side {below above} {
+        set nets($side) {}
         foreach item $terminals {
             lassign $item c s net
-            if {$c == $channel && $s eq $side && [lsearch -exact $keys "$side/$net"] < 0} {
-                lappend keys "$side/$net"
+            if {$c == $channel && $s eq $side && [lsearch -exact $nets($side) $net] < 0} {
+                lappend nets($side) $net
             }
         }
-        if {$side eq "below"} {
-            lappend keys spare
+    }
+    set keys {}
+    foreach net $nets(below) {
+        if {[lsearch -exact $nets(above) $net] < 0} {
+            lappend keys below/$net
+        }
+    }
+    lappend keys spare
+    foreach net $nets(below) {
+        if {[lsearch -exact $nets(above) $net] >= 0} {
+            lappend keys both/$net spare
+            set both($channel,$net) 1
+        }
+    }
+    foreach net $nets(above) {
+        if {![info exists both($channel,$net)]} {
+            lappend keys above/$net
         }
     }
     set y [lindex $channel_floor $channel]
@@ -287,6 +300,29 @@ foreach channel {0 1 2 3} {
     }
     puts "hv_comp: channel $channel from [lindex $channel_floor $channel] to $y um"
 }
+proc track_key {channel side net} {
+    global both
+    if {[info exists both($channel,$net)]} {
+        return $channel,both/$net
+    }
+    return $channel,$side/$net
+}
+
+# Stubs from opposite sides must not meet.
+foreach first $terminals {
+    lassign $first channel side net x y offset
+    if {$side ne "below"} continue
+    set top [expr {$track_y([track_key $channel $side $net]) + 0.19}]
+    foreach second $terminals {
+        lassign $second channel2 side2 net2 x2 y2 offset2
+        if {$channel2 != $channel || $side2 ne "above" || $net2 eq $net} continue
+        set bottom [expr {$track_y([track_key $channel2 $side2 $net2]) - 0.19}]
+        if {abs($x2 - $x) < 0.75 && $bottom < $top + 0.14} {
+            error "stubs of $net and $net2 meet in channel $channel at x $x"
+        }
+    }
+}
+
 foreach {net channel_list} $channels_of {
     if {[llength $channel_list] > 1} {
         lappend spine_nets $net
@@ -325,9 +361,7 @@ foreach net $spine_nets {
                 set clear 0
             }
         }
-        if {$clear} {
-            break
-        }
+        if {$clear} break
     }
     if {!$clear} {
         error "no room for the spine of $net"
@@ -339,11 +373,12 @@ foreach net $spine_nets {
 # Stubs and vias
 foreach item $terminals {
     lassign $item channel side net x y offset
-    set ty $track_y($channel,$side/$net)
+    set key [track_key $channel $side $net]
+    set ty $track_y($key)
     set xv [expr {$x + $offset}]
     rect metal1 [expr {$x - 0.115}] $y [expr {$x + 0.115}] $ty
-    via1 $xv $ty
-    lappend track_x($channel,$side/$net) $xv
+    via via1 metal1 metal2 0.19 $xv $ty
+    lappend track_x($key) $xv
 }
 
 # Tracks, spines and port labels
@@ -353,7 +388,7 @@ foreach key [array names track_x] {
     set xs $track_x($key)
     if {[info exists x_spine($net)]} {
         lappend xs $x_spine($net)
-        via2 $x_spine($net) $track_y($key)
+        via via2 metal2 metal3 0.25 $x_spine($net) $track_y($key)
         lappend spine_y($net) $track_y($key)
     }
     set ty $track_y($key)
