@@ -35,14 +35,10 @@ build/rtl/hv_seq.vvp: rtl/hv_seq.sv
 	iverilog -g2012 -o $@ $<
 
 # LAYOUT
-<<<<<<< HEAD
-# The pump core, the discharge switch and the clock driver, each drawn by a
-=======
-# The pump core, the comparator and the discharge switch, each drawn by a
->>>>>>> helper1
-# Magic script from the kit's device generators, at the sizes that the script
-# reads from the schematic. Magic goes on after an error in a script, so the
-# log is checked and the GDS, written last, must exist.
+# The pump core, the clock driver, the comparator and the discharge switch,
+# each drawn by a Magic script from the kit's device generators, at the sizes
+# that the script reads from the schematic. Magic goes on after an error in a
+# script, so the log is checked and the GDS, written last, must exist.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: build/layout/hv_pump.gds build/layout/hv_discharge.gds build/layout/hv_clkgen.gds build/layout/hv_comp.gds
