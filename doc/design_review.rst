@@ -280,7 +280,7 @@ The landed tree was read again as at a design review, with a clean-clone CI run,
 Review of the sequencer, the clock gate and the flow
 ----------------------------------------------------
 
-The sequencer's RTL, its benches, the flow and the macro's top level were read again, and the sequencer bench, the reset test and the flow were run on a clone. Each finding has a bench or test. Rows 42 and 43 came from the fault state and the level trim added with the fixes. "CI run" means the whole run named in the README's results table.
+The sequencer's RTL, its benches, the flow and the macro's top level were read again, and the sequencer bench, the reset test and the flow were run on a clone. Each finding has a bench or test. Rows 42 and 43 came from the fault state and the level trim added with the fixes, and rows 44 and 45 from the first drawings of the comparator and the clock driver. "CI run" means the whole run named in the README's results table.
 
 .. list-table::
    :header-rows: 1
@@ -331,3 +331,13 @@ The sequencer's RTL, its benches, the flow and the macro's top level were read a
      - moderate
      - The fixed count of 42 periods (10.5 us) still lies between the two, so the count does not follow the code.
      - early_trip bench at code 01 and first_trip bench at code 10 at slow_cold and fast_hot, rows early_trip_count_high, first_trip_count_low and first_trip_valid_low. In the CI run CMP rose at most 9.65 us into wake-up with VREF at 0 V (TIMEOUT at 10.37 us, code 01, slow_cold), and the first valid trip came at the earliest 11.05 us into wake-up (code 10, fast_hot). A CMP rise counts as valid from 40 periods (10.0 us) after the start of wake-up.
+   * - 44
+     - The drawn comparator's output node carries 5.2 fF of wiring, and it decides a 10 mV overdrive in 117.7 ns at slow_cold, over the comparator_delay row's 100 ns.
+     - moderate
+     - Open. The macro's benches simulate the comparator's schematic until it is faster, for example with more bias current, and signoff/pending lists it.
+     - hv_comp configuration (SIGNOFF PASS on its own rows) and the comparator bench on the extracted comparator.
+   * - 45
+     - The drawn clock driver's dead time is about twice the schematic's, from the wiring on its feedback delay nodes, and with it in the macro's benches the model's power at fast_hot came 11.1 % under the transistors'.
+     - moderate
+     - Open. The macro's benches simulate the driver's schematic, and signoff/pending lists it.
+     - hv_clkgen configuration (SIGNOFF PASS, row driver_dead_time) and a model bench run at fast_hot with the drawn driver.

@@ -142,3 +142,11 @@ Clock gate, sequencer and level trim
 - **Gate window too narrow for the direct path.** The gate_window bench first stepped CMP's edges 200 ps either side of CLK's edges. On a copy of the earlier gate, with CMP straight into the latch's enable, it showed nothing, since that latch decides about 217 ps (CMP rising) and 158 ps (CMP falling) before CLK's rising edge at tt. The sweep now starts 400 ps before each edge. On the same copy it delays CLKP's edge by 46.5 ps over the far run at tt, against 0.6 ps with the falling-edge flop (`signoff sim` of the bench on a copy of the tree with the earlier gate), and the planted fault direct_comparator keeps that case.
 - **Kit cell edges unchecked.** With the default charge tolerance of 10 fC the kit cells' internal nodes, which hold a few fC, went unchecked, and CLK's edge moved by up to 0.3 ns from one period to the next with 2 ns source edges. The gate_window bench sets chgtol to 0.01 fC and uses 100 ps source edges, which keeps it within 1 ps.
 - **Model power under the transistors' with the new gate.** With the falling-edge flop in the gate the model's power at fast_hot came 10.6 % under the transistors' (model bench, `signoff sim` on the working tree), over the model_power row's 10 %. The transistor macro also draws the clock gate's current between bursts, where its flop and latch are clocked every period, which the model did not carry. The model bench now runs the gate alone with the clock running and the gate closed at each corner, and the model draws that current.
+
+Drawn blocks
+------------
+
+- **Tap contacts on shared guard bars.** The clock driver's devices each have a generator guard ring, and neighbouring rings share their side bars. Rings of different heights put their tap contacts on a shared bar closer than 0.17 um (84 licon.2 errors). The side bars now carry no contacts, and the top and bottom bars keep theirs.
+- **Long gate lines in the clock driver.** The first drawing put every gate via one level past the tallest device, so each metal2 gate line ran about 35 um, the feedback delay nodes carried 8 fF and the extracted dead time into the full pump capacitance was 4.10 ns at tt. Vias just beyond each column's own rings cut the delay nodes to 4.5 fF and that dead time to 3.55 ns. The delay nodes are driven by the 0.5 um feedback devices, so the drawn driver's dead time stays about twice the schematic's.
+- **Comparator output node.** The comparator's output node moves its delay by about 5 ns a fF at tt. The first drawing put 24 fF on it and took 220 ns at tt. The tap drains now face each other in the middle of the input row, the PMOS drains run in the input row's channel and the metal3 spines sit beside each net's terminals, which brought it to 5.2 fF and 85 ns at tt, still 117.7 ns at slow_cold.
+- **Metal notches in the comparator.** A ring's contact pad and a via1 pad 0.4 um apart left a metal1 notch (met1.2), and a via1 and a via2 pad 0.465 um apart on one track a metal2 notch (m2.2). The first channel's floor moved up to 0.8 um, and the metal3 spines keep 0.7 um from every via1 of their net.

@@ -18,10 +18,10 @@ The clock gate takes CMP by a kit flop on the falling edge of CLK, ahead of the 
 
 | block | file | contents |
 |---|---|---|
-| hv_clkgen | cells/hv_clkgen.spice | non-overlapping two-phase driver, cross-coupled NAND pair with a dead time of about 1 ns, tapered chains |
+| hv_clkgen | cells/hv_clkgen.spice, layout/hv_clkgen.tcl | non-overlapping two-phase driver, cross-coupled NAND pair with a dead time of about 1 ns, tapered chains, drawn in Magic |
 | hv_pump | cells/hv_pump.spice (typed out by cells/hv_pump.py), layout/hv_pump.tcl | six dual-branch stages, g5v0d10v5 switches each gated through a control inverter switched by its rails, a MIM ladder between the stage outputs, every stage in an isolated p-well over deep n-well, series MIM pairs in stages 5 and 6, drawn in Magic |
 | hv_divider | cells/hv_divider.spice (typed out by cells/hv_divider.py) | res_xhigh_po units 0.69 um wide, 29 over a lower leg whose three ground-end segments the RAISE lines short through nfet_01v8 switches, MIM speed-up capacitors with three switched segments of the lower one |
-| hv_comp | cells/hv_comp.spice | NMOS-input five-transistor OTA with lvt mirror load and output inverter, bias off with CMP_EN low |
+| hv_comp | cells/hv_comp.spice, layout/hv_comp.tcl | NMOS-input five-transistor OTA with lvt mirror load and output inverter, bias off with CMP_EN low, drawn in Magic |
 | hv_discharge | cells/hv_discharge.spice, layout/hv_discharge.tcl | one nfet_g5v0d10v5 from HV to VSS in its guard ring, drawn in Magic |
 | hv_clock_gate | cells/hv_clock_gate.spice | kit dfrtn, and2b, dlclkp and and2 |
 | hv_seq | rtl/hv_seq.sv | sequencer with the level code, run in ngspice through d_cosim and Icarus |
@@ -163,7 +163,13 @@ layout/hv_pump.tcl draws the pump core in Magic from the kit's device generators
 
 The picture comes from `make layout_picture`. The four clock tracks carry 35.5, 35.5, 37.1 and 37.1 fF to VSS (PH1, PH2, PH1B, PH2B), within 4.7 % of each other (row clock_load_spread), and an n-well on HV under the second pair's tracks adds about 17 fF to HV on each. Magic's extraction carries the met3 plates, the wiring and both well junctions, the junctions as area capacitances only. The kit's diode models put about 30 fF a stage more on the p-well junction, which the simulations leave out. It also puts the metal4 over metal3 overlap across every MIM, 1345 fF in all, which the MIM's top plate shields in silicon. The pump's configuration therefore runs its open-loop deck a second time without those capacitors (pump_core_no_overlap bench, row open_loop_no_overlap). In `signoff run signoff/hv_pump.toml` on commit 28039b6 the output at slow_cold fell from 9.112 V to 9.061 V, against 7.94 V, and signoff/pending keeps the overlap as a tool row. Three planted layout faults are caught there: missing_node_via and crossed_spines (one branch of stage 1 on the wrong spines, same device and net counts) by LVS, and near_drive_well (drive PMOS 3.55 um from their deep n-well) by DRC.
 
-layout/hv_discharge.tcl draws the discharge switch, one nfet_g5v0d10v5 finger at the schematic's W and L inside the generator's own guard ring, which is its body tap and VSS, with the source tied to the ring in local interconnect (2.78 by 3.77 um, 10.5 um2). Its own configuration, `signoff run signoff/hv_discharge.toml`, passes DRC, LVS, extraction and its sink-current row on the extracted switch, and catches its planted fault open_discharge_source (the source left off the ring) by LVS. Both scripts read their sizes through layout/common.tcl, and every bench of the whole macro simulates both extracted blocks.
+layout/hv_discharge.tcl draws the discharge switch, one nfet_g5v0d10v5 finger at the schematic's W and L inside the generator's own guard ring, which is its body tap and VSS, with the source tied to the ring in local interconnect (2.78 by 3.77 um, 10.5 um2). Its own configuration, `signoff run signoff/hv_discharge.toml`, passes DRC, LVS, extraction and its sink-current row on the extracted switch, and catches its planted fault open_discharge_source (the source left off the ring) by LVS. Every script reads its sizes through layout/common.tcl.
+
+layout/hv_clkgen.tcl draws the clock driver with phase 1 above an axis and phase 2 below it as its mirror image, so that the dead times of the two edges match (within 2 ps). Each half has an NMOS row near the axis and a PMOS row outside it, in columns in signal order from the feedback inverters to the output inverters, every device in its own guard ring. PH1, PH1B, PH2 and PH2B leave on metal3 at the right edge, CLKP enters at the left (20.37 by 71.78 um, 1462 um2). Its own configuration, `signoff run signoff/hv_clkgen.toml`, passes DRC, LVS, extraction and its row driver_dead_time (0.3 to 5 ns), and catches its planted fault crossed_feedback_tracks by LVS. Into 80 fF a phase the drawn driver's dead time is 1.42, 2.28 and 1.08 ns at tt, slow_cold and fast_hot. The load is the one that gives the schematic driver the 0.65 ns that it has on the extracted pump at tt, since the pump's switches are off through an edge and the full 3.2 pF of its capacitors would overstate it.
+
+layout/hv_comp.tcl draws the comparator in three rows: the tail units round the bias diode, the input pair as ref, tap, tap, ref and the mirror load in the same common-centroid order, each row with dummies at both ends, the bias resistor as a snake in its own substrate ring, a substrate ring round the NMOS rows and an n-tap ring round the load (85.2 by 29.3 um, 2512 um2). Its own configuration, `signoff run signoff/hv_comp.toml`, passes DRC, LVS, extraction and the rows comparator_above and comparator_below on the extracted comparator, and catches its planted fault crossed_input_gates by LVS.
+
+The macro's benches simulate the pump and the discharge switch extracted, and the clock driver, the comparator and the divider as schematics. The drawn comparator decides a 10 mV overdrive in 117.7 ns at slow_cold, over its row's 100 ns, and with the drawn clock driver the model's power at fast_hot falls 11.1 % under the transistors', over its row's 10 %, so both wait in signoff/pending with the divider, which is not drawn yet.
 
 ## Sizing
 
