@@ -280,7 +280,7 @@ The landed tree was read again as at a design review, with a clean-clone CI run,
 Review of the sequencer, the clock gate and the flow
 ----------------------------------------------------
 
-The sequencer's RTL, its benches, the flow and the macro's top level were read again, and the sequencer bench, the reset test and the flow were run on a clone. Each finding has a bench or test. Rows 42 and 43 came from the fault state and the level trim added with the fixes, and rows 44 and 45 from the first drawings of the comparator and the clock driver. "CI run" means the whole run named in the README's results table.
+The sequencer's RTL, its benches, the flow and the macro's top level were read again, and the sequencer bench, the reset test and the flow were run on a clone. Each finding has a bench or test. Rows 42 and 43 came from the fault state and the level trim added with the fixes, and rows 44 to 46 from the first drawings of the comparator, the clock driver and the discharge switch. "CI run" means the whole run named in the README's results table.
 
 .. list-table::
    :header-rows: 1
@@ -341,3 +341,8 @@ The sequencer's RTL, its benches, the flow and the macro's top level were read a
      - moderate
      - Open. The macro's benches simulate the driver's schematic, and signoff/pending lists it.
      - hv_clkgen configuration (SIGNOFF PASS, row driver_dead_time) and a model bench run at fast_hot with the drawn driver.
+   * - 46
+     - The model_power row held at fast_hot with 0.07 point of margin. With the drawn discharge switch in the macro's benches the transistors' power over whole skip cycles moved from 27.16 to 27.53 uW, and the row failed at -11.1 %.
+     - moderate
+     - Open. The macro's benches keep the switch's schematic until the model carries the rest of the transistors' power between and at the start of bursts.
+     - model bench at fast_hot, CI run of f77bdb0, and signoff/pending.

@@ -45,7 +45,7 @@ The clock gate takes CMP by a kit flop on the falling edge of CLK, ahead of the 
 
 ## Results
 
-The figures below come from the whole run of `signoff run signoff/hvgen.toml` that the CI script made on a clean clone of commit 7d46d0e (1803 s in all), at the corners tt (1.8 V, 25 C), slow_cold (ss, 1.62 V, -20 C) and fast_hot (ff, 1.98 V, 85 C). The source column says what gave each figure. Every bench marked extracted simulated the pump's and the discharge switch's extracted layouts (Magic, capacitance only), in the mismatch run too, as the netlists in the run folders show, with the other blocks as schematic netlists with estimated wire loads. signoff's own table (values.csv) labels the deck benches' figures as schematic all the same. Model is the real-number model in Icarus, RTL the sequencer alone, and flow the sequencer after the OpenROAD flow. Worst is the worst corner, and a row judged at one corner only says so in the where column. A row judged at a TRIM code names it there (01 is 7.25 V, 10 is 6.5 V and 11 is 6.75 V), and every other row runs at code 00. A mismatch row is the worst of ten fixed-seed samples at tt.
+The figures below come from the whole run of `signoff run signoff/hvgen.toml` that the CI script made on a clean clone of commit 7d46d0e (1803 s in all), at the corners tt (1.8 V, 25 C), slow_cold (ss, 1.62 V, -20 C) and fast_hot (ff, 1.98 V, 85 C). The source column says what gave each figure. Every bench marked extracted simulated the pump's extracted layout (Magic, capacitance only), in the mismatch run too, as the netlists in the run folders show, with the other blocks as schematic netlists with estimated wire loads. signoff's own table (values.csv) labels the deck benches' figures as schematic all the same. Model is the real-number model in Icarus, RTL the sequencer alone, and flow the sequencer after the OpenROAD flow. Worst is the worst corner, and a row judged at one corner only says so in the where column. A row judged at a TRIM code names it there (01 is 7.25 V, 10 is 6.5 V and 11 is 6.75 V), and every other row runs at code 00. A mismatch row is the worst of ten fixed-seed samples at tt.
 
 | row | limit | worst | where | source | status |
 |---|---|---|---|---|---|
@@ -169,7 +169,7 @@ layout/hv_clkgen.tcl draws the clock driver with phase 1 above an axis and phase
 
 layout/hv_comp.tcl draws the comparator in three rows: the tail units round the bias diode, the input pair as ref, tap, tap, ref and the mirror load in the same common-centroid order, each row with dummies at both ends, the bias resistor as a snake in its own substrate ring, a substrate ring round the NMOS rows and an n-tap ring round the load (85.2 by 29.3 um, 2512 um2). Its own configuration, `signoff run signoff/hv_comp.toml`, passes DRC, LVS, extraction and the rows comparator_above and comparator_below on the extracted comparator, and catches its planted fault crossed_input_gates by LVS.
 
-The macro's benches simulate the pump and the discharge switch extracted, and the clock driver, the comparator and the divider as schematics. The drawn comparator decides a 10 mV overdrive in 117.7 ns at slow_cold, over its row's 100 ns, and with the drawn clock driver the model's power at fast_hot falls 11.1 % under the transistors', over its row's 10 %, so both wait in signoff/pending with the divider, which is not drawn yet.
+The macro's benches simulate the pump extracted and the other blocks as schematics. The drawn comparator decides a 10 mV overdrive in 117.7 ns at slow_cold, over its row's 100 ns. With the drawn clock driver, and in a CI run with the drawn discharge switch alone, the model's power at fast_hot fell 11.1 % under the transistors', over its row's 10 %, which had 0.07 point of margin. So the three wait in signoff/pending with the divider, which is not drawn yet.
 
 ## Sizing
 

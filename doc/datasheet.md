@@ -177,7 +177,7 @@ The figures come from the whole sign-off run (`signoff run signoff/hvgen.toml`) 
 
 The source column says what gave each figure:
 
-- **extracted** is the whole macro or the clock driver and pump with the pump core and the discharge switch as extracted from their layouts (Magic, capacitance only), and the other blocks as schematics with estimated wire loads.
+- **extracted** is the whole macro or the clock driver and pump with the pump core as extracted from its layout (Magic, capacitance only), and the other blocks as schematics with estimated wire loads.
 - **schematic** is a block bench on its schematic netlist.
 - **model** is the real-number model in Icarus with the sequencer's RTL.
 - **flow** is the sequencer after the stock OpenROAD flow on sky130_fd_sc_hd, timed with its extracted parasitics.
@@ -200,14 +200,14 @@ Pump core layout, 245.3 by 87.7 um:
 
 ![pump layout](hv_pump_layout.png)
 
-Four of the five blocks are drawn, each by a Magic script from the kit's device generators and each clean in DRC and LVS in its own configuration (`signoff run signoff/hv_BLOCK.toml`). The macro's benches simulate the pump and the discharge switch extracted and the other blocks as schematics, for the reasons in the known limits.
+Four of the five blocks are drawn, each by a Magic script from the kit's device generators and each clean in DRC and LVS in its own configuration (`signoff run signoff/hv_BLOCK.toml`). The macro's benches simulate the pump extracted and the other blocks as schematics, for the reasons in the known limits.
 
 | block | script | size | area | in the macro's benches |
 |---|---|---|---|---|
 | hv_pump | layout/hv_pump.tcl | 245.3 by 87.7 um | 21 522 um2 | extracted |
 | hv_clkgen | layout/hv_clkgen.tcl | 20.37 by 71.78 um | 1 462 um2 | schematic |
 | hv_comp | layout/hv_comp.tcl | 85.2 by 29.3 um | 2 512 um2 | schematic |
-| hv_discharge | layout/hv_discharge.tcl | 2.78 by 3.77 um | 10.5 um2 | extracted |
+| hv_discharge | layout/hv_discharge.tcl | 2.78 by 3.77 um | 10.5 um2 | schematic |
 | hv_divider | not drawn | | | schematic |
 
 The curves come from `make datasheet`, which runs the benches at the three corners and writes runs/datasheet with the figures of each run. The committed curves and runs/datasheet come from its run on commit 069c127, before the clock gate's flop and the level trim, and we have not run it again since. The open-loop and comparator circuits are those of the CI run above, and the regulation curve's gate lets through up to one more pump pulse at a trip now.
@@ -261,7 +261,7 @@ The model's records (make model_records, runs/model, commit 6784a16, before the 
 - **Load and the pump's stop.** The stop at 35 us lies 3 to 4 us above the latest valid first trip at 7.25 V with 1 uA and 10 pF at slow_cold (HV_OK 31.75 us after EN, cycle bench at code 01). A heavier load at 7.25 V and slow_cold can reach the stop before its first trip, and the sequencer then discharges HV and raises TIMEOUT.
 - **TIMEOUT in its first period.** TIMEOUT rises one clock period after the sequencer enters its fault state. If EN falls inside that period, the pump is stopped and discharged but TIMEOUT stays low.
 - **Floating capacitor plates.** An off segment of the divider's lower capacitor has its bottom plate floating near the tap's 1.2 V in regulation. Switching it on while HV is up would pull the tap about 44 mV low for about 100 us, which the sequencer avoids by changing the code only at an enable, when HV is discharged. After a long hold the plate leaks toward 0 V, and a discharge then pushes it below ground into its switch's drain junction. Neither case was simulated.
-- **Drawn blocks not yet in the macro's benches.** The drawn comparator decides a 10 mV overdrive in 85.0, 117.7 and 56.0 ns at tt, slow_cold and fast_hot, against 46.7, 60.4 and 33.9 ns on its schematic and the comparator_delay row's 100 ns, because its output node carries 5.2 fF of wiring at about 5 ns a fF. The drawn clock driver's dead time is about twice its schematic's (1.42 against 0.65 ns at tt into the same load), mostly from the wiring on its two feedback delay nodes, and with it in the macro's benches the model's power at fast_hot came 11.1 % under the transistors'. Both run as schematics in the macro's benches until they are mended (signoff/pending).
+- **Drawn blocks not yet in the macro's benches.** The drawn comparator decides a 10 mV overdrive in 85.0, 117.7 and 56.0 ns at tt, slow_cold and fast_hot, against 46.7, 60.4 and 33.9 ns on its schematic and the comparator_delay row's 100 ns, because its output node carries 5.2 fF of wiring at about 5 ns a fF. The drawn clock driver's dead time is about twice its schematic's (1.42 against 0.65 ns at tt into the same load), mostly from the wiring on its two feedback delay nodes, and with it in the macro's benches the model's power at fast_hot came 11.1 % under the transistors'. With the drawn discharge switch alone in the macro's benches (CI run of f77bdb0) every row held but model_power, at -11.1 % at fast_hot, where the transistors' power over whole skip cycles moved from 27.16 to 27.53 uW and the model's stayed at 24.47 uW. The three run as schematics in the macro's benches until they are mended and the model's power has more margin (signoff/pending).
 - **Forward bias in a fast discharge.** Every stage of the pump sits in a p-well on its input over a deep n-well on its output, and the stage 6 PMOS drains sit in an n-well on HV. When the discharge switch pulls HV down, the stage nodes follow more slowly through the output switches and the ladder capacitors, so these junctions go forward. The timeout_fault bench prints the largest forward bias of each junction from the timeout to the end of its run, and the cycle bench from EN falling to the end of its run. The table gives the CI run's figures. A negative figure is a junction that stayed reverse biased. The extraction carries the well junctions as fixed capacitances, so the simulation shows no current through them. In silicon the forward junctions would conduct, carry part of the stage charge into HV and inject into the substrate, which a design that discharges faster than it must would make worse. The kit's PMOS model does carry the drain junctions, so the stage 6 drains conducted in the runs. A DC sweep of one stage 6 output switch alone at fast_hot, outside any make target, gave 1.8 mA at 1.2 V of forward bias. The discharge row allows 5 us, and HV falls in 0.43 to 0.82 us, so a slower discharge or one that also pulls the stage nodes down would relieve it. We have not built either.
 
 | junction | anode over cathode | timeout, fast_hot | disable, tt | disable, slow_cold | disable, fast_hot |
