@@ -295,7 +295,7 @@ The sequencer's RTL, its benches, the flow and the macro's top level were read a
      - CMP reached the enable of the kit's latch clock gate through the and2b alone. A trip near a rising edge of CLK could leave the latch deciding late and send a late or runt edge into the clock driver, and in skip mode CMP moves every few periods.
      - serious
      - A kit flop on the falling edge of CLK (dfrtn) takes CMP ahead of the and2b, so the latch's enable moves only while the latch is open, with half a period to settle. The gate is its own block, hv_clock_gate. A trip can cost one pump pulse more.
-     - gate_window bench at every corner: CMP's edges stepped in 10 ps from 400 ps before to 200 ps after each edge of CLK, with the extracted pump as load. Rows gate_clkp_high, gate_clkp_low, gate_phase_high, gate_phase_low, gate_phase_overlap, gate_settle and gate_settle_added, all met in the CI run: the shortest CLKP pulse was 99.98 % and the shortest phase pulse 99.03 % of the half period, no phases overlapped, and CLKP settled at most 0.40 ns after CLK with 0.86 ps added by the sweeps. The earlier direct path delays CLKP's edge by 46.5 ps at tt in the same bench (planted fault direct_comparator).
+     - gate_window bench at every corner: CMP's edges stepped in 10 ps from 400 ps before to 200 ps after each edge of CLK, with the extracted pump as load. Rows gate_clkp_high, gate_clkp_low, gate_phase_high, gate_phase_low, gate_phase_overlap, gate_settle and gate_settle_added, all met in the CI run: the shortest CLKP pulse was 99.98 % and the shortest phase pulse 99.03 % of the half period, no phases overlapped, and CLKP settled at most 0.40 ns after CLK with 0.64 ps added by the sweeps. The earlier direct path delays CLKP's edge by 46.5 ps at tt in the same bench (planted fault direct_comparator).
    * - 37
      - An EN low pulse inside one CLK-high phase restarted the pump during the discharge, since the and3 after the gate took raw EN and the latch still held 1.
      - serious

@@ -45,7 +45,7 @@ The clock gate takes CMP by a kit flop on the falling edge of CLK, ahead of the 
 
 ## Results
 
-The figures below come from the whole run of `signoff run signoff/hvgen.toml` that the CI script made on a clean clone of commit 7d46d0e (1803 s in all), at the corners tt (1.8 V, 25 C), slow_cold (ss, 1.62 V, -20 C) and fast_hot (ff, 1.98 V, 85 C). The source column says what gave each figure. Every bench marked extracted simulated the pump's extracted layout (Magic, capacitance only), in the mismatch run too, as the netlists in the run folders show, with the other blocks as schematic netlists with estimated wire loads. signoff's own table (values.csv) labels the deck benches' figures as schematic all the same. Model is the real-number model in Icarus, RTL the sequencer alone, and flow the sequencer after the OpenROAD flow. Worst is the worst corner, and a row judged at one corner only says so in the where column. A row judged at a TRIM code names it there (01 is 7.25 V, 10 is 6.5 V and 11 is 6.75 V), and every other row runs at code 00. A mismatch row is the worst of ten fixed-seed samples at tt.
+The figures below come from the whole run of `signoff run signoff/hvgen.toml` that the CI script made on a clean clone of commit dd7ad3c (1384 s in all), at the corners tt (1.8 V, 25 C), slow_cold (ss, 1.62 V, -20 C) and fast_hot (ff, 1.98 V, 85 C). The source column says what gave each figure. Every bench marked extracted simulated the pump's extracted layout (Magic, capacitance only), in the mismatch run too, as the netlists in the run folders show, with the other blocks as schematic netlists with estimated wire loads. signoff's own table (values.csv) labels the deck benches' figures as schematic all the same. Model is the real-number model in Icarus, RTL the sequencer alone, and flow the sequencer after the OpenROAD flow. Worst is the worst corner, and a row judged at one corner only says so in the where column. A row judged at a TRIM code names it there (01 is 7.25 V, 10 is 6.5 V and 11 is 6.75 V), and every other row runs at code 00. A mismatch row is the worst of ten fixed-seed samples at tt.
 
 | row | limit | worst | where | source | status |
 |---|---|---|---|---|---|
@@ -105,8 +105,8 @@ The figures below come from the whole run of `signoff run signoff/hvgen.toml` th
 | gate_phase_high | 90 to 110 % | 99.03 % | slow_cold | extracted | met |
 | gate_phase_low | 90 to 110 % | 100.8 % | slow_cold | extracted | met |
 | gate_phase_overlap | at most 0 | 0 | tt | extracted | met |
-| gate_settle | at most 1 ns | 0.3965 ns | slow_cold | extracted | met |
-| gate_settle_added | -20 to 20 ps | 0.8557 ps | slow_cold | extracted | met |
+| gate_settle | at most 1 ns | 0.3962 ns | slow_cold | extracted | met |
+| gate_settle_added | -20 to 20 ps | 0.6428 ps | fast_hot | extracted | met |
 | timeout_time | 99.75 to 100.25 us | 99.87 us | slow_cold | extracted | met |
 | timeout_stop | at least 1 | 1 | tt | extracted | met |
 | timeout_discharge | at most 5 us | 1.009 us | slow_cold | extracted | met |
@@ -185,7 +185,7 @@ The tests run pytest, then `signoff run` on each configuration in signoff/, and 
 
     make test
 
-Both need ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Magic, KLayout, Yosys, OpenROAD with its stock flow under `FLOW_HOME`, the SKY130 kit under `PDK_ROOT`, Python 3 with numpy, scipy and pytest, and the sign-off command `signoff`. The project needs `signoff`, which judges every row of the specification. Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list in signoff/pending. The CI script, which installs what it needs, builds the netlists, the sequencer and the pump layout, and then runs `make test`, took 1803 s on a clean clone of commit 7d46d0e, against an aim of 30 minutes (signoff/pending, ci_time).
+Both need ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Magic, KLayout, Yosys, OpenROAD with its stock flow under `FLOW_HOME`, the SKY130 kit under `PDK_ROOT`, Python 3 with numpy, scipy and pytest, and the sign-off command `signoff`. The project needs `signoff`, which judges every row of the specification. Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list in signoff/pending. The CI script, which installs what it needs, builds the netlists, the sequencer and the layouts, and then runs `make test`, took 1384 s on a clean clone of commit dd7ad3c.
 
 Other targets, none of them part of the tests:
 

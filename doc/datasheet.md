@@ -87,7 +87,7 @@ Every row at 7.25 V holds at every corner, and the divider's rows hold at every 
 
 ## Specification and results
 
-The figures come from the whole sign-off run (`signoff run signoff/hvgen.toml`) that the CI script made on a clean clone of commit 7d46d0e, at tt (1.8 V, 25 C), slow_cold (ss, 1.62 V, -20 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 85 C, low). Worst is the worst corner, and a row judged at one corner only says so in the where column. A row judged at a TRIM code names it in the where column, and every other row runs at code 00. A mismatch row is the worst of ten fixed-seed samples at tt. The rows from hv_reset on are the project's own.
+The figures come from the whole sign-off run (`signoff run signoff/hvgen.toml`) that the CI script made on a clean clone of commit dd7ad3c, at tt (1.8 V, 25 C), slow_cold (ss, 1.62 V, -20 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 85 C, low). Worst is the worst corner, and a row judged at one corner only says so in the where column. A row judged at a TRIM code names it in the where column, and every other row runs at code 00. A mismatch row is the worst of ten fixed-seed samples at tt. The rows from hv_reset on are the project's own.
 
 | row | limit | worst | where | source | status |
 |---|---|---|---|---|---|
@@ -147,8 +147,8 @@ The figures come from the whole sign-off run (`signoff run signoff/hvgen.toml`) 
 | gate_phase_high | 90 to 110 % | 99.03 % | slow_cold | extracted | met |
 | gate_phase_low | 90 to 110 % | 100.8 % | slow_cold | extracted | met |
 | gate_phase_overlap | at most 0 | 0 | tt | extracted | met |
-| gate_settle | at most 1 ns | 0.3965 ns | slow_cold | extracted | met |
-| gate_settle_added | -20 to 20 ps | 0.8557 ps | slow_cold | extracted | met |
+| gate_settle | at most 1 ns | 0.3962 ns | slow_cold | extracted | met |
+| gate_settle_added | -20 to 20 ps | 0.6428 ps | fast_hot | extracted | met |
 | timeout_time | 99.75 to 100.25 us | 99.87 us | slow_cold | extracted | met |
 | timeout_stop | at least 1 | 1 | tt | extracted | met |
 | timeout_discharge | at most 5 us | 1.009 us | slow_cold | extracted | met |
