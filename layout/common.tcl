@@ -37,3 +37,25 @@ proc schematic_values {lines pattern keys} {
     }
     error "$::schematic has no line like $pattern"
 }
+
+# DRAWING
+# Coordinates are in um, on the kit's 5 nm grid.
+proc on_grid {value} {
+    return [expr {round($value * 200.0) / 200.0}]
+}
+
+proc um {value} {
+    return [format %.3fum [on_grid $value]]
+}
+
+# Bounding box in um of some paint types of a cell, or of the whole cell.
+proc extent {cell types} {
+    load $cell
+    select top cell
+    if {$types ne "cell"} {
+        select area $types
+    }
+    set found [lmap value [select bbox] {on_grid [expr {$value * [cif scale out]}]}]
+    select clear
+    return $found
+}

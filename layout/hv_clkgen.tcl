@@ -24,14 +24,6 @@ proc device_model {name} {
 set origin 0.0
 set mirror 1
 
-proc on_grid {value} {
-    return [expr {round($value * 200.0) / 200.0}]
-}
-
-proc um {value} {
-    return [format %.3fum [on_grid $value]]
-}
-
 proc rect {layer x1 y1 x2 y2} {
     global mirror
     set ya [expr {$mirror * $y1}]
@@ -108,18 +100,6 @@ proc net_label {name layer x y} {
     box values [um [expr {$x - 0.1}]] [um [expr {$ya - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$ya + 0.1}]]
     label $name c $layer
     port make
-}
-
-# Bounding box in um of some paint types of a cell.
-proc extent {cell types} {
-    load $cell
-    select top cell
-    if {$types ne "cell"} {
-        select area $types
-    }
-    set found [lmap value [select bbox] {on_grid [expr {$value * [cif scale out]}]}]
-    select clear
-    return $found
 }
 
 # DEVICE CELLS

@@ -17,14 +17,6 @@ lassign [schematic_values $schematic_lines {^xbias_resistor\s} {w l}] resistor_w
 puts "hv_comp: input pair $size(input_tap), resistor $resistor_width by $resistor_length from $schematic"
 
 # HELPERS
-proc on_grid {value} {
-    return [expr {round($value * 200.0) / 200.0}]
-}
-
-proc um {value} {
-    return [format %.3fum [on_grid $value]]
-}
-
 proc rect {layer x1 y1 x2 y2} {
     box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
     paint $layer
@@ -51,18 +43,6 @@ proc net_label {name layer x y} {
     box values [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
     label $name c $layer
     port make
-}
-
-# Bounding box in um of some paint types of a cell.
-proc extent {cell types} {
-    load $cell
-    select top cell
-    if {$types ne "cell"} {
-        select area $types
-    }
-    set found [lmap value [select bbox] {on_grid [expr {$value * [cif scale out]}]}]
-    select clear
-    return $found
 }
 
 # A tap bar of the kit's kind, as sky130::subconn_draw paints it.

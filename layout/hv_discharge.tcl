@@ -11,10 +11,6 @@ close $handle
 lassign [schematic_values $schematic_lines {^xswitch\s} {w l}] width length
 puts "hv_discharge: w $width l $length from $schematic"
 
-proc um {value} {
-    return [format %.3fum [expr {round($value * 200.0) / 200.0}]]
-}
-
 proc rect {layer x1 y1 x2 y2} {
     box values [um $x1] [um $y1] [um $x2] [um $y2]
     paint $layer
@@ -26,15 +22,6 @@ proc net_label {name layer x y} {
     port make
 }
 
-# Bounding box in um of some paint types of the top cell.
-proc extent {types} {
-    select top cell
-    select area $types
-    set found [lmap value [select bbox] {expr {$value * [cif scale out]}}]
-    select clear
-    return $found
-}
-
 # SWITCH
 # One finger with the generator's own guard ring round it, which is its body
 # tap and VSS. The drain on HV keeps the generator's thick-oxide spacings to
@@ -44,9 +31,9 @@ box values 0 0 0 0
 sky130::sky130_fd_pr__nfet_g5v0d10v5_draw [dict merge [sky130::sky130_fd_pr__nfet_g5v0d10v5_defaults] \
     [list w $width l $length nf 1 guard 1 topc 1 botc 0 full_metal 1]]
 
-lassign [extent mvnfet] channel_x1 channel_y1 channel_x2 channel_y2
-lassign [extent mvpsc] ring_x1 ring_y1 ring_x2 ring_y2
-lassign [extent pc] gate_x1 gate_y1 gate_x2 gate_y2
+lassign [extent hv_discharge mvnfet] channel_x1 channel_y1 channel_x2 channel_y2
+lassign [extent hv_discharge mvpsc] ring_x1 ring_y1 ring_x2 ring_y2
+lassign [extent hv_discharge pc] gate_x1 gate_y1 gate_x2 gate_y2
 set y_mid [expr {($channel_y1 + $channel_y2) / 2.0}]
 set x_source [expr {$channel_x1 - 0.145}]
 set x_drain [expr {$channel_x2 + 0.145}]

@@ -40,14 +40,6 @@ proc clock_of {k side} {
 set origin 0.0
 set mirror 1
 
-proc on_grid {value} {
-    return [expr {round($value * 200.0) / 200.0}]
-}
-
-proc um {value} {
-    return [format %.3fum [on_grid $value]]
-}
-
 proc rect {layer x1 y1 x2 y2} {
     global origin mirror
     set xa [expr {$origin + min($x1, $x2)}]
@@ -141,18 +133,6 @@ proc net_label {name layer x y {port 0}} {
     if {$port} {
         port make
     }
-}
-
-# Bounding box in um of some paint types of a cell.
-proc extent {cell types} {
-    load $cell
-    select top cell
-    if {$types ne "cell"} {
-        select area $types
-    }
-    set found [lmap value [select bbox] {on_grid [expr {$value * [cif scale out]}]}]
-    select clear
-    return $found
 }
 
 proc generate {cell kind parameters} {
