@@ -56,6 +56,9 @@ def figures(waves, vdd):
     if np.any(hv[time > t_low] > DISCHARGED_V):
         raise MeasureError("HV rose above 1.0 V again after the discharge")
 
+    # The discharge switch's drain is HV and its source VSS.
+    peak = float(hv.max())
+
     # FORWARD BIAS
     # From the stop, where the discharge starts, to the end of the run.
     junctions = forward_bias.figures(waves, PUMP, t_stop, time[-1])
@@ -66,8 +69,8 @@ def figures(waves, vdd):
         "stop_us": (t_stop - t_wake) * 1e6,
         "pump_stopped": int(stopped),
         "discharge_us": (t_low - t_stop) * 1e6,
-        "hv_peak_v": float(hv.max()),
-        "discharge_vds_max_v": float(hv.max()),
+        "hv_peak_v": peak,
+        "discharge_vds_max_v": peak,
         "divider_mim_max_v": float(divider_mim.max()),
         "hv_over_us": time_above(time, hv, HV_RATING_V) * 1e6,
         "mim_over_us": time_above(time, waves["stress_mim"], MIM_RATING_V) * 1e6,
