@@ -1,7 +1,7 @@
 import numpy as np
 
 from decks.cycle import DISCHARGED_V, clock_period
-from decks.waveform import MeasureError, first_crossing, value_at
+from decks.waveform import MeasureError, crossings, first_crossing, value_at
 
 from . import forward_bias
 from .sequence import never_high, rises_between, time_above, wake_start
@@ -33,12 +33,20 @@ def figures(waves, vdd):
         raise MeasureError("CMP rose before the timeout, so the loop was not open")
     if not never_high(time, waves["v(hv_ok)"], half, t_enable, time[-1], "HV_OK"):
         raise MeasureError("HV_OK rose, so the loop was not open")
-    t_stop = first_crossing(time, waves["v(xtop.pump_allow)"], half, False, after=t_wake, what="PUMP_ALLOW")
+
+    # HALF RATE AND STOP
+    # PUMP_ALLOW first falls where the pump goes to every other period, and
+    # last falls at the stop. It falls where the pump clock is low, so no
+    # pulse follows the stop.
+    allow = waves["v(xtop.pump_allow)"]
+    t_half = first_crossing(time, allow, half, False, after=t_wake, what="PUMP_ALLOW")
+    falls = crossings(time, allow, half, rising=False, after=t_wake)
+    t_stop = float(falls[falls <= t_timeout][-1]) if np.any(falls <= t_timeout) else float(falls[0])
     if len(rises_between(time, clkp, half, t_stop - 2 * period, t_stop)) == 0:
         raise MeasureError("the pump clock was not running at its stop")
+    pulses = rises_between(time, clkp, half, t_half, t_stop)
+    half_rate_duty = len(pulses) * period / (t_stop - t_half) if t_stop > t_half else 0.0
 
-    # STOP
-    # PUMP_ALLOW falls where the pump clock is low, so no pulse follows it.
     late = rises_between(time, clkp, half, t_stop, time[-1])
     stopped = len(late) == 0 and value_at(time, clkp, time[-1]) < half and t_stop <= t_timeout
 
@@ -66,6 +74,8 @@ def figures(waves, vdd):
     return {
         "timeout_us": (t_timeout - t_wake) * 1e6,
         "timeout_from_enable_us": (t_timeout - t_enable) * 1e6,
+        "half_rate_us": (t_half - t_wake) * 1e6,
+        "half_rate_duty": half_rate_duty,
         "stop_us": (t_stop - t_wake) * 1e6,
         "pump_stopped": int(stopped),
         "discharge_us": (t_low - t_stop) * 1e6,

@@ -2,10 +2,11 @@
 `timescale 1ns / 1ps
 
 module hv_seq #(
-    parameter int CLOCK_NS       = 250,                                   // pump clock period
-    parameter int TIMEOUT_CYCLES = (100_000 + CLOCK_NS / 2) / CLOCK_NS,   // 100 us
-    parameter int MIN_CYCLES     = (10_500 + CLOCK_NS / 2) / CLOCK_NS,    // 10.5 us
-    parameter int STOP_CYCLES    = (35_000 + CLOCK_NS / 2) / CLOCK_NS     // 35 us
+    parameter int CLOCK_NS         = 250,                                 // pump clock period
+    parameter int TIMEOUT_CYCLES   = (100_000 + CLOCK_NS / 2) / CLOCK_NS, // 100 us
+    parameter int MIN_CYCLES       = (10_500 + CLOCK_NS / 2) / CLOCK_NS,  // 10.5 us
+    parameter int HALF_RATE_CYCLES = (35_000 + CLOCK_NS / 2) / CLOCK_NS,  // 35 us
+    parameter int STOP_CYCLES      = (42_500 + CLOCK_NS / 2) / CLOCK_NS   // 42.5 us
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -158,11 +159,19 @@ module hv_seq #(
 
   // The pump's enable also cuts the gated clock after its latch, so it moves
   // on the falling edge, where that clock is low, and never shortens a pulse.
-  // A wake-up without a valid trip stops the pump after STOP_CYCLES, before
-  // its open-loop output passes 10.5 V, and waits for TIMEOUT.
+  // A wake-up without a valid trip pumps in every other period from
+  // HALF_RATE_CYCLES on, stops at STOP_CYCLES and waits for TIMEOUT. At half
+  // rate the open-loop HV at fast_hot settles under 10.5 V, while a slow pump
+  // with low-value capacitors still climbs to its first trip.
+  logic [CountWidth-1:0] since_half_rate;
+  logic wake_pumping;
+  assign since_half_rate = count - CountWidth'(HALF_RATE_CYCLES);
+  assign wake_pumping = (count < CountWidth'(HALF_RATE_CYCLES))
+                        || (count < CountWidth'(STOP_CYCLES) && since_half_rate[0]);
+
   always_ff @(negedge clk or negedge clear_n) begin
     if (!clear_n) pump_enable <= 1'b0;
-    else          pump_enable <= (state == WAKE && count < CountWidth'(STOP_CYCLES)) || (state == REGULATE);
+    else          pump_enable <= (state == WAKE && wake_pumping) || (state == REGULATE);
   end
 
   // TIMEOUT

@@ -79,7 +79,7 @@ module hv_seq_bench;
   // MODEL PARAMETERS
   // Read from the instances, so that the expected values follow the model and
   // the sequencer.
-  int  min_cycles, timeout_cycles, stop_cycles;
+  int  min_cycles, timeout_cycles, half_rate_cycles, stop_cycles;
   real ratio, offset, input_on, delay_ns, delay_fall_ns, open_voltage, output_resistance;
   real heavy_open_voltage, heavy_output_resistance;
   real stored_capacitance, divider_resistance, divider_capacitance, on_resistance;
@@ -87,6 +87,7 @@ module hv_seq_bench;
   initial begin
     min_cycles              = dut.sequencer.MIN_CYCLES;
     timeout_cycles          = dut.sequencer.TIMEOUT_CYCLES;
+    half_rate_cycles        = dut.sequencer.HALF_RATE_CYCLES;
     stop_cycles             = dut.sequencer.STOP_CYCLES;
     ratio                   = dut.RATIO;
     offset                  = dut.OFFSET;
@@ -167,13 +168,16 @@ module hv_seq_bench;
   endfunction
 
   // On one line the pump, load and divider currents are linear in HV, so HV
-  // moves exponentially towards the line's end level.
+  // moves exponentially towards the line's end level. A pump that runs in a
+  // share of the periods delivers that share of its line's current.
+  real pump_share = 1.0;
+
   function automatic real line_conductance(input bit light);
-    return 1.0 / (light ? output_resistance : heavy_output_resistance) + 1.0 / divider_now();
+    return pump_share / (light ? output_resistance : heavy_output_resistance) + 1.0 / divider_now();
   endfunction
 
   function automatic real line_end(input bit light);
-    return ((light ? open_voltage / output_resistance : heavy_open_voltage / heavy_output_resistance)
+    return (pump_share * (light ? open_voltage / output_resistance : heavy_open_voltage / heavy_output_resistance)
             - load_current) / line_conductance(light);
   endfunction
 
@@ -821,13 +825,14 @@ module hv_seq_bench;
   endtask
 
   // THE NEVER-TRIPPING MODEL
-  // Its comparator never trips, so wake-up runs open loop until the pump
-  // stops at STOP_CYCLES. The discharge follows a period later, and the
-  // sequencer waits, comparator on, for TIMEOUT 100 us after WAKE.
+  // Its comparator never trips, so wake-up runs open loop. The pump runs
+  // every other period from HALF_RATE_CYCLES and stops at STOP_CYCLES. The
+  // discharge follows a period later, and the sequencer waits, comparator on,
+  // for TIMEOUT 100 us after WAKE.
   task automatic never_trips();
     realtime t_start, t_fault;
-    real from_v, level, at_stop;
-    int pump_rises, cmp_enable_falls, discharge_falls, timeouts, faults;
+    real from_v, level, at_half, at_stop;
+    int pump_rises, allow_falls, half_rate_pulses, cmp_enable_falls, discharge_falls, timeouts, faults;
     code = 2'b00;  // the model's TRIM
     check(stuck.sequencer.state === OFF, "not in OFF before the enable");
     timeouts = stuck_timeout_rises;
@@ -842,16 +847,37 @@ module hv_seq_bench;
     check(stuck_allow_rises == 1 && near(t_stuck_allow, t_stuck_wake + PERIOD / 2),
           $sformatf("pump enabled %.1f ns after WAKE, expected %.1f ns", t_stuck_allow - t_stuck_wake, PERIOD / 2));
 
-    // STOP
+    // HALF RATE
     `WAIT_UNTIL(stuck.pump_allow === 1'b0, TIMEOUT_NS)
+    check(near(t_stuck_stop - t_stuck_wake, (half_rate_cycles + 0.5) * PERIOD),
+          $sformatf("pump at half rate %.3f us after WAKE, expected %.3f us", us(t_stuck_stop - t_stuck_wake),
+                    us((half_rate_cycles + 0.5) * PERIOD)));
+    check(stuck_clkp_rises - pump_rises == half_rate_cycles,
+          $sformatf("%0d pump pulses before the half rate, expected %0d", stuck_clkp_rises - pump_rises,
+                    half_rate_cycles));
+    // Open loop from 0 V, with the first pump edge one period after WAKE
+    #(PERIOD / 2 + 1.0);
+    level = level_after(0.0, half_rate_cycles * PERIOD);
+    at_half = hv_stuck;
+    check(at_half > (1.0 - RISE_TOLERANCE) * level && at_half < (1.0 + RISE_TOLERANCE) * level,
+          $sformatf("HV %.2f V at the half rate, expected %.2f V", at_half, level));
+    pump_rises = stuck_clkp_rises;
+    allow_falls = stuck_allow_falls;
+
+    // STOP
+    // One pulse in every other period, each followed by a fall of PUMP_ALLOW,
+    // the last of which is the stop.
+    half_rate_pulses = (stop_cycles - half_rate_cycles) / 2;
+    `WAIT_UNTIL(stuck_allow_falls == allow_falls + half_rate_pulses, (stop_cycles - half_rate_cycles + 1) * PERIOD)
     check(near(t_stuck_stop - t_stuck_wake, (stop_cycles + 0.5) * PERIOD),
           $sformatf("pump stopped %.3f us after WAKE, expected %.3f us", us(t_stuck_stop - t_stuck_wake),
                     us((stop_cycles + 0.5) * PERIOD)));
-    check(stuck_clkp_rises - pump_rises == stop_cycles,
-          $sformatf("%0d pump pulses before the stop, expected %0d", stuck_clkp_rises - pump_rises, stop_cycles));
-    // Open loop from 0 V, with the first pump edge one period after WAKE
+    check(stuck_clkp_rises - pump_rises == half_rate_pulses,
+          $sformatf("%0d pump pulses at half rate, expected %0d", stuck_clkp_rises - pump_rises, half_rate_pulses));
     #(PERIOD / 2 + 1.0);
-    level = level_after(0.0, stop_cycles * PERIOD);
+    pump_share = 0.5;
+    level = level_after(at_half, (stop_cycles - half_rate_cycles) * PERIOD);
+    pump_share = 1.0;
     at_stop = hv_stuck;
     check(at_stop > (1.0 - RISE_TOLERANCE) * level && at_stop < (1.0 + RISE_TOLERANCE) * level,
           $sformatf("HV %.2f V at the stop, expected %.2f V", at_stop, level));

@@ -1,8 +1,9 @@
 timeout_fault: open loop up to the pump's stop, then the timeout and discharge
 
 * VREF sits above the highest tap that the pump can reach (6/35 of 7 VDD), so
-* the comparator never trips. The pump runs open loop until the sequencer
-* stops it 140 clock periods into wake-up and discharges HV a period later.
+* the comparator never trips. The pump runs open loop, in every other period
+* from 140 clock periods into wake-up, until the sequencer stops it at 170
+* periods and discharges HV a period later.
 * TIMEOUT follows 400 periods into wake-up, and the run ends about 5 us after.
 
 .param tclk=250n

@@ -21,7 +21,9 @@ def level(time, start, stop=np.inf):
 
 
 def clock(time, start, stop):
-    high = np.mod(time, PERIOD) < PERIOD / 2
+    # Phase in whole steps, since a float time can land on the wrong side of an edge
+    steps = np.round(time / STEP).astype(int)
+    high = np.mod(steps, round(PERIOD / STEP)) < round(PERIOD / 2 / STEP)
     return np.where(high & (time >= start) & (time < stop), VDD, 0.0)
 
 
@@ -47,7 +49,8 @@ def test_time_above_never_and_always():
 
 
 # SYNTHETIC TIMEOUT
-# EN at 0.5 us, wake-up at 1.25 us, the pump's stop 36 us later, TIMEOUT at
+# EN at 0.5 us, wake-up at 1.25 us, the pump at half rate from 30.125 us
+# later and stopped 24 periods after that, on falling clock edges, TIMEOUT at
 # 101.25 us. HV ramps to 11.5 V in 30 us, then falls to 0 V in 1 us from a
 # period after the stop. A MIM is over its rating from 20 to 80 us, a Vds from
 # 50 to 60 us.
@@ -55,7 +58,8 @@ def test_time_above_never_and_always():
 
 T_ENABLE = 0.5e-6
 T_WAKE = 1.25e-6
-T_STOP = T_WAKE + 36e-6
+T_HALF = T_WAKE + 30.125e-6
+T_STOP = T_HALF + 24 * PERIOD
 T_FALL = T_STOP + PERIOD
 T_TIMEOUT = 101.25e-6
 
@@ -83,12 +87,24 @@ def stage_waves(time, hv, held):
     return nodes
 
 
-def timeout_waves(running=False, trip=False, discharged=True, held=HELD, upper_share=15 / 29):
+def pump_allow(time, skip):
+    # High up to the half rate, then for the last period of every skip
+    # periods up to the stop. skip 0 runs every period up to the stop.
+    if skip == 0:
+        return level(time, T_WAKE, T_STOP)
+    since = np.round((time - T_HALF) / STEP).astype(int) // round(PERIOD / STEP)
+    late = (time >= T_HALF) & (np.mod(since, skip) == skip - 1) & (time < T_STOP)
+    return np.where((time > T_WAKE) & ((time < T_HALF) | late), VDD, 0.0)
+
+
+def timeout_waves(running=False, trip=False, discharged=True, held=HELD, upper_share=15 / 29, skip=2):
     time = np.arange(0, 106.5e-6 + STEP / 2, STEP)
     hv = np.interp(time, [0, T_WAKE, T_WAKE + 30 * US], [0, 0, 11.5])
     low = 0.0 if discharged else 5.0
     hv = np.where(time > T_FALL, np.interp(time, [T_FALL, T_FALL + US], [11.5, low]), hv)
-    stop = np.inf if running else T_STOP
+    allow = pump_allow(time, skip)
+    pump_clock = clock(time, 1.5e-6, np.inf)
+    pump_clock = pump_clock if running else np.where(allow > 0, pump_clock, 0.0)
     tap = hv * 6 / 35
     return {
         "time": time,
@@ -102,8 +118,8 @@ def timeout_waves(running=False, trip=False, discharged=True, held=HELD, upper_s
         "v(hv_ok)": np.zeros_like(time),
         "v(timeout)": level(time, T_TIMEOUT),
         "v(xtop.cmp)": level(time, 50 * US, 51 * US) if trip else np.zeros_like(time),
-        "v(xtop.clkp)": clock(time, 1.5e-6, stop),
-        "v(xtop.pump_allow)": level(time, T_WAKE, T_STOP),
+        "v(xtop.clkp)": pump_clock,
+        "v(xtop.pump_allow)": allow,
         "stress_mim": np.interp(time, [0, 20 * US, 20.001 * US, 80 * US, 80.001 * US], [4, 4, 6, 6, 4]),
         "stress_vds": np.interp(time, [0, 50 * US, 50.001 * US, 60 * US, 60.001 * US], [3, 3, 12, 12, 3]),
     }
@@ -117,7 +133,9 @@ def test_timeout_known_answers():
     values = timeout_figures()
     assert values["timeout_us"] == pytest.approx(100.0, abs=0.01)
     assert values["timeout_from_enable_us"] == pytest.approx(100.75, abs=0.01)
-    assert values["stop_us"] == pytest.approx(36.0, abs=0.01)
+    assert values["half_rate_us"] == pytest.approx(30.125, abs=0.01)
+    assert values["half_rate_duty"] == pytest.approx(0.5, abs=0.01)
+    assert values["stop_us"] == pytest.approx(36.125, abs=0.01)
     assert values["pump_stopped"] == 1
     assert values["discharge_us"] == pytest.approx((PERIOD + US * 10.5 / 11.5) / US, abs=0.01)
     assert values["hv_peak_v"] == pytest.approx(11.5, abs=1e-3)
@@ -131,6 +149,21 @@ def test_timeout_known_answers():
 
 def test_timeout_clock_left_running():
     assert timeout_figures(running=True)["pump_stopped"] == 0
+
+
+def test_timeout_third_rate():
+    values = timeout_figures(skip=3)
+    assert values["half_rate_duty"] == pytest.approx(1 / 3, abs=0.01)
+    assert values["stop_us"] == pytest.approx(36.125, abs=0.01)
+
+
+def test_timeout_without_half_rate():
+    # One fall of PUMP_ALLOW is both ends of an empty half-rate phase.
+    values = timeout_figures(skip=0)
+    assert values["half_rate_duty"] == 0.0
+    assert values["half_rate_us"] == pytest.approx(values["stop_us"], abs=1e-6)
+    assert values["stop_us"] == pytest.approx(36.125, abs=0.01)
+    assert values["pump_stopped"] == 1
 
 
 @pytest.mark.parametrize("upper_share", [15 / 29, 14 / 29, 0.7, 0.3])
