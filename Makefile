@@ -64,14 +64,23 @@ rsm: kit
 	$(PYTHON) -m sizing run --out runs/rsm --jobs 3
 
 # TESTS
+# The configurations run two at a time, the longest first, and each report is
+# printed whole when its run ends. The others then run beside the sign-off
+# configuration's single-thread tail.
+CONFIGURATIONS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: signoff $(CONFIGURATIONS)
+
+signoff: signoff/hvgen.toml $(filter-out signoff/hvgen.toml,$(CONFIGURATIONS))
+
+$(CONFIGURATIONS):
+	signoff run $@
+
 test: all
 	$(PYTHON) -m pytest -q tests
 	@echo "PENDING (signoff/pending)"
 	@cat signoff/pending
-	for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml) continue ;; esac; \
-	  signoff run $$config || exit 1; \
-	done
+	$(MAKE) --no-print-directory --output-sync=target -j 2 signoff
 
 clean:
 	rm -rf build
