@@ -39,6 +39,20 @@ def run(command, log, env, minutes):
         fail(f"{command[0]} ended with status {code}, see {log}")
 
 
+# Variables by which a calling make hands its jobs and its jobserver down.
+MAKE_SETTINGS = ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES")
+
+
+def flow_environment(base, work):
+    # The stock flow's steps race under a parallel make (a missing
+    # 2_1_floorplan.sdc), so a make that runs the tests two at a time must
+    # not pass its jobs on. Yosys's abc hangs on a long TMPDIR where TERM is
+    # unset or dumb.
+    env = {name: value for name, value in base.items() if name not in MAKE_SETTINGS}
+    env.update(TMPDIR="/tmp", WORK_HOME=str(work), DESIGN_CONFIG=str(FLOW / "config.mk"))
+    return env
+
+
 def main():
     start = time.monotonic()
     for name in ("FLOW_HOME", "PDK_ROOT"):
@@ -59,8 +73,7 @@ def main():
     for part in ("logs", "objects", "reports", "results", "timing"):
         shutil.rmtree(work / part, ignore_errors=True)
 
-    # Yosys's abc hangs on a long TMPDIR where TERM is unset or dumb.
-    env = dict(os.environ, TMPDIR="/tmp", WORK_HOME=str(work), DESIGN_CONFIG=str(FLOW / "config.mk"))
+    env = flow_environment(os.environ, work)
 
     # FLOW
     run(["make", "-C", str(flow_home), "finish"], work / "flow.log", env, FLOW_MINUTES)
@@ -99,4 +112,5 @@ def main():
     return 0
 
 
-sys.exit(main())
+if __name__ == "__main__":
+    sys.exit(main())

@@ -114,6 +114,18 @@ def test_timing_empty_report_fails():
 
 # COMMAND
 
+def test_environment_drops_a_calling_make(tmp_path):
+    from flow.__main__ import flow_environment
+    base = {"PATH": "/usr/bin", "FLOW_HOME": "/flow", "MAKEFLAGS": "-j2 --jobserver-auth=fifo:/tmp/jobs",
+            "MFLAGS": "-j2", "MAKELEVEL": "1", "MAKEOVERRIDES": "${-*-command-variables-*-}", "TMPDIR": "/a/long/dir"}
+    env = flow_environment(base, tmp_path)
+    assert not {"MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES"} & set(env)
+    assert env["PATH"] == "/usr/bin" and env["FLOW_HOME"] == "/flow"
+    assert env["TMPDIR"] == "/tmp" and env["WORK_HOME"] == str(tmp_path)
+    assert env["DESIGN_CONFIG"].endswith("flow/config.mk")
+    assert base["MAKEFLAGS"].startswith("-j2")
+
+
 def test_command_without_flow_fails(tmp_path):
     env = {name: value for name, value in os.environ.items() if name != "FLOW_HOME"}
     env["SIGNOFF_DIR"] = str(tmp_path)
