@@ -324,8 +324,8 @@ The sequencer's RTL, its benches, the flow and the macro's top level were read a
    * - 42
      - In the timeout fault at fast_hot HV reached 11.08 V and stayed over 10.5 V for 61.8 us, over the discharge switch's drain-source rating, and a pump MIM capacitor held 6.61 V (CI run of 6784a16). The stress rows counted only the pump.
      - serious
-     - With no valid trip the sequencer stops the pump after 35 us (140 periods), above the latest valid first trip at 7.25 V (31 us at slow_cold) and under the 38.1 us at which the open-loop HV passed 10.5 V at fast_hot with the specification's load (timeout_fault bench by `signoff sim` on commit 82329f7), and turns the discharge on a period later. TIMEOUT still rises at 100 us. The timeout_fault bench runs at every corner and prints the discharge switch's drain-source voltage and the divider's MIM voltages too.
-     - timeout_fault bench at every corner, rows timeout_discharge_vds, timeout_divider_mim, timeout_mim, timeout_vds, timeout_vgs, timeout_vgd and timeout_body. In the CI run TIMEOUT rose 99.875 us into wake-up at every corner, HV peaked at 10.37 V at fast_hot, the divider's MIM capacitors at 4.64 V and the pump's drain-source voltages at 2.41 V. A pump MIM capacitor reached 6.20 V and stayed over 5.0 V for 16.2 us at fast_hot, against 80.4 us before. The pump's stage 3 and 4 MIM capacitors pass 5.0 V about 20 us into wake-up at fast_hot, before the latest valid trip, so no stop by time holds them, and timeout_mim stays in signoff/pending with its figures. With no load current and 8 pF HV passes 10.5 V 26.5 us into wake-up at fast_hot, before the stop (timeout_fault bench by `signoff sim` on commit 82329f7).
+     - With no valid trip the sequencer pumps in every other period from 35 us (140 periods), where the open-loop HV at fast_hot turns to settle under 10.5 V, stops the pump at 42.5 us (170 periods, row 47) and turns the discharge on a period later. TIMEOUT still rises at 100 us. The timeout_fault bench runs at every corner and prints the discharge switch's drain-source voltage and the divider's MIM voltages too.
+     - timeout_fault bench at every corner, rows timeout_discharge_vds, timeout_divider_mim, timeout_mim, timeout_vds, timeout_vgs, timeout_vgd and timeout_body. In the CI run TIMEOUT rose 99.875 us into wake-up at every corner, HV peaked at 10.37 V at fast_hot, the divider's MIM capacitors at 4.64 V and the pump's drain-source voltages at 2.45 V. A pump MIM capacitor reached 6.21 V and stayed over 5.0 V for 23.7 us at fast_hot, against 80.4 us before. The pump's stage 3 and 4 MIM capacitors pass 5.0 V about 20 us into wake-up at fast_hot, before the latest valid trip, so no stop by time holds them, and timeout_mim stays in signoff/pending with its figures. With no load current and 8 pF HV passes 10.5 V 26.5 us into wake-up at fast_hot, before the half rate (timeout_fault bench by `signoff sim` on commit 82329f7).
    * - 43
      - The level trim moves both ends of the minimum count's window: a trip with VREF at 0 V comes latest at 7.25 V, where the tap is the smallest share of HV, and the first valid trip earliest at 6.5 V.
      - moderate
@@ -346,3 +346,8 @@ The sequencer's RTL, its benches, the flow and the macro's top level were read a
      - moderate
      - Open. The macro's benches keep the switch's schematic until the model carries the rest of the transistors' power between and at the start of bursts.
      - model bench at fast_hot, CI run of f77bdb0, and signoff/pending.
+   * - 47
+     - At ss, 1.62 V, -20 C with low-value passives the 35 us stop preceded the first trip, so the macro never regulated.
+     - serious
+     - Pump at half rate from 35 us, stop at 42.5 us.
+     - hvgen_crossing rows function and hv_mean.

@@ -45,7 +45,7 @@ The clock gate takes CMP by a kit flop on the falling edge of CLK, ahead of the 
 
 ## Results
 
-The figures below come from the whole run of `signoff run signoff/hvgen.toml` that the CI script made on a clean clone of commit dd7ad3c (1384 s in all), at the corners tt (1.8 V, 25 C), slow_cold (ss, 1.62 V, -20 C) and fast_hot (ff, 1.98 V, 85 C). The source column says what gave each figure. Every bench marked extracted simulated the pump's extracted layout (Magic, capacitance only), in the mismatch run too, as the netlists in the run folders show, with the other blocks as schematic netlists with estimated wire loads. signoff's own table (values.csv) labels the deck benches' figures as schematic all the same. Model is the real-number model in Icarus, RTL the sequencer alone, and flow the sequencer after the OpenROAD flow. Worst is the worst corner, and a row judged at one corner only says so in the where column. A row judged at a TRIM code names it there (01 is 7.25 V, 10 is 6.5 V and 11 is 6.75 V), and every other row runs at code 00. A mismatch row is the worst of ten fixed-seed samples at tt.
+The figures below come from the whole run of `signoff run signoff/hvgen.toml` that the CI script made on a clean clone of commit d997090 (1657 s in all), at the corners tt (1.8 V, 25 C), slow_cold (ss, 1.62 V, -20 C) and fast_hot (ff, 1.98 V, 85 C). The source column says what gave each figure. Every bench marked extracted simulated the pump's extracted layout (Magic, capacitance only), in the mismatch run too, as the netlists in the run folders show, with the other blocks as schematic netlists with estimated wire loads. signoff's own table (values.csv) labels the deck benches' figures as schematic all the same. Model is the real-number model in Icarus, RTL the sequencer alone, and flow the sequencer after the OpenROAD flow. Worst is the worst corner, and a row judged at one corner only says so in the where column. A row judged at a TRIM code names it there (01 is 7.25 V, 10 is 6.5 V and 11 is 6.75 V), and every other row runs at code 00. A mismatch row is the worst of ten fixed-seed samples at tt.
 
 | row | limit | worst | where | source | status |
 |---|---|---|---|---|---|
@@ -64,10 +64,10 @@ The figures below come from the whole run of `signoff run signoff/hvgen.toml` th
 | logic_bench | at most 0 | 0 | no corner | model | met |
 | logic_reset | at most 0 | 0 | no corner | RTL | met |
 | flow_route | at most 0 | 0 | no corner | flow | met |
-| flow_setup_slow | at least 0 ns | 9.059 ns | no corner | flow | met |
-| flow_hold_slow | at least 0 ns | 0.7671 ns | no corner | flow | met |
-| flow_setup_fast | at least 0 ns | 9.747 ns | no corner | flow | met |
-| flow_hold_fast | at least 0 ns | 0.1976 ns | no corner | flow | met |
+| flow_setup_slow | at least 0 ns | 9.058 ns | no corner | flow | met |
+| flow_hold_slow | at least 0 ns | 0.7758 ns | no corner | flow | met |
+| flow_setup_fast | at least 0 ns | 9.745 ns | no corner | flow | met |
+| flow_hold_fast | at least 0 ns | 0.2001 ns | no corner | flow | met |
 | logic_reset_values | at most 0 | 0 | no corner | RTL | met |
 | hv_reset | -0.1 to 0.1 V | 3.709e-07 V | fast_hot | extracted | met |
 | mim_stress | at most 5 V | 4.486 V | fast_hot | extracted | met |
@@ -109,14 +109,14 @@ The figures below come from the whole run of `signoff run signoff/hvgen.toml` th
 | gate_settle_added | -20 to 20 ps | 0.6428 ps | fast_hot | extracted | met |
 | timeout_time | 99.75 to 100.25 us | 99.87 us | slow_cold | extracted | met |
 | timeout_stop | at least 1 | 1 | tt | extracted | met |
-| timeout_discharge | at most 5 us | 1.009 us | slow_cold | extracted | met |
+| timeout_discharge | at most 5 us | 1.025 us | slow_cold | extracted | met |
 | timeout_discharge_vds | at most 10.5 V | 10.37 V | fast_hot | extracted | met |
 | timeout_divider_mim | at most 5 V | 4.637 V | fast_hot | extracted | met |
-| timeout_mim | at most 5 V | 6.202 V | fast_hot | extracted | missed, pending |
-| timeout_vds | at most 10.5 V | 2.407 V | fast_hot | extracted | met |
-| timeout_vgs | at most 5.5 V | 3.424 V | fast_hot | extracted | met |
-| timeout_vgd | at most 5.5 V | 3.352 V | fast_hot | extracted | met |
-| timeout_body | at most 5.5 V | 1.806 V | fast_hot | extracted | met |
+| timeout_mim | at most 5 V | 6.213 V | fast_hot | extracted | missed, pending |
+| timeout_vds | at most 10.5 V | 2.448 V | fast_hot | extracted | met |
+| timeout_vgs | at most 5.5 V | 3.433 V | fast_hot | extracted | met |
+| timeout_vgd | at most 5.5 V | 3.363 V | fast_hot | extracted | met |
+| timeout_body | at most 5.5 V | 1.809 V | fast_hot | extracted | met |
 | early_trip_fault | at most 5 us | 4.375 us | fast_hot only | extracted | met |
 | early_trip_count | at most 10.5 us | 10.13 us | slow_cold | extracted | met |
 | early_trip_hv_ok | at least 1 | 1 | tt | extracted | met |
@@ -133,13 +133,15 @@ The figures below come from the whole run of `signoff run signoff/hvgen.toml` th
 | model_power | -10 to 10 % | -9.931 % | fast_hot | model against extracted | met |
 | model_ripple | -25 to 25 % | -13.2 % | slow_cold | model against extracted | met |
 
-The rows from hv_reset on are the project's own. The pump's own configuration, `signoff run signoff/hv_pump.toml`, passes DRC, LVS and extraction of the drawn pump, its open-loop row (9.11 V at 1.25 uA at slow_cold against 7.94 V), the same without the MIM overlap (9.06 V) and the clock-load row (4.66 %), SIGNOFF PASS in the same CI run, with its three planted layout faults caught. The whole configuration ends SIGNOFF OPEN, since reverse_charge and timeout_mim are missed. reverse_charge is out of reach after three recorded attempts (runs/reverse_charge), and it, timeout_mim and the other open items are listed in signoff/pending with their reasons and best figures. Five more planted faults are caught in the same run: crossed_feedback (clock driver, by clock_dead_time), narrow_reference_input (comparator, by comparator_below, and it moves the model's threshold), synchronous_clear and broken_arming (sequencer, by logic_bench) and direct_comparator (clock gate, by gate_settle_added).
+The rows from hv_reset on are the project's own. The pump's own configuration, `signoff run signoff/hv_pump.toml`, passes DRC, LVS and extraction of the drawn pump, its open-loop row (9.11 V at 1.25 uA at slow_cold against 7.94 V), the same without the MIM overlap (9.06 V) and the clock-load row (4.66 %), SIGNOFF PASS in the same CI run, with its three planted layout faults caught. The whole configuration ends SIGNOFF OPEN, since reverse_charge and timeout_mim are missed. reverse_charge is out of reach after three recorded attempts (runs/reverse_charge), and it, timeout_mim and the other open items are listed in signoff/pending with their reasons and best figures. Six more planted faults are caught in the same run: crossed_feedback (clock driver, by clock_dead_time), narrow_reference_input (comparator, by comparator_below, and it moves the model's threshold), synchronous_clear, broken_arming and full_rate_wake (sequencer, by logic_bench) and direct_comparator (clock gate, by gate_settle_added).
 
-The branches of the pump stay within 0.57 mV of each other from a symmetric start and from every node a 1 V above or below its partner (branch_balance). The clock gate gives the clock driver only whole pulses with CMP's edges stepped across every edge of CLK (gate_window, shortest pulse 99.03 % of the half period, no overlap of the phases). The minimum count of 42 clock periods lies between the TIMEOUT with VREF at 0 V (10.37 us at code 01 and slow_cold) and the first valid trip with 8 pF and no load (11.05 us at code 10 and fast_hot). In the same CI run the open_loop bench gives an efficiency of 49.4 % at slow_cold with HV held at 7.0 V (output power over supply power of clock driver and pump). With no valid trip the sequencer stops the pump 35 us into wake-up and discharges HV a period later. HV then peaks at 10.37 V at fast_hot, but a pump MIM capacitor still holds more than 5.0 V for 16.2 us (timeout_fault bench), and while HV falls a p-well stands up to 1.42 V above its deep n-well. The datasheet (doc/datasheet.md) states these and the other known limits.
+The branches of the pump stay within 0.57 mV of each other from a symmetric start and from every node a 1 V above or below its partner (branch_balance). The clock gate gives the clock driver only whole pulses with CMP's edges stepped across every edge of CLK (gate_window, shortest pulse 99.03 % of the half period, no overlap of the phases). The minimum count of 42 clock periods lies between the TIMEOUT with VREF at 0 V (10.37 us at code 01 and slow_cold) and the first valid trip with 8 pF and no load (11.05 us at code 10 and fast_hot). In the same CI run the open_loop bench gives an efficiency of 49.4 % at slow_cold with HV held at 7.0 V (output power over supply power of clock driver and pump). With no valid trip the sequencer pumps in every other period from 35 us into wake-up, stops the pump at 42.5 us and discharges HV a period later. HV then peaks at 10.37 V at fast_hot, but a pump MIM capacitor still holds more than 5.0 V for 23.7 us (timeout_fault bench), and while HV falls a p-well stands up to 1.75 V above its deep n-well (slow_cold). The datasheet (doc/datasheet.md) states these and the other known limits.
+
+The configuration signoff/hvgen_crossing.toml runs the cycle bench at the crossing slow_cold_passives_low (ss, 1.62 V, -20 C, resistors and capacitors low), where the pump is slowest to its first trip, since it pairs the slow_cold transistors with low-value MIM capacitors. EN stays high to 60 us there, so that the 20 us window closes before the disable. In the same CI run the macro regulated there with HV_OK 39.5 us after EN, a mean of 6.994 V, a wake-up of 34.0 us and 121.6 mV of ripple, against the limits of the specification's rows. At 7.25 V its first trip comes after the pump's stop, with HV at 7.13 V, so that row is listed in signoff/pending and the configuration ends SIGNOFF OPEN.
 
 ## Level trim
 
-TRIM1 and TRIM0 set HV to 7.0 + 0.25 x TRIM V, TRIM read as a signed two-bit number (00 7.0 V, 01 7.25 V, 10 6.5 V, 11 6.75 V). The sequencer holds the code present at the synchronised rise of EN and drives three thermometer lines, RAISE1 to RAISE3, each of which shorts one resistor segment at the ground end of the divider's lower leg and switches in one segment of its lower capacitor, so the capacitive ratio follows the resistive one at every code. In the CI run the regulated mean at tt lay 23 to 33 mV above each code's level, and at 7.25 V every row of the cycle bench held at every corner (mean 7.307 V, wake-up 28.8 us and ripple 130 mV at slow_cold, largest pump MIM voltage 4.62 V at fast_hot). The divider's static ratio error stayed within 0.165 % and its ramp error within 27.5 mV at every code and corner. The datasheet, Level trim, has the table.
+TRIM1 and TRIM0 set HV to 7.0 + 0.25 x TRIM V, TRIM read as a signed two-bit number (00 7.0 V, 01 7.25 V, 10 6.5 V, 11 6.75 V). The sequencer holds the code present at the synchronised rise of EN and drives three thermometer lines, RAISE1 to RAISE3, each of which shorts one resistor segment at the ground end of the divider's lower leg and switches in one segment of its lower capacitor, so the capacitive ratio follows the resistive one at every code. In the CI run the regulated mean at tt lay 23 to 33 mV above each code's level, and at 7.25 V every row of the cycle bench held at every corner (mean 7.307 V, wake-up 28.8 us and ripple 130 mV at slow_cold, largest pump MIM voltage 4.62 V at fast_hot). The divider's static ratio error stayed within 0.165 % and its ramp error within 27.5 mV at every code and corner. At the crossing slow_cold_passives_low 7.25 V fails, since the first trip comes after the pump's stop. The datasheet, Level trim, has the table.
 
 ## Model
 
@@ -151,9 +153,9 @@ In the CI run the model's regulated mean lies 0.026 V (tt), 0.062 V (slow_cold) 
 
 ## Sequencer
 
-rtl/hv_seq.sv has a self-checking bench around the model (tb/hv_seq_bench.sv) and a reset test (tb/hv_seq_reset.sv), both in Icarus and run by `python3 -m measure.logic bench` and `reset`. The bench drives three copies of the model: one regulates, one has a comparator that never trips and one a comparator that reads high from its enable on. It covers enable and regulation, EN and RST_N low in each state and with the clock held high and low, short EN pulses, EN low for 50 ns inside a pump pulse, VREF at 0 V, the arming rule, the pump's stop and the timeout, TIMEOUT held through the disable, the capture of the level code and regulation at 6.5 and 7.25 V. In the CI run the bench made 687 checks with no failure. The reset test holds RST_N low and releases it with EN, CMP, TRIM and the clock in each of 48 states, and in the CI run it found no unknown output in 3456 checks and no wrong reset value in 576 checks.
+rtl/hv_seq.sv has a self-checking bench around the model (tb/hv_seq_bench.sv) and a reset test (tb/hv_seq_reset.sv), both in Icarus and run by `python3 -m measure.logic bench` and `reset`. The bench drives three copies of the model: one regulates, one has a comparator that never trips and one a comparator that reads high from its enable on. It covers enable and regulation, EN and RST_N low in each state and with the clock held high and low, short EN pulses, EN low for 50 ns inside a pump pulse, VREF at 0 V, the arming rule, the pump's half rate and stop and the timeout, TIMEOUT held through the disable, the capture of the level code and regulation at 6.5 and 7.25 V. In the CI run the bench made 690 checks with no failure. The reset test holds RST_N low and releases it with EN, CMP, TRIM and the clock in each of 48 states, and in the CI run it found no unknown output in 3456 checks and no wrong reset value in 576 checks.
 
-The sequencer goes through the kit's stock OpenROAD flow on sky130hd with `python3 -m flow`, in the run folder or in build/flow. The flow repairs timing at the ss_n40C_1v60 and ff_n40C_1v95 libraries. A separate OpenROAD session then times the routed layout with its extracted parasitics, one library at a time, with 5 % derates. The script prints the detailed router's violation count and the worst setup and hold slack at each library, and exits non-zero on any missing or unreadable report. The constraints (flow/hv_seq.sdc) bound EN, RST_N, CMP and TRIM by maximum delays, since they are asynchronous clears, a synchronised input and a static setting, and budget PUMP_ENABLE, launched on the falling edge, for the clock gate's latch. The gate's cells lie outside the sequencer, so the flow does not time them (design review, row 41). In the CI run the router left no violation, and the worst slacks were 9.06 ns setup and 0.77 ns hold at the slow library, 9.75 ns setup and 0.20 ns hold at the fast one.
+The sequencer goes through the kit's stock OpenROAD flow on sky130hd with `python3 -m flow`, in the run folder or in build/flow. The flow repairs timing at the ss_n40C_1v60 and ff_n40C_1v95 libraries. A separate OpenROAD session then times the routed layout with its extracted parasitics, one library at a time, with 5 % derates. The script prints the detailed router's violation count and the worst setup and hold slack at each library, and exits non-zero on any missing or unreadable report. The constraints (flow/hv_seq.sdc) bound EN, RST_N, CMP and TRIM by maximum delays, since they are asynchronous clears, a synchronised input and a static setting, and budget PUMP_ENABLE, launched on the falling edge, for the clock gate's latch. The gate's cells lie outside the sequencer, so the flow does not time them (design review, row 41). In the CI run the router left no violation, and the worst slacks were 9.06 ns setup and 0.78 ns hold at the slow library, 9.75 ns setup and 0.20 ns hold at the fast one.
 
 ## Layout
 
@@ -181,11 +183,11 @@ The main job runs the whole macro at the typical corner and prints its figures:
 
     make cycle
 
-The tests run pytest, then `signoff run` on each configuration in signoff/, and print the pending list:
+The tests run pytest, print the pending list and then run `signoff run` on each configuration in signoff/, two at a time:
 
     make test
 
-Both need ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Magic, KLayout, Yosys, OpenROAD with its stock flow under `FLOW_HOME`, the SKY130 kit under `PDK_ROOT`, Python 3 with numpy, scipy and pytest, and the sign-off command `signoff`. The project needs `signoff`, which judges every row of the specification. Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list in signoff/pending. The CI script, which installs what it needs, builds the netlists, the sequencer and the layouts, and then runs `make test`, took 1384 s on a clean clone of commit dd7ad3c.
+Both need ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Magic, KLayout, Yosys, OpenROAD with its stock flow under `FLOW_HOME`, the SKY130 kit under `PDK_ROOT`, Python 3 with numpy, scipy and pytest, and the sign-off command `signoff`. The project needs `signoff`, which judges every row of the specification. Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list in signoff/pending. The CI script, which installs what it needs, builds the netlists, the sequencer and the layouts, and then runs `make test`, took 1657 s on a clean clone of commit d997090.
 
 Other targets, none of them part of the tests:
 

@@ -44,7 +44,7 @@ After EN rises, two synchroniser flops and the state register take three rising 
 
 EN or RST_N low clears the sequencer's state at once, clears PUMP_ALLOW, which cuts the pump clock after the gate even with CLK held high, and turns the discharge switch on. PUMP_ALLOW is set again only on a falling clock edge after the synchroniser, so an EN glitch cannot restart the pump while it discharges. HV_OK clears on disable. TIMEOUT does not, so a controller that drops EN first still reads the cause.
 
-A trip within the minimum count raises TIMEOUT and discharges HV. This catches a missing reference, with which the comparator trips once the tap passes the threshold of its input device (HV between 2.1 and 3.0 V). With no trip at all the sequencer stops the pump 35 us (140 periods) into wake-up, turns the discharge on a period later and raises TIMEOUT 100 us into wake-up. TIMEOUT rises one clock period after the sequencer enters its fault state, and is held until the second clock edge after EN rises again, or until RST_N falls.
+A trip within the minimum count raises TIMEOUT and discharges HV. This catches a missing reference, with which the comparator trips once the tap passes the threshold of its input device (HV between 2.1 and 3.0 V). With no trip at all the sequencer lets the pump run in every other period from 35 us (140 periods) into wake-up and stops it at 42.5 us (170 periods), turns the discharge on a period later and raises TIMEOUT 100 us into wake-up. At half rate the open-loop HV at fast_hot settles under its value at 35 us, while a slow pump still climbs to its first trip. TIMEOUT rises one clock period after the sequencer enters its fault state, and is held until the second clock edge after EN rises again, or until RST_N falls.
 
 The sequencer counts clock periods, so its times follow the clock, which must run whenever EN is high. With the clock held and EN high the sequencer waits and no timeout comes. The counts are:
 
@@ -52,8 +52,11 @@ The sequencer counts clock periods, so its times follow the clock, which must ru
 |---|---|---|---|
 | first pump pulse after EN | 3 to 4 | 0.75 to 1.0 us | |
 | minimum count, from the state's wake-up edge | 42 | 10.5 us | -3.5 to +10 % (the latest CMP rise with VREF at 0 V, 9.65 us into wake-up at code 01 and slow_cold, and the earliest valid one, 11.05 us at code 10 and fast_hot) |
-| pump stop without a valid trip | 140 | 35 us | -12 to +9 % (the latest valid first trip at 7.25 V, about 30.4 us, and the 10.5 V crossing at fast_hot, 38.1 us) |
+| half rate without a valid trip | 140 | 35 us | -13 to +7 % (the latest valid first trip at a sign-off corner, about 30.4 us at 7.25 V and slow_cold, and the open-loop HV's 10.5 V crossing at fast_hot at full rate, 37.4 us) |
+| pump stop without a valid trip | 170 | 42.5 us | -10 to +9 % (the latest valid first trip, 38.1 us at slow_cold_passives_low, and a pump MIM capacitor at 5.0 V in the timeout fault at slow_cold, about 46.4 us) |
 | TIMEOUT, from the start of wake-up | 399.5 | 99.875 us | -0.13 to +0.38 % for the row's one period of 100 us |
+
+The first trip at slow_cold_passives_low comes from the CI run named in the results table. The two other ends of the half rate's and the stop's windows come from timeout_fault runs of copies of the sequencer with a later stop (`signoff sim` on the working tree before the half rate).
 
 ## Level trim
 
@@ -82,12 +85,13 @@ The figures below come from the CI run named in the results table. The regulated
 | divider ratio error across mismatch | 0.264 % | | 0.281 % | 0.297 % |
 | latest CMP rise with VREF at 0 V | | | 9.28 us, slow_cold | 9.65 us, slow_cold |
 | earliest valid first trip, 8 pF, no load | 11.05 us, fast_hot | | 12.17 us, fast_hot | |
+| regulated mean at slow_cold_passives_low | | | 6.994 V | fails, no trip before the stop |
 
-Every row at 7.25 V holds at every corner, and the divider's rows hold at every code and corner. The empty cells were not run.
+Every row at 7.25 V holds at every corner, and the divider's rows hold at every code and corner. At the crossing slow_cold_passives_low (ss, 1.62 V, -20 C, resistors and capacitors low), which the sign-off corners leave out, 7.25 V fails: the first trip comes after the pump's stop 42.5 us into wake-up, with HV at 7.13 V, so the sequencer discharges HV and raises TIMEOUT (configuration hvgen_crossing). The empty cells were not run.
 
 ## Specification and results
 
-The figures come from the whole sign-off run (`signoff run signoff/hvgen.toml`) that the CI script made on a clean clone of commit dd7ad3c, at tt (1.8 V, 25 C), slow_cold (ss, 1.62 V, -20 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 85 C, low). Worst is the worst corner, and a row judged at one corner only says so in the where column. A row judged at a TRIM code names it in the where column, and every other row runs at code 00. A mismatch row is the worst of ten fixed-seed samples at tt. The rows from hv_reset on are the project's own.
+The figures come from the whole sign-off run (`signoff run signoff/hvgen.toml`) that the CI script made on a clean clone of commit d997090, at tt (1.8 V, 25 C), slow_cold (ss, 1.62 V, -20 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 85 C, low). Worst is the worst corner, and a row judged at one corner only says so in the where column. A row judged at a TRIM code names it in the where column, and every other row runs at code 00. A mismatch row is the worst of ten fixed-seed samples at tt. The rows from hv_reset on are the project's own.
 
 | row | limit | worst | where | source | status |
 |---|---|---|---|---|---|
@@ -106,10 +110,10 @@ The figures come from the whole sign-off run (`signoff run signoff/hvgen.toml`) 
 | logic_bench | at most 0 | 0 | no corner | model | met |
 | logic_reset | at most 0 | 0 | no corner | RTL | met |
 | flow_route | at most 0 | 0 | no corner | flow | met |
-| flow_setup_slow | at least 0 ns | 9.059 ns | no corner | flow | met |
-| flow_hold_slow | at least 0 ns | 0.7671 ns | no corner | flow | met |
-| flow_setup_fast | at least 0 ns | 9.747 ns | no corner | flow | met |
-| flow_hold_fast | at least 0 ns | 0.1976 ns | no corner | flow | met |
+| flow_setup_slow | at least 0 ns | 9.058 ns | no corner | flow | met |
+| flow_hold_slow | at least 0 ns | 0.7758 ns | no corner | flow | met |
+| flow_setup_fast | at least 0 ns | 9.745 ns | no corner | flow | met |
+| flow_hold_fast | at least 0 ns | 0.2001 ns | no corner | flow | met |
 | logic_reset_values | at most 0 | 0 | no corner | RTL | met |
 | hv_reset | -0.1 to 0.1 V | 3.709e-07 V | fast_hot | extracted | met |
 | mim_stress | at most 5 V | 4.486 V | fast_hot | extracted | met |
@@ -151,14 +155,14 @@ The figures come from the whole sign-off run (`signoff run signoff/hvgen.toml`) 
 | gate_settle_added | -20 to 20 ps | 0.6428 ps | fast_hot | extracted | met |
 | timeout_time | 99.75 to 100.25 us | 99.87 us | slow_cold | extracted | met |
 | timeout_stop | at least 1 | 1 | tt | extracted | met |
-| timeout_discharge | at most 5 us | 1.009 us | slow_cold | extracted | met |
+| timeout_discharge | at most 5 us | 1.025 us | slow_cold | extracted | met |
 | timeout_discharge_vds | at most 10.5 V | 10.37 V | fast_hot | extracted | met |
 | timeout_divider_mim | at most 5 V | 4.637 V | fast_hot | extracted | met |
-| timeout_mim | at most 5 V | 6.202 V | fast_hot | extracted | missed, pending |
-| timeout_vds | at most 10.5 V | 2.407 V | fast_hot | extracted | met |
-| timeout_vgs | at most 5.5 V | 3.424 V | fast_hot | extracted | met |
-| timeout_vgd | at most 5.5 V | 3.352 V | fast_hot | extracted | met |
-| timeout_body | at most 5.5 V | 1.806 V | fast_hot | extracted | met |
+| timeout_mim | at most 5 V | 6.213 V | fast_hot | extracted | missed, pending |
+| timeout_vds | at most 10.5 V | 2.448 V | fast_hot | extracted | met |
+| timeout_vgs | at most 5.5 V | 3.433 V | fast_hot | extracted | met |
+| timeout_vgd | at most 5.5 V | 3.363 V | fast_hot | extracted | met |
+| timeout_body | at most 5.5 V | 1.809 V | fast_hot | extracted | met |
 | early_trip_fault | at most 5 us | 4.375 us | fast_hot only | extracted | met |
 | early_trip_count | at most 10.5 us | 10.13 us | slow_cold | extracted | met |
 | early_trip_hv_ok | at least 1 | 1 | tt | extracted | met |
@@ -181,6 +185,16 @@ The source column says what gave each figure:
 - **schematic** is a block bench on its schematic netlist.
 - **model** is the real-number model in Icarus with the sequencer's RTL.
 - **flow** is the sequencer after the stock OpenROAD flow on sky130_fd_sc_hd, timed with its extracted parasitics.
+
+The configuration hvgen_crossing (`signoff run signoff/hvgen_crossing.toml`, same CI run) holds the cycle bench at the crossing slow_cold_passives_low (ss, 1.62 V, -20 C, resistors and capacitors low) to the limits of the specification's rows. It pairs slow transistors with low-value MIM capacitors, so the pump is slowest to its first trip there. EN stays high to 60 us, so that the window closes before the disable.
+
+| row | limit | figure | source | status |
+|---|---|---|---|---|
+| function | at least 1 | 1 | extracted | met |
+| hv_mean | 6.7 to 7.3 V | 6.994 V | extracted | met |
+| wakeup | at most 40 us | 34.02 us | extracted | met |
+| ripple | at most 300 mV | 121.6 mV | extracted | met |
+| level_high_regulating | at least 1 | none, no trip before the stop | extracted | missed, pending |
 
 ## Curves
 
@@ -257,23 +271,23 @@ The model's records (make model_records, runs/model, commit 6784a16, before the 
 
 ## Known limits
 
-- **Exposure in the timeout fault.** With no valid trip (a dead comparator, or VREF above the tap's range) the pump runs open loop until the sequencer stops it 35 us into wake-up and discharges HV a period later. In the CI run's timeout_fault bench HV peaked at 10.37 V at fast_hot (9.57 V at tt, 8.03 V at slow_cold), under the discharge switch's 10.5 V, the divider's MIM capacitors held at most 4.64 V, and no pump device saw more than 2.41 V from drain to source. A pump MIM capacitor still reached 6.20 V and stayed over its 5.0 V rating for 16.2 us at fast_hot (5.70 V and 10.8 us at tt, 4.78 V at slow_cold), against 6.61 V for 80.4 us in the CI run of 6784a16, before the stop existed. The pump's stage 3 and 4 MIM capacitors are single devices, and the one of stage 4 holds about 0.6 of HV, so they pass 5.0 V once HV passes about 8 V, about 20 us into wake-up at fast_hot. The latest valid first trip at 7.25 V comes about 31 us into wake-up at slow_cold, so a stop by time alone cannot hold them, and the row timeout_mim stays in signoff/pending. With no load current and 8 pF, HV passes 10.5 V 26.5 us into wake-up at fast_hot, before the stop (timeout_fault bench by `signoff sim` on commit 82329f7, before the stop existed). A user that can detect a missing trip sooner should drop EN.
-- **Load and the pump's stop.** The stop at 35 us lies 3 to 4 us above the latest valid first trip at 7.25 V with 1 uA and 10 pF at slow_cold (HV_OK 31.75 us after EN, cycle bench at code 01). A heavier load at 7.25 V and slow_cold can reach the stop before its first trip, and the sequencer then discharges HV and raises TIMEOUT.
+- **Exposure in the timeout fault.** With no valid trip (a dead comparator, or VREF above the tap's range) the pump runs open loop, in every other period from 35 us into wake-up, until the sequencer stops it at 42.5 us and discharges HV a period later. In the CI run's timeout_fault bench HV peaked at 10.37 V at fast_hot (9.57 V at tt, 8.26 V at slow_cold), under the discharge switch's 10.5 V, the divider's MIM capacitors held at most 4.64 V, and no pump device saw more than 2.45 V from drain to source. A pump MIM capacitor still reached 6.21 V and stayed over its 5.0 V rating for 23.7 us at fast_hot (5.73 V and 18.3 us at tt, 4.94 V at slow_cold), against 6.61 V for 80.4 us in the CI run of 6784a16, before any stop existed. The pump's stage 3 and 4 MIM capacitors are single devices, and the one of stage 4 holds about 0.6 of HV, so they pass 5.0 V once HV passes about 8 V, about 20 us into wake-up at fast_hot. The latest valid first trip comes 38.1 us into wake-up at slow_cold_passives_low, so a stop by time alone cannot hold them, and the row timeout_mim stays in signoff/pending. With no load current and 8 pF, HV passes 10.5 V 26.5 us into wake-up at fast_hot, before the half rate (timeout_fault bench by `signoff sim` on commit 82329f7, before any stop existed). A user that can detect a missing trip sooner should drop EN.
+- **Load and the pump's stop.** The stop at 42.5 us lies 4.4 us above the first trip at 7.0 V with 1 uA and 10 pF at slow_cold_passives_low (38.1 us into wake-up), and at that crossing the first trip at 7.25 V comes after the stop. A heavier load, or 7.25 V, at slow transistors, 1.62 V and -20 C can reach the stop before its first trip, and the sequencer then discharges HV and raises TIMEOUT.
 - **TIMEOUT in its first period.** TIMEOUT rises one clock period after the sequencer enters its fault state. If EN falls inside that period, the pump is stopped and discharged but TIMEOUT stays low.
 - **Floating capacitor plates.** An off segment of the divider's lower capacitor has its bottom plate floating near the tap's 1.2 V in regulation. Switching it on while HV is up would pull the tap about 44 mV low for about 100 us, which the sequencer avoids by changing the code only at an enable, when HV is discharged. After a long hold the plate leaks toward 0 V, and a discharge then pushes it below ground into its switch's drain junction. Neither case was simulated.
 - **Drawn blocks not yet in the macro's benches.** The drawn comparator decides a 10 mV overdrive in 85.0, 117.7 and 56.0 ns at tt, slow_cold and fast_hot, against 46.7, 60.4 and 33.9 ns on its schematic and the comparator_delay row's 100 ns, because its output node carries 5.2 fF of wiring at about 5 ns a fF. The drawn clock driver's dead time is about twice its schematic's (1.42 against 0.65 ns at tt into the same load), mostly from the wiring on its two feedback delay nodes, and with it in the macro's benches the model's power at fast_hot came 11.1 % under the transistors'. With the drawn discharge switch alone in the macro's benches (CI run of f77bdb0) every row held but model_power, at -11.1 % at fast_hot, where the transistors' power over whole skip cycles moved from 27.16 to 27.53 uW and the model's stayed at 24.47 uW. The three run as schematics in the macro's benches until they are mended and the model's power has more margin (signoff/pending).
-- **Forward bias in a fast discharge.** Every stage of the pump sits in a p-well on its input over a deep n-well on its output, and the stage 6 PMOS drains sit in an n-well on HV. When the discharge switch pulls HV down, the stage nodes follow more slowly through the output switches and the ladder capacitors, so these junctions go forward. The timeout_fault bench prints the largest forward bias of each junction from the timeout to the end of its run, and the cycle bench from EN falling to the end of its run. The table gives the CI run's figures. A negative figure is a junction that stayed reverse biased. The extraction carries the well junctions as fixed capacitances, so the simulation shows no current through them. In silicon the forward junctions would conduct, carry part of the stage charge into HV and inject into the substrate, which a design that discharges faster than it must would make worse. The kit's PMOS model does carry the drain junctions, so the stage 6 drains conducted in the runs. A DC sweep of one stage 6 output switch alone at fast_hot, outside any make target, gave 1.8 mA at 1.2 V of forward bias. The discharge row allows 5 us, and HV falls in 0.43 to 0.82 us, so a slower discharge or one that also pulls the stage nodes down would relieve it. We have not built either.
+- **Forward bias in a fast discharge.** Every stage of the pump sits in a p-well on its input over a deep n-well on its output, and the stage 6 PMOS drains sit in an n-well on HV. When the discharge switch pulls HV down, the stage nodes follow more slowly through the output switches and the ladder capacitors, so these junctions go forward. The timeout_fault bench prints the largest forward bias of each junction from the pump's stop to the end of its run, and the cycle bench from EN falling to the end of its run. The table gives the CI run's figures. A negative figure is a junction that stayed reverse biased. The extraction carries the well junctions as fixed capacitances, so the simulation shows no current through them. In silicon the forward junctions would conduct, carry part of the stage charge into HV and inject into the substrate, which a design that discharges faster than it must would make worse. The kit's PMOS model does carry the drain junctions, so the stage 6 drains conducted in the runs. A DC sweep of one stage 6 output switch alone at fast_hot, outside any make target, gave 1.8 mA at 1.2 V of forward bias. The discharge row allows 5 us, and HV falls in 0.43 to 0.82 us, so a slower discharge or one that also pulls the stage nodes down would relieve it. We have not built either.
 
 | junction | anode over cathode | timeout, fast_hot | disable, tt | disable, slow_cold | disable, fast_hot |
 |---|---|---|---|---|---|
-| stage 1 well | VDD over s1 | -1.14 V | -0.72 V | -0.80 V | -0.62 V |
-| stage 2 well | s1 over s2 | 0.37 V | 0.16 V | -0.15 V | 0.32 V |
-| stage 3 well | s2 over s3 | 0.81 V | 0.00 V | 0.01 V | 0.24 V |
+| stage 1 well | VDD over s1 | -0.65 V | -0.72 V | -0.80 V | -0.62 V |
+| stage 2 well | s1 over s2 | 0.78 V | 0.16 V | -0.15 V | 0.32 V |
+| stage 3 well | s2 over s3 | 0.77 V | 0.00 V | 0.01 V | 0.24 V |
 | stage 4 well | s3 over s4 | 1.28 V | 0.94 V | 0.73 V | 1.06 V |
 | stage 5 well | s4 over s5 | 0.92 V | 1.00 V | 1.05 V | 0.91 V |
 | stage 6 well | s5 over HV | 1.42 V | 1.61 V | 1.75 V | 1.41 V |
-| stage 6 PMOS drain, branch a | a6 over HV | 1.16 V | 0.96 V | 1.02 V | 0.87 V |
-| stage 6 PMOS drain, branch b | b6 over HV | 0.94 V | 0.96 V | 1.02 V | 0.87 V |
+| stage 6 PMOS drain, branch a | a6 over HV | 0.92 V | 0.96 V | 1.02 V | 0.87 V |
+| stage 6 PMOS drain, branch b | b6 over HV | 0.89 V | 0.96 V | 1.02 V | 0.87 V |
 
 - **Minimum count.** The first valid trip must come after the minimum count of 42 clock periods, and a trip before it raises TIMEOUT. A CMP rise less than 40 periods (10.0 us) after wake-up starts falls inside the count, since CMP is sampled on a falling edge and acted on a rising edge later. The level trim moves both ends of the window. In the CI run a missing reference (VREF at 0 V) made CMP rise at most 9.65 us into wake-up (code 01, slow_cold), and raised TIMEOUT 10.37 us into wake-up, and with 8 pF on HV and no load current the first valid trip came 11.05 us into wake-up at the earliest (code 10, fast_hot). The count sits between the two at every code, and the clock may run from 3.5 % fast to 10 % slow before one end crosses it. Less load capacitance brings the first trip earlier, so HV needs 8 pF or more.
 - **Resistor temperature coefficient.** The kit models the body of res_xhigh_po as a resistor whose value depends on its voltage, and ngspice drops the temperature coefficient of such a resistor. The divider ratio does not depend on it, since both legs are the same material, but the comparator's bias resistor keeps its 25 C value at -20 and 85 C. The crossings run (runs/crossings) lengthened that resistor by the kit's coefficients (by 12 % at slow_cold and by -13 % at fast_hot) and every comparator row held, with the delay at 64.5 ns at slow_cold.
