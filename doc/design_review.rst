@@ -351,3 +351,8 @@ The sequencer's RTL, its benches, the flow and the macro's top level were read a
      - serious
      - Pump at half rate from 35 us, stop at 42.5 us.
      - hvgen_crossing rows function and hv_mean.
+   * - 48
+     - The documented ripple came from the comparator's schematic, but the drawn comparator trips later and lets one more pulse pass in some skip cycles.
+     - moderate
+     - The documents say so beside each ripple figure.
+     - None, documents only.

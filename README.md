@@ -133,6 +133,8 @@ The figures below come from the whole run of `signoff run signoff/hvgen.toml` th
 | model_power | -10 to 10 % | -9.931 % | fast_hot | model against extracted | met |
 | model_ripple | -25 to 25 % | -13.2 % | slow_cold | model against extracted | met |
 
+The ripple figures come from runs with the comparator's schematic. The drawn comparator trips later, in some skip cycles after the clock gate has sampled CMP, so one more pump pulse passes and the ripple is larger.
+
 The rows from hv_reset on are the project's own. The pump's own configuration, `signoff run signoff/hv_pump.toml`, passes DRC, LVS and extraction of the drawn pump, its open-loop row (9.11 V at 1.25 uA at slow_cold against 7.94 V), the same without the MIM overlap (9.06 V) and the clock-load row (4.66 %), SIGNOFF PASS in the same CI run, with its three planted layout faults caught. The whole configuration ends SIGNOFF OPEN, since reverse_charge and timeout_mim are missed. reverse_charge is out of reach after three recorded attempts (runs/reverse_charge), and it, timeout_mim and the other open items are listed in signoff/pending with their reasons and best figures. Six more planted faults are caught in the same run: crossed_feedback (clock driver, by clock_dead_time), narrow_reference_input (comparator, by comparator_below, and it moves the model's threshold), synchronous_clear, broken_arming and full_rate_wake (sequencer, by logic_bench) and direct_comparator (clock gate, by gate_settle_added).
 
 The branches of the pump stay within 0.57 mV of each other from a symmetric start and from every node a 1 V above or below its partner (branch_balance). The clock gate gives the clock driver only whole pulses with CMP's edges stepped across every edge of CLK (gate_window, shortest pulse 99.03 % of the half period, no overlap of the phases). The minimum count of 42 clock periods lies between the TIMEOUT with VREF at 0 V (10.37 us at code 01 and slow_cold) and the first valid trip with 8 pF and no load (11.05 us at code 10 and fast_hot). In the same CI run the open_loop bench gives an efficiency of 49.4 % at slow_cold with HV held at 7.0 V (output power over supply power of clock driver and pump). With no valid trip the sequencer pumps in every other period from 35 us into wake-up, stops the pump at 42.5 us and discharges HV a period later. HV then peaks at 10.37 V at fast_hot, but a pump MIM capacitor still holds more than 5.0 V for 23.7 us (timeout_fault bench), and while HV falls a p-well stands up to 1.75 V above its deep n-well (slow_cold). The datasheet (doc/datasheet.md) states these and the other known limits.

@@ -78,7 +78,7 @@ The figures below come from the CI run named in the results table. The regulated
 | regulated mean at tt | 6.529 V | 6.783 V | 7.023 V | 7.274 V |
 | regulated mean, worst corner | | | 7.060 V, slow_cold | 7.307 V, slow_cold |
 | wake-up to 95 % of the level, worst corner | | | 27.4 us, slow_cold | 28.8 us, slow_cold |
-| ripple, worst corner | | | 143.5 mV, fast_hot | 138.1 mV, fast_hot |
+| ripple, worst corner, comparator's schematic | | | 143.5 mV, fast_hot | 138.1 mV, fast_hot |
 | largest pump MIM voltage in regulation | | | 4.49 V, fast_hot | 4.62 V, fast_hot |
 | divider static ratio error | 0.141 % | 0.149 % | 0.156 % | 0.165 % |
 | divider ramp error referred to HV | -20.6 mV | -23.0 mV | -25.3 mV | -27.5 mV |
@@ -86,6 +86,8 @@ The figures below come from the CI run named in the results table. The regulated
 | latest CMP rise with VREF at 0 V | | | 9.28 us, slow_cold | 9.65 us, slow_cold |
 | earliest valid first trip, 8 pF, no load | 11.05 us, fast_hot | | 12.17 us, fast_hot | |
 | regulated mean at slow_cold_passives_low | | | 6.994 V | fails, no trip before the stop |
+
+The ripple figures come from runs with the comparator's schematic. The drawn comparator trips later, in some skip cycles after the clock gate has sampled CMP, so one more pump pulse passes and the ripple is larger.
 
 Every row at 7.25 V holds at every corner, and the divider's rows hold at every code and corner. At the crossing slow_cold_passives_low (ss, 1.62 V, -20 C, resistors and capacitors low), which the sign-off corners leave out, 7.25 V fails: the first trip comes after the pump's stop 42.5 us into wake-up, with HV at 7.13 V, so the sequencer discharges HV and raises TIMEOUT (configuration hvgen_crossing). The empty cells were not run.
 
@@ -178,6 +180,8 @@ The figures come from the whole sign-off run (`signoff run signoff/hvgen.toml`) 
 | model_wakeup | -10 to 10 % | -5.445 % | tt | model against extracted | met |
 | model_power | -10 to 10 % | -9.931 % | fast_hot | model against extracted | met |
 | model_ripple | -25 to 25 % | -13.2 % | slow_cold | model against extracted | met |
+
+The ripple figures come from runs with the comparator's schematic. The drawn comparator trips later, in some skip cycles after the clock gate has sampled CMP, so one more pump pulse passes and the ripple is larger.
 
 The source column says what gave each figure:
 
@@ -275,7 +279,7 @@ The model's records (make model_records, runs/model, commit 6784a16, before the 
 - **Load and the pump's stop.** The stop at 42.5 us lies 4.4 us above the first trip at 7.0 V with 1 uA and 10 pF at slow_cold_passives_low (38.1 us into wake-up), and at that crossing the first trip at 7.25 V comes after the stop. A heavier load, or 7.25 V, at slow transistors, 1.62 V and -20 C can reach the stop before its first trip, and the sequencer then discharges HV and raises TIMEOUT.
 - **TIMEOUT in its first period.** TIMEOUT rises one clock period after the sequencer enters its fault state. If EN falls inside that period, the pump is stopped and discharged but TIMEOUT stays low.
 - **Floating capacitor plates.** An off segment of the divider's lower capacitor has its bottom plate floating near the tap's 1.2 V in regulation. Switching it on while HV is up would pull the tap about 44 mV low for about 100 us, which the sequencer avoids by changing the code only at an enable, when HV is discharged. After a long hold the plate leaks toward 0 V, and a discharge then pushes it below ground into its switch's drain junction. Neither case was simulated.
-- **Drawn blocks not yet in the macro's benches.** The drawn comparator decides a 10 mV overdrive in 85.0, 117.7 and 56.0 ns at tt, slow_cold and fast_hot, against 46.7, 60.4 and 33.9 ns on its schematic and the comparator_delay row's 100 ns, because its output node carries 5.2 fF of wiring at about 5 ns a fF. The drawn clock driver's dead time is about twice its schematic's (1.42 against 0.65 ns at tt into the same load), mostly from the wiring on its two feedback delay nodes, and with it in the macro's benches the model's power at fast_hot came 11.1 % under the transistors'. With the drawn discharge switch alone in the macro's benches (CI run of f77bdb0) every row held but model_power, at -11.1 % at fast_hot, where the transistors' power over whole skip cycles moved from 27.16 to 27.53 uW and the model's stayed at 24.47 uW. The three run as schematics in the macro's benches until they are mended and the model's power has more margin (signoff/pending).
+- **Drawn blocks not yet in the macro's benches.** The drawn comparator decides a 10 mV overdrive in 85.0, 117.7 and 56.0 ns at tt, slow_cold and fast_hot, against 46.7, 60.4 and 33.9 ns on its schematic and the comparator_delay row's 100 ns, because its output node carries 5.2 fF of wiring at about 5 ns a fF. The drawn clock driver's dead time is about twice its schematic's (1.42 against 0.65 ns at tt into the same load), mostly from the wiring on its two feedback delay nodes, and with it in the macro's benches the model's power at fast_hot came 11.1 % under the transistors'. With the drawn discharge switch alone in the macro's benches (CI run of f77bdb0) every row held but model_power, at -11.1 % at fast_hot, where the transistors' power over whole skip cycles moved from 27.16 to 27.53 uW and the model's stayed at 24.47 uW. With the drawn comparator the trip comes later, in some skip cycles after the clock gate has sampled CMP, so one more pump pulse passes and the ripple is larger than in the runs with its schematic. The three run as schematics in the macro's benches until they are mended and the model's power has more margin (signoff/pending).
 - **Forward bias in a fast discharge.** Every stage of the pump sits in a p-well on its input over a deep n-well on its output, and the stage 6 PMOS drains sit in an n-well on HV. When the discharge switch pulls HV down, the stage nodes follow more slowly through the output switches and the ladder capacitors, so these junctions go forward. The timeout_fault bench prints the largest forward bias of each junction from the pump's stop to the end of its run, and the cycle bench from EN falling to the end of its run. The table gives the CI run's figures. A negative figure is a junction that stayed reverse biased. The extraction carries the well junctions as fixed capacitances, so the simulation shows no current through them. In silicon the forward junctions would conduct, carry part of the stage charge into HV and inject into the substrate, which a design that discharges faster than it must would make worse. The kit's PMOS model does carry the drain junctions, so the stage 6 drains conducted in the runs. A DC sweep of one stage 6 output switch alone at fast_hot, outside any make target, gave 1.8 mA at 1.2 V of forward bias. The discharge row allows 5 us, and HV falls in 0.43 to 0.82 us, so a slower discharge or one that also pulls the stage nodes down would relieve it. We have not built either.
 
 | junction | anode over cathode | timeout, fast_hot | disable, tt | disable, slow_cold | disable, fast_hot |
@@ -291,7 +295,7 @@ The model's records (make model_records, runs/model, commit 6784a16, before the 
 
 - **Minimum count.** The first valid trip must come after the minimum count of 42 clock periods, and a trip before it raises TIMEOUT. A CMP rise less than 40 periods (10.0 us) after wake-up starts falls inside the count, since CMP is sampled on a falling edge and acted on a rising edge later. The level trim moves both ends of the window. In the CI run a missing reference (VREF at 0 V) made CMP rise at most 9.65 us into wake-up (code 01, slow_cold), and raised TIMEOUT 10.37 us into wake-up, and with 8 pF on HV and no load current the first valid trip came 11.05 us into wake-up at the earliest (code 10, fast_hot). The count sits between the two at every code, and the clock may run from 3.5 % fast to 10 % slow before one end crosses it. Less load capacitance brings the first trip earlier, so HV needs 8 pF or more.
 - **Resistor temperature coefficient.** The kit models the body of res_xhigh_po as a resistor whose value depends on its voltage, and ngspice drops the temperature coefficient of such a resistor. The divider ratio does not depend on it, since both legs are the same material, but the comparator's bias resistor keeps its 25 C value at -20 and 85 C. The crossings run (runs/crossings) lengthened that resistor by the kit's coefficients (by 12 % at slow_cold and by -13 % at fast_hot) and every comparator row held, with the delay at 64.5 ns at slow_cold.
-- **Noise.** ngspice has no periodic noise analysis. Its devices are silent in a transient, so the noise of the clocked loop is an estimate from .noise (noise bench, run by `make datasheet` on commit 069c127). We first checked that the divider's resistors make noise there. A single divider unit gives 1.5 % of the noise of a plain resistor of its value at every corner, because the kit models its body as a resistor with a voltage-dependent value, which ngspice treats as a noiseless source. The bench therefore feeds the comparator through a plain 4 MOhm resistor, the two legs of the divider in parallel, and leaves the speed-up capacitors out, which overstates the divider's share. With the OTA held at its balance point, its output noise divided by its gain gives 185 uV rms at the tap at tt (187 uV at slow_cold, 202 uV at fast_hot), or 1.08 to 1.18 mV rms referred to HV. That is under 1 % of the 84 to 143 mV ripple, so the regulated mean and ripple rows do not depend on it.
+- **Noise.** ngspice has no periodic noise analysis. Its devices are silent in a transient, so the noise of the clocked loop is an estimate from .noise (noise bench, run by `make datasheet` on commit 069c127). We first checked that the divider's resistors make noise there. A single divider unit gives 1.5 % of the noise of a plain resistor of its value at every corner, because the kit models its body as a resistor with a voltage-dependent value, which ngspice treats as a noiseless source. The bench therefore feeds the comparator through a plain 4 MOhm resistor, the two legs of the divider in parallel, and leaves the speed-up capacitors out, which overstates the divider's share. With the OTA held at its balance point, its output noise divided by its gain gives 185 uV rms at the tap at tt (187 uV at slow_cold, 202 uV at fast_hot), or 1.08 to 1.18 mV rms referred to HV. That is under 1 % of the ripple, so the regulated mean and ripple rows do not depend on it.
 - **Regulation error.** The regulated level is taken untrimmed. It is set by the divider ratio (35 units, 6 in the lower leg, 0.157 % of systematic error from the substrate voltage coefficient), the comparator offset and the ripple's asymmetry. Over the ten mismatch samples at tt the mean lay between 7.006 and 7.075 V, with a comparator offset of at most -7.93 mV at the tap and a ratio error of at most 0.337 %.
 - **Charge returned by the pump.** The middle stage returns 6.4 % (tt), 4.5 % (slow_cold) and 11.6 % (fast_hot) of its forward charge in the CI run, against the 5 % that we set as our own limit, mostly at the falling plate, where the output switch of the falling node conducts back until its node is a threshold below the stage output. It costs efficiency, not function, and the efficiency at 7.0 V is 49.4 % at slow_cold. Three recorded attempts are in runs/reverse_charge.
 - **Well junctions.** The extraction carries the well junctions as area capacitances only. The kit's diode models put about 30 fF a stage more on the p-well junction, which the simulations leave out.
