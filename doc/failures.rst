@@ -139,7 +139,7 @@ Clock gate, sequencer and level trim
 - **Arming on the comparator's off state.** The sequencer bench's first case with CMP high at wake-up raised TIMEOUT 0.75 us into wake-up. The comparator holds CMP low while CMP_EN is low, and the sequencer sampled that low in the edges after EN rose, took it for a real low and armed the trip, so the first high sample tripped it inside the minimum count. A sample taken with CMP_EN low now reads high, so only a low of the enabled comparator arms the trip. The same slip was in the sequencer before the level trim, where the model's comparator could never be high at wake-up and no case showed it.
 - **Level decoder in a function.** Yosys's Verilog frontend in the stock flow stopped at the first `return` of a SystemVerilog function that decoded the TRIM code, though Icarus and Verilator took it. The decoder is now a case in an always_comb block.
 - **Open-loop HV held until the timeout.** The first stop of the pump after 35 us without a valid trip kept HV above 10 V on the devices until the timeout, 65 us later, with a pump MIM capacitor over 5.0 V for 74.9 us at fast_hot (timeout_fault bench, `signoff sim` on the working tree). The sequencer now turns the discharge on a period after the stop, so HV is under 1.0 V about a microsecond later and TIMEOUT still rises at 100 us.
-- **Stop before the first trip at a crossing.** The stop 140 periods into a wake-up without a trip was placed above the latest valid first trip at the three sign-off corners only. At ss, 1.62 V and -20 C with low-value resistors and capacitors HV stood at 6.91 V at the stop, and the macro discharged it and raised TIMEOUT instead of regulating (hvgen_crossing configuration, `signoff run` on the working tree). No stop by time alone fits there, since the first trip came 36.7 us after EN in a copy of the sequencer without the stop, and the open-loop HV at fast_hot passed 10.5 V 38.3 us after EN. The sequencer now pumps in every other period from 140 periods, where HV at fast_hot turns to settle near 10.25 V, and stops at 170 periods. A copy that pumped in every third period stalled at 6.87 V at the crossing.
+- **Stop before the first trip at a crossing.** The stop 140 periods into a wake-up without a trip was placed above the latest valid first trip at the three sign-off corners only. At ss, 1.62 V and -20 C with low-value resistors and capacitors HV stood at 6.91 V at the stop, and the macro discharged it and raised TIMEOUT instead of regulating (hvgen_crossing configuration, `signoff run` on the working tree). No stop by time alone fits there, since the first trip came 36.7 us after EN in a copy of the sequencer without the stop, and the open-loop HV at fast_hot passed 10.5 V 38.3 us after EN. The sequencer now pumps in every other period from 140 periods, where HV at fast_hot turns to settle near 10.25 V, and stops at 170 periods. A copy that pumped in every third period stalled at 6.87 V at the crossing. The figures of the copies come from `signoff sim` of the cycle and timeout_fault benches on the working tree before the half rate.
 - **Stock flow under a parallel make.** With the sign-off configurations run two at a time by `make test`, the flow's make took the jobs and the jobserver of that make from MAKEFLAGS, raced its own steps and stopped on a missing 2_1_floorplan.sdc, so the flow rows gave no value (CI run of 203ab63). The flow script now runs the stock flow without the calling make's settings.
 - **Gate window too narrow for the direct path.** The gate_window bench first stepped CMP's edges 200 ps either side of CLK's edges. On a copy of the earlier gate, with CMP straight into the latch's enable, it showed nothing, since that latch decides about 217 ps (CMP rising) and 158 ps (CMP falling) before CLK's rising edge at tt. The sweep now starts 400 ps before each edge. On the same copy it delays CLKP's edge by 46.5 ps over the far run at tt, against 0.6 ps with the falling-edge flop (`signoff sim` of the bench on a copy of the tree with the earlier gate), and the planted fault direct_comparator keeps that case.
 - **Kit cell edges unchecked.** With the default charge tolerance of 10 fC the kit cells' internal nodes, which hold a few fC, went unchecked, and CLK's edge moved by up to 0.3 ns from one period to the next with 2 ns source edges. The gate_window bench sets chgtol to 0.01 fC and uses 100 ps source edges, which keeps it within 1 ps.
